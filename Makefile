@@ -1,0 +1,52 @@
+# gruel: the exact commands that build the example arrays and run the sign-off.
+#   make            set-up (venv) and build the example arrays (the main job)
+#   make test       set-up, pytest, build, the sign-off of every design, then the pending list
+#   make check-mir8 build mir8 and run its sign-off (signoff run signoff/mir8.toml)
+
+SHELL := /bin/bash
+PYTHON_BASE ?= python3.11
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+DESIGNS := mir8
+
+.PHONY: all setup test pytest check-% clean
+all: build/mir8/mir8.gds
+
+setup: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet klayout==0.30.12 pytest==8.3.4
+	# gruel itself runs from src/ (a .pth entry) through a launcher: no build backend is fetched
+	echo "$(CURDIR)/src" > $$($(VENV)/bin/python -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/gruel.pth
+	printf '#!/bin/sh\nexec "$(CURDIR)/$(VENV)/bin/python" -m gruel "$$@"\n' > $(VENV)/bin/gruel
+	chmod +x $(VENV)/bin/gruel
+	touch $@
+
+SRC := $(wildcard src/gruel/*.py)
+
+build/mir8/mir8.gds: $(VENV)/.done $(SRC)
+	gruel mirror --unit nfet_01v8_lvt:w=2,l=1 --ratio 1:8 --pattern DAAAADAAAAD --rows 2 --guard ptap -o build/mir8
+
+pytest: $(VENV)/.done
+	python -m pytest -q
+
+# The sign-off of one design; the verdict is its last line (only SIGNOFF PASS is signed off).
+check-mir8: build/mir8/mir8.gds
+	signoff run signoff/mir8.toml
+
+test: pytest
+	@set -o pipefail; status=0; \
+	for d in $(DESIGNS); do \
+	  $(MAKE) --no-print-directory build/$$d/$$d.gds || status=1; \
+	  /usr/bin/time -f "time: signoff run signoff/$$d.toml: %e s wall, %U s user + %S s sys CPU" \
+	    signoff run signoff/$$d.toml || status=1; \
+	done; \
+	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

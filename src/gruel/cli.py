@@ -1,0 +1,212 @@
+"""The command line: gruel mirror (pair, capbank, tile and check come in later steps).
+
+Bad input gets one line on stderr naming the argument and what was expected, exit status 2, and no
+output folder is made or changed.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shlex
+import shutil
+import sys
+import tempfile
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from . import netlist, report
+from .devices import GeometryError, Shapes, write_gds
+from .pattern import DUMMY, INPUT, PatternError, check_centroid, check_ratio, parse, parse_ratio
+from .sky130 import GRID, MODELS, Model
+from .tiler import ArraySpec, GroupNets, tile
+
+GUARDS = {"ptap": ("tap", "nmos"), "nwell": ("tap", "pmos")}
+
+
+class InputError(ValueError):
+    """Bad input: the message names the argument and what was expected."""
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message: str):  # one line, exit 2
+        sys.stderr.write(f"gruel: error: {message}\n")
+        sys.exit(2)
+
+
+def parse_unit(text: str) -> tuple[Model, int, int]:
+    """'nfet_01v8_lvt:w=2,l=1' -> (model, w in nm, l in nm), checked against the model's bins and the grid."""
+    dev, sep, rest = text.partition(":")
+    if dev not in MODELS:
+        raise InputError(f"--unit: unknown device {dev!r}; expected one of {', '.join(MODELS)}")
+    model = MODELS[dev]
+    if not sep or not rest:
+        raise InputError(f"--unit: {text!r} has no sizes; expected {dev}:w=W,l=L in um")
+    vals: dict[str, Decimal] = {}
+    for part in rest.split(","):
+        k, eq, v = part.partition("=")
+        if not eq or k not in ("w", "l") or k in vals:
+            raise InputError(f"--unit: {part!r} in {text!r}; expected w=W and l=L once each, in um")
+        try:
+            vals[k] = Decimal(v)
+        except InvalidOperation:
+            raise InputError(f"--unit: {k}={v!r} is not a number; expected um, such as {k}=1") from None
+        if not vals[k].is_finite() or vals[k] <= 0:
+            raise InputError(f"--unit: {k}={v}; expected a size above 0 um")
+    if set(vals) != {"w", "l"}:
+        raise InputError(f"--unit: {text!r}; expected both w and l")
+    nm = {}
+    for k, v in vals.items():
+        n = v * 1000
+        if n != n.to_integral_value() or int(n) % GRID:
+            raise InputError(f"--unit: {k}={v} um is off the {GRID} nm grid; expected a multiple of 0.005 um")
+        nm[k] = int(n)
+    w, l = vals["w"], vals["l"]
+    if not (Decimal(str(model.w_min)) <= w <= Decimal(str(model.w_max))):
+        raise InputError(f"--unit: {dev} w={w} um has no model; expected {model.w_min} to {model.w_max} um")
+    if not (Decimal(str(model.l_min)) <= l <= Decimal(str(model.l_max))):
+        raise InputError(f"--unit: {dev} l={l} um has no model; expected {model.l_min} to {model.l_max} um")
+    return model, nm["w"], nm["l"]
+
+
+def out_dir(path: str | None, command: str) -> tuple[Path, str]:
+    p = Path(path) if path else Path("build") / command
+    name = p.name
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise InputError(f"-o: folder name {name!r} is used as the cell name; expected a letter, then letters, digits or _")
+    return p, name
+
+
+def write_atomic(folder: Path, files: dict[str, bytes | str], writers: dict | None = None) -> None:
+    """Write all files into a fresh temporary folder beside `folder`, then put it in place in one step."""
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+    try:
+        for fname, data in files.items():
+            mode = "wb" if isinstance(data, bytes) else "w"
+            with open(tmp / fname, mode) as f:
+                f.write(data)
+        for fname, fn in (writers or {}).items():
+            fn(tmp / fname)
+        old = None
+        if folder.exists():
+            old = Path(tempfile.mkdtemp(prefix=f".{folder.name}.old.", dir=folder.parent))
+            os.rename(folder, old / folder.name)
+        os.rename(tmp, folder)
+        if old is not None:
+            shutil.rmtree(old)
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+
+
+def mirror(args: argparse.Namespace, argv: list[str]) -> int:
+    model, w, l = parse_unit(args.unit)
+    if model.kind != "nmos":
+        raise InputError(f"--unit: {model.name}: gruel mirror draws nfet_01v8_lvt arrays in this release; expected nfet_01v8_lvt")
+    if args.guard not in GUARDS:
+        raise InputError(f"--guard: unknown guard {args.guard!r}; expected ptap or nwell")
+    if GUARDS[args.guard][1] != model.kind:
+        raise InputError(f"--guard: {args.guard} does not suit an {model.kind} array; expected ptap")
+    folder, name = out_dir(args.o, "mirror")
+    terms = parse_ratio(args.ratio)
+    grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=True)
+    check_ratio(grid, terms)
+    groups = grid.groups()
+    outputs = [g for g in groups if g != INPUT]
+    out_net = {g: ("OUT" if len(outputs) == 1 else f"OUT{g}") for g in outputs}
+    nets = {INPUT: GroupNets(gate="IN", drain="IN", source="VSS")}
+    for g in outputs:
+        nets[g] = GroupNets(gate="IN", drain=out_net[g], source="VSS")
+    spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail="VSS", bottom=["VSS"],
+                     top=["IN"] + [out_net[g] for g in outputs], left=["IN"], right=[out_net[g] for g in outputs],
+                     guard=args.guard)
+    sh, pl = tile(spec)
+    units = {}
+    for p in pl.units:
+        if p["group"] != DUMMY:
+            units.setdefault(p["group"], []).append((p["x"] / 1000, p["y"] / 1000))
+    check_centroid(units, (pl.centre[0] / 1000, pl.centre[1] / 1000))
+
+    ports = ["IN"] + [out_net[g] for g in outputs] + ["VSS"]
+    _labels(sh, pl, ports, rail="VSS")
+    command = "gruel mirror " + " ".join(shlex.quote(a) for a in argv)
+    ndum = sum(1 for p in pl.units if p["group"] == DUMMY)
+    devices = [netlist.Device("IN", ("IN", "IN", "VSS", "VSS"), model.spice, (("w", netlist.um(w)), ("l", netlist.um(l))),
+                              m=grid.count(INPUT))]
+    for g in outputs:
+        devices.append(netlist.Device(out_net[g], (out_net[g], "IN", "VSS", "VSS"), model.spice,
+                                      (("w", netlist.um(w)), ("l", netlist.um(l))), m=grid.count(g)))
+    counts = ", ".join(f"{grid.count(g)} {'input' if g == INPUT else 'output ' + g}" for g in groups)
+    header = [f"{name}: {model.name} current mirror, ratio {args.ratio}, written by gruel's netlister from",
+              f"  {command}",
+              f"Units: {counts}; {ndum} dummies (gate, source and drain on VSS) are drawn and not listed."]
+    spice = netlist.subckt(name, ports, devices, header)
+    roles = {g: ("input" if g == INPUT else "output") for g in groups}
+    guards = [_ring_record(r, groups) for r in pl.rings]
+    rep = report.build(name, command, {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))},
+                       pl, roles, guards, [], ports)
+    write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
+                          f"{name}.placement.txt": report.to_text(rep)},
+                 {f"{name}.gds": lambda p: write_gds(sh, name, p)})
+    return 0
+
+
+def _ring_record(ring, groups) -> dict:
+    return {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": list(groups) + [DUMMY],
+            "inner_um": [round(v / 1000, 4) for v in ring.inner], "width_um": round(ring.width / 1000, 4)}
+
+
+def _labels(sh: Shapes, pl, ports: list[str], rail: str) -> None:
+    """Each port labelled on metal: the rail on its ring's met1, the others on their met2 verticals."""
+    for net in ports:
+        if net == rail and pl.rings:
+            x0, y0, x1, y1 = pl.rings[0].inner
+            wdt = pl.rings[0].width
+            x = (x0 + x1) // 2
+            x -= x % GRID
+            y = y0 - wdt // 2
+            y -= y % GRID
+            sh.label("met1", net, x, y)
+        elif net in pl.verticals:
+            x0, y0, x1, y1 = pl.verticals[net]
+            x = (x0 + x1) // 2
+            x -= x % GRID
+            y = (y0 + y1) // 2
+            y -= y % GRID
+            sh.label("met2", net, x, y)
+        else:
+            raise InputError(f"port {net} has no metal to label")
+
+
+def build_parser() -> argparse.ArgumentParser:
+    ap = _Parser(prog="gruel", description="gruel: matched unit arrays for SKY130 (1.2 V), with guard rings and shields.")
+    sub = ap.add_subparsers(dest="command", required=True, parser_class=_Parser)
+    m = sub.add_parser("mirror", help="a current-mirror array", description="Draw a current-mirror array, write its SPICE and its placement report.")
+    m.add_argument("--unit", required=True, help="device and size in um, e.g. nfet_01v8_lvt:w=2,l=1")
+    m.add_argument("--ratio", required=True, help="input:output, e.g. 1:8 (one term per output group, A to Z)")
+    m.add_argument("--pattern", required=True, help="units by row, rows separated by '/'; D at a row's end is a dummy, D inside is the input")
+    m.add_argument("--rows", type=_whole, default=1, help="repeat a one-row pattern this many times (default 1)")
+    m.add_argument("--dummies", type=_whole, default=0, help="dummy columns added at each end of every row (default 0)")
+    m.add_argument("--guard", required=True, help="guard ring: ptap (around an nMOS array) or nwell (around a pMOS array)")
+    m.add_argument("-o", help="output folder; its name is the cell name (default build/mirror)")
+    m.set_defaults(func=mirror)
+    return ap
+
+
+def _whole(text: str) -> int:
+    if not re.fullmatch(r"[0-9]+", text):
+        raise argparse.ArgumentTypeError(f"{text!r}: expected a whole number")
+    return int(text)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = build_parser()
+    args = ap.parse_args(argv)
+    try:
+        return args.func(args, argv[1:])
+    except (InputError, PatternError, GeometryError) as e:
+        sys.stderr.write(f"gruel {args.command}: error: {e}\n")
+        return 2

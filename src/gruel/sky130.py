@@ -1,0 +1,167 @@
+"""The one table of sky130 numbers that gruel uses.
+
+Every value is in nanometres (the GDS database unit is 1 nm). Each rule carries its name as the kit's
+KLayout deck ($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc) or Magic tech file
+($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech) prints it, and the file it was read from.
+Nothing here is computed from another rule; the generators combine them.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+GRID = 5  # nm, manufacturing grid (x.1b in the KLayout deck)
+DBU_UM = 0.001  # um per database unit
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    layer: int
+    datatype: int
+
+
+# GDS layer and datatype, as the KLayout deck reads them (input(...) / polygons(...)).
+LAYERS = {
+    "nwell": Layer("nwell", 64, 20),
+    "diff": Layer("diff", 65, 20),
+    "tap": Layer("tap", 65, 44),
+    "poly": Layer("poly", 66, 20),
+    "licon": Layer("licon", 66, 44),
+    "npc": Layer("npc", 95, 20),
+    "nsdm": Layer("nsdm", 93, 44),
+    "psdm": Layer("psdm", 94, 20),
+    "lvtn": Layer("lvtn", 125, 44),
+    "li": Layer("li", 67, 20),
+    "mcon": Layer("mcon", 67, 44),
+    "met1": Layer("met1", 68, 20),
+    "via": Layer("via", 68, 44),
+    "met2": Layer("met2", 69, 20),
+    "via2": Layer("via2", 69, 44),
+    "met3": Layer("met3", 70, 20),
+    "via3": Layer("via3", 70, 44),
+    "met4": Layer("met4", 71, 20),
+    "capm": Layer("capm", 89, 44),
+}
+
+# Text labels of ports: the label purpose (datatype 5) of each metal, as the kit's tech files map them.
+LABELS = {
+    "li": Layer("li.label", 67, 5),
+    "met1": Layer("met1.label", 68, 5),
+    "met2": Layer("met2.label", 69, 5),
+    "met3": Layer("met3.label", 70, 5),
+    "met4": Layer("met4.label", 71, 5),
+}
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str  # as printed by the deck that checks it
+    nm: int
+    what: str
+    source: str  # "klayout" (sky130A_mr.drc) or "magic" (sky130A.tech)
+
+
+def _r(name: str, nm: int, what: str, source: str) -> Rule:
+    return Rule(name, nm, what, source)
+
+
+RULES = {
+    # diffusion and tap
+    "diff_width": _r("difftap.1_a", 150, "min. diff width in periphery", "klayout"),
+    "tap_width": _r("difftap.1_c", 150, "min. tap width in periphery", "klayout"),
+    "difftap_space": _r("difftap.3", 270, "min. difftap spacing", "klayout"),
+    # poly
+    "poly_width": _r("poly.1a", 150, "min. poly width", "klayout"),
+    "poly_space": _r("poly.2", 210, "min. poly spacing", "klayout"),
+    "poly_diff_space": _r("poly.4", 75, "poly spacing to diffusion", "magic"),
+    "diff_ext_gate": _r("poly.7", 250, "diffusion overhang of a transistor gate", "magic"),
+    "poly_endcap": _r("poly.8", 130, "poly overhang of a transistor", "magic"),
+    # licon (contact from diff, tap and poly to li)
+    "licon_size": _r("licon.3", 170, "min. licon width (licon.1 in Magic: exact size)", "klayout"),
+    "licon_space": _r("licon.2", 170, "min. licon spacing in periphery", "klayout"),
+    "licon_diff_enc": _r("licon.5a", 40, "diffusion overlap of diffusion contact", "magic"),
+    "licon_diff_enc1": _r("licon.5c", 60, "diffusion overlap of diffusion contact in one direction", "magic"),
+    "licon_tap_enc1": _r("licon.7", 120, "tap overlap of tap contact in one direction", "magic"),
+    "licon_poly_enc": _r("licon.8", 50, "poly overlap of poly contact", "magic"),
+    "licon_poly_enc1": _r("licon.8a", 80, "poly overlap of poly contact in one direction", "magic"),
+    "licon_gate_space": _r("licon.11", 55, "diffusion contact to gate", "magic"),
+    "pc_diff_space": _r("licon.14", 190, "poly contact spacing to diffusion", "magic"),
+    "pc_pdiff_space": _r("licon.9 + psdm.5a", 235, "poly contact spacing to p-diffusion", "magic"),
+    "licon_npc_space": _r("licon.4", 90, "min. licon on diff spacing to npc in periphery", "klayout"),
+    # npc around poly contacts (Magic's GDS writer grows it 100 nm around each poly contact)
+    "npc_width": _r("npc.1", 270, "min. npc width", "klayout"),
+    "npc_space": _r("npc.2", 270, "min. npc spacing", "klayout"),
+    "npc_enc_pc": _r("npc grow", 100, "npc around a poly contact, as Magic's GDS writer draws it", "magic"),
+    # implants
+    "nsdm_width": _r("nsdm.2", 380, "min. nsdm width in periphery", "klayout"),
+    "nsdm_space": _r("nsdm.1", 380, "min. nsdm spacing in periphery", "klayout"),
+    "psdm_width": _r("psdm.2", 380, "min. psdm width in periphery", "klayout"),
+    "psdm_space": _r("psdm.1", 380, "min. psdm spacing in periphery", "klayout"),
+    "sdm_enc_diff": _r("psd.5a", 125, "implant enclosure of diffusion across a butted junction", "magic"),
+    "lvtn_width": _r("lvtn.1a", 380, "min. lvtn width", "klayout"),
+    "lvtn_space": _r("lvtn.2", 380, "min. lvtn spacing", "klayout"),
+    "lvtn_enc_gate": _r("lvtn.4b", 180, "lvtn around a low-Vt gate, as Magic's GDS writer grows it", "magic"),
+    "lvtn_fet_space": _r("lvtn.3a", 360, "min. spacing between a FET and lvtn", "magic"),
+    # nwell
+    "nwell_width": _r("nwell.1", 840, "min. nwell width", "klayout"),
+    "nwell_space": _r("nwell.2a", 1270, "min. nwell spacing", "klayout"),
+    "nwell_enc_pdiff": _r("diff/tap.8", 180, "nwell overlap of p-diffusion", "magic"),
+    "nwell_enc_ntap": _r("diff/tap.10", 180, "nwell overlap of n-tap", "magic"),
+    "nwell_ndiff_space": _r("diff/tap.9", 340, "n-diffusion spacing to nwell", "magic"),
+    "nwell_ptap_space": _r("diff/tap.11", 130, "p-tap spacing to nwell", "magic"),
+    # li
+    "li_width": _r("li.1", 170, "min. li width", "klayout"),
+    "li_space": _r("li.3", 170, "min. li spacing", "klayout"),
+    "li_enc_licon1": _r("li.5", 80, "min. li enclosure of licon on 2 adjacent edges", "klayout"),
+    "li_area": _r("li.6", 56100, "min. li area, in nm2 x 1000 (0.0561 um2)", "klayout"),
+    # mcon (li to met1)
+    "mcon_size": _r("ct.1_a", 170, "width of mcon (ct.1_b: also its maximum)", "klayout"),
+    "mcon_space": _r("ct.2", 190, "min. mcon spacing", "klayout"),
+    "m1_enc_mcon": _r("791_m1.4", 30, "min. m1 enclosure of mcon", "klayout"),
+    "m1_enc_mcon1": _r("m1.5", 60, "min. m1 enclosure of mcon on 2 adjacent edges", "klayout"),
+    # met1
+    "m1_width": _r("m1.1", 140, "min. m1 width", "klayout"),
+    "m1_space": _r("m1.2", 140, "min. m1 spacing", "klayout"),
+    "m1_area": _r("m1.6", 83000, "min. m1 area, in nm2 x 1000 (0.083 um2)", "klayout"),
+    # via (met1 to met2)
+    "via_size": _r("via.1a_a", 150, "width of via (via.1a_b: also its maximum)", "klayout"),
+    "via_space": _r("via.2", 170, "min. via spacing", "klayout"),
+    "m1_enc_via": _r("via.4a", 55, "min. m1 enclosure of 0.15 um via", "klayout"),
+    "m1_enc_via1": _r("via.5a", 85, "min. m1 enclosure of 0.15 um via on 2 adjacent edges", "klayout"),
+    "m2_enc_via": _r("m2.4", 55, "min. m2 enclosure of via", "klayout"),
+    "m2_enc_via1": _r("m2.5", 85, "min. m2 enclosure of via on 2 adjacent edges", "klayout"),
+    # met2
+    "m2_width": _r("m2.1", 140, "min. m2 width", "klayout"),
+    "m2_space": _r("m2.2", 140, "min. m2 spacing", "klayout"),
+    "m2_area": _r("m2.6", 67600, "min. m2 area, in nm2 x 1000 (0.0676 um2)", "klayout"),
+    # latch-up (Magic's full rules)
+    "lu_ptap_dist": _r("LU.2", 15000, "n-diffusion distance to a p-tap must be under this", "magic"),
+    "lu_ntap_dist": _r("LU.3", 15000, "p-diffusion distance to an n-tap must be under this", "magic"),
+}
+
+
+def rule(key: str) -> int:
+    """The value of a rule in nm."""
+    return RULES[key].nm
+
+
+@dataclass(frozen=True)
+class Model:
+    """A device the kit has an ngspice model for, with the size range of its model bins (um)."""
+
+    name: str  # gruel's short name
+    spice: str  # the kit's subcircuit name
+    kind: str  # "nmos", "pmos" or "mim"
+    w_min: float
+    w_max: float
+    l_min: float
+    l_max: float
+
+
+# Size ranges read from the lmin/lmax/wmin/wmax of the model bins in
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
+MODELS = {
+    "nfet_01v8_lvt": Model("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 0.42, 1000.0, 0.15, 20.0),
+    "pfet_01v8_lvt": Model("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 0.42, 1000.0, 0.35, 20.0),
+}
