@@ -10,10 +10,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-DESIGNS := mir8
+DESIGNS := mir8 pair
 
 .PHONY: all setup test pytest check-% clean
-all: build/mir8/mir8.gds
+all: build/mir8/mir8.gds build/pair/pair.gds
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -31,12 +31,15 @@ SRC := $(wildcard src/gruel/*.py)
 build/mir8/mir8.gds: $(VENV)/.done $(SRC)
 	gruel mirror --unit nfet_01v8_lvt:w=2,l=1 --ratio 1:8 --pattern DAAAADAAAAD --rows 2 --guard ptap -o build/mir8
 
+build/pair/pair.gds: $(VENV)/.done $(SRC)
+	gruel pair --unit pfet_01v8_lvt:w=4,l=0.5 --pattern ABBA/BAAB --dummies 1 --guard nwell -o build/pair
+
 pytest: $(VENV)/.done
 	python -m pytest -q
 
 # The sign-off of one design; the verdict is its last line (only SIGNOFF PASS is signed off).
-check-mir8: build/mir8/mir8.gds
-	signoff run signoff/mir8.toml
+check-%: build/%/%.gds
+	signoff run signoff/$*.toml
 
 test: pytest
 	@set -o pipefail; status=0; \

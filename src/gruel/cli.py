@@ -1,4 +1,4 @@
-"""The command line: gruel mirror (pair, capbank, tile and check come in later steps).
+"""The command line: gruel mirror and gruel pair (capbank, tile and check come in later steps).
 
 Bad input gets one line on stderr naming the argument and what was expected, exit status 2, and no
 output folder is made or changed.
@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import netlist, report
 from .devices import GeometryError, Shapes, write_gds
-from .pattern import DUMMY, INPUT, PatternError, check_centroid, check_ratio, parse, parse_ratio
+from .pattern import DUMMY, INPUT, PatternError, check_centroid, check_equal_counts, check_ratio, parse, parse_ratio
 from .sky130 import GRID, MODELS, Model
 from .tiler import ArraySpec, GroupNets, tile
 
@@ -101,14 +101,44 @@ def write_atomic(folder: Path, files: dict[str, bytes | str], writers: dict | No
         raise
 
 
+def _check_guard(guard: str, model: Model) -> None:
+    if guard not in GUARDS:
+        raise InputError(f"--guard: unknown guard {guard!r}; expected ptap or nwell")
+    if GUARDS[guard][1] != model.kind:
+        want = "ptap" if model.kind == "nmos" else "nwell"
+        raise InputError(f"--guard: {guard} does not suit an {model.kind} array; expected {want}")
+
+
+def _finish(command: str, folder: Path, name: str, spec: ArraySpec, ports: list[str],
+            devices: list[netlist.Device], header: list[str], roles: dict[str, str]) -> int:
+    """Tile, test the centroids, label the ports, and write the four files in one step."""
+    sh, pl = tile(spec)
+    units = {}
+    for p in pl.units:
+        if p["group"] != DUMMY:
+            units.setdefault(p["group"], []).append((p["x"] / 1000, p["y"] / 1000))
+    check_centroid(units, (pl.centre[0] / 1000, pl.centre[1] / 1000))
+    _labels(sh, pl, ports, rail=spec.rail)
+    spice = netlist.subckt(name, ports, devices, header)
+    groups = spec.grid.groups()
+    guards = [_ring_record(r, groups) for r in pl.rings]
+    unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
+    rep = report.build(name, command, unit, pl, roles, guards, [], ports)
+    write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
+                          f"{name}.placement.txt": report.to_text(rep)},
+                 {f"{name}.gds": lambda p: write_gds(sh, name, p)})
+    return 0
+
+
+def _command(sub: str, argv: list[str]) -> str:
+    return f"gruel {sub} " + " ".join(shlex.quote(a) for a in argv)
+
+
 def mirror(args: argparse.Namespace, argv: list[str]) -> int:
     model, w, l = parse_unit(args.unit)
     if model.kind != "nmos":
         raise InputError(f"--unit: {model.name}: gruel mirror draws nfet_01v8_lvt arrays in this release; expected nfet_01v8_lvt")
-    if args.guard not in GUARDS:
-        raise InputError(f"--guard: unknown guard {args.guard!r}; expected ptap or nwell")
-    if GUARDS[args.guard][1] != model.kind:
-        raise InputError(f"--guard: {args.guard} does not suit an {model.kind} array; expected ptap")
+    _check_guard(args.guard, model)
     folder, name = out_dir(args.o, "mirror")
     terms = parse_ratio(args.ratio)
     grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=True)
@@ -122,35 +152,43 @@ def mirror(args: argparse.Namespace, argv: list[str]) -> int:
     spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail="VSS", bottom=["VSS"],
                      top=["IN"] + [out_net[g] for g in outputs], left=["IN"], right=[out_net[g] for g in outputs],
                      guard=args.guard)
-    sh, pl = tile(spec)
-    units = {}
-    for p in pl.units:
-        if p["group"] != DUMMY:
-            units.setdefault(p["group"], []).append((p["x"] / 1000, p["y"] / 1000))
-    check_centroid(units, (pl.centre[0] / 1000, pl.centre[1] / 1000))
-
     ports = ["IN"] + [out_net[g] for g in outputs] + ["VSS"]
-    _labels(sh, pl, ports, rail="VSS")
-    command = "gruel mirror " + " ".join(shlex.quote(a) for a in argv)
-    ndum = sum(1 for p in pl.units if p["group"] == DUMMY)
-    devices = [netlist.Device("IN", ("IN", "IN", "VSS", "VSS"), model.spice, (("w", netlist.um(w)), ("l", netlist.um(l))),
-                              m=grid.count(INPUT))]
+    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
+    devices = [netlist.Device("IN", ("IN", "IN", "VSS", "VSS"), model.spice, size, m=grid.count(INPUT))]
     for g in outputs:
-        devices.append(netlist.Device(out_net[g], (out_net[g], "IN", "VSS", "VSS"), model.spice,
-                                      (("w", netlist.um(w)), ("l", netlist.um(l))), m=grid.count(g)))
+        devices.append(netlist.Device(out_net[g], (out_net[g], "IN", "VSS", "VSS"), model.spice, size, m=grid.count(g)))
+    command = _command("mirror", argv)
+    ndum = sum(row.count(DUMMY) for row in grid.rows)
     counts = ", ".join(f"{grid.count(g)} {'input' if g == INPUT else 'output ' + g}" for g in groups)
     header = [f"{name}: {model.name} current mirror, ratio {args.ratio}, written by gruel's netlister from",
               f"  {command}",
               f"Units: {counts}; {ndum} dummies (gate, source and drain on VSS) are drawn and not listed."]
-    spice = netlist.subckt(name, ports, devices, header)
     roles = {g: ("input" if g == INPUT else "output") for g in groups}
-    guards = [_ring_record(r, groups) for r in pl.rings]
-    rep = report.build(name, command, {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))},
-                       pl, roles, guards, [], ports)
-    write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
-                          f"{name}.placement.txt": report.to_text(rep)},
-                 {f"{name}.gds": lambda p: write_gds(sh, name, p)})
-    return 0
+    return _finish(command, folder, name, spec, ports, devices, header, roles)
+
+
+def pair(args: argparse.Namespace, argv: list[str]) -> int:
+    model, w, l = parse_unit(args.unit)
+    _check_guard(args.guard, model)
+    folder, name = out_dir(args.o, "pair")
+    grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=False)
+    check_equal_counts(grid)
+    a, b = grid.groups()
+    rail = "NW" if model.kind == "pmos" else "VSS"
+    nets = {a: GroupNets(gate=f"G{a}", drain=f"D{a}", source="S"), b: GroupNets(gate=f"G{b}", drain=f"D{b}", source="S")}
+    spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail=rail, bottom=["S", rail],
+                     top=[f"G{a}", f"G{b}", f"D{a}", f"D{b}"], left=["S", f"G{a}", f"G{b}"], right=[f"D{a}", f"D{b}"],
+                     guard=args.guard)
+    ports = [f"D{a}", f"D{b}", f"G{a}", f"G{b}", "S", rail]
+    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
+    devices = [netlist.Device(g, (f"D{g}", f"G{g}", "S", rail), model.spice, size, m=grid.count(g)) for g in (a, b)]
+    command = _command("pair", argv)
+    ndum = sum(row.count(DUMMY) for row in grid.rows)
+    header = [f"{name}: {model.name} differential pair, written by gruel's netlister from",
+              f"  {command}",
+              f"Units: {grid.count(a)} of {a}, {grid.count(b)} of {b}; {ndum} dummies (gate, source and drain on {rail}) "
+              f"are drawn and not listed."]
+    return _finish(command, folder, name, spec, ports, devices, header, {a: "pair", b: "pair"})
 
 
 def _ring_record(ring, groups) -> dict:
@@ -192,6 +230,14 @@ def build_parser() -> argparse.ArgumentParser:
     m.add_argument("--guard", required=True, help="guard ring: ptap (around an nMOS array) or nwell (around a pMOS array)")
     m.add_argument("-o", help="output folder; its name is the cell name (default build/mirror)")
     m.set_defaults(func=mirror)
+    p = sub.add_parser("pair", help="a differential-pair array", description="Draw a matched pair array, write its SPICE and its placement report.")
+    p.add_argument("--unit", required=True, help="device and size in um, e.g. pfet_01v8_lvt:w=4,l=0.5")
+    p.add_argument("--pattern", required=True, help="units of groups A and B by row, rows separated by '/'; D at a row's end is a dummy")
+    p.add_argument("--rows", type=_whole, default=1, help="repeat a one-row pattern this many times (default 1)")
+    p.add_argument("--dummies", type=_whole, default=0, help="dummy columns added at each end of every row (default 0)")
+    p.add_argument("--guard", required=True, help="guard ring: nwell (around a pMOS array) or ptap (around an nMOS array)")
+    p.add_argument("-o", help="output folder; its name is the cell name (default build/pair)")
+    p.set_defaults(func=pair)
     return ap
 
 

@@ -93,7 +93,8 @@ class MosUnit:
         return self.diff_len
 
 
-def mos_unit(w: int, l: int) -> MosUnit:
+def mos_unit(w: int, l: int, kind: str = "nmos") -> MosUnit:
+    """kind: "nmos" or "pmos" (a pMOS poly contact keeps licon.9 + psdm.5a from the p-diffusion)."""
     on_grid(w, "w")
     on_grid(l, "l")
     cut = rule("licon_size")
@@ -107,7 +108,7 @@ def mos_unit(w: int, l: int) -> MosUnit:
     d_col = (sd + l + rule("licon_gate_space"), sd + l + rule("licon_gate_space") + cut)
     sd_li = (cont_y[0] - rule("li_enc_licon1"), cont_y[-1] + cut + rule("li_enc_licon1"))
     # poly contact over the source column, licon.14 above the diffusion
-    pc0 = w + rule("pc_diff_space")
+    pc0 = w + rule("pc_diff_space" if kind == "nmos" else "pc_pdiff_space")
     pc = (pc0, pc0 + cut)
     pad_x = (s_col[0] - rule("li_enc_licon1"), s_col[1] + rule("li_enc_licon1"))
     head = (s_col[0] - rule("licon_poly_enc1"), pc0 - rule("licon_poly_enc"), sd + l, pc[1] + rule("licon_poly_enc"))

@@ -68,7 +68,7 @@ RING_CLEAR = 300  # space from the array's metal to the ring's inner edge, above
 
 
 def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
-    u = mos_unit(spec.w, spec.l)
+    u = mos_unit(spec.w, spec.l, spec.model.kind)
     sh = Shapes()
     g = spec.grid
     pitch_x = _up(u.diff_len + rule("difftap_space"))
@@ -210,6 +210,15 @@ def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
         pl.bbox = (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
     else:
         pl.bbox = (min(chan_x0, trunk_x0), y_lo, max(chan_x1, trunk_x1), y_hi)
+    if spec.model.kind == "pmos":
+        # one n-well over the array and its ring: diff/tap.8 around p-diffusion, diff/tap.10 around the n-tap
+        if ring is None:
+            raise ValueError("a pMOS array needs its n-well guard ring (the well's tie)")
+        e = max(rule("nwell_enc_pdiff"), rule("nwell_enc_ntap"))
+        bx = ring.outer
+        nw = (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+        sh.box("nwell", *nw)
+        pl.bbox = (min(pl.bbox[0], nw[0]), min(pl.bbox[1], nw[1]), max(pl.bbox[2], nw[2]), max(pl.bbox[3], nw[3]))
 
     # the array's centre: the mean of all unit centres (dummies included)
     xs = [p["x"] for p in pl.units]
@@ -219,4 +228,4 @@ def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
 
 
 def unit_geometry(spec: ArraySpec) -> MosUnit:
-    return mos_unit(spec.w, spec.l)
+    return mos_unit(spec.w, spec.l, spec.model.kind)
