@@ -38,7 +38,8 @@ pytest: $(VENV)/.done
 	python -m pytest -q
 
 # The sign-off of one design; the verdict is its last line (only SIGNOFF PASS is signed off).
-check-%: build/%/%.gds
+.SECONDEXPANSION:
+check-%: build/$$*/$$*.gds
 	signoff run signoff/$*.toml
 
 test: pytest
