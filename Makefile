@@ -10,10 +10,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-DESIGNS := mir8 pair
+DESIGNS := mir8 pair capbank
 
 .PHONY: all setup test pytest check-% clean
-all: build/mir8/mir8.gds build/pair/pair.gds
+all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -33,6 +33,9 @@ build/mir8/mir8.gds: $(VENV)/.done $(SRC)
 
 build/pair/pair.gds: $(VENV)/.done $(SRC)
 	gruel pair --unit pfet_01v8_lvt:w=4,l=0.5 --pattern ABBA/BAAB --dummies 1 --guard nwell -o build/pair
+
+build/capbank/capbank.gds: $(VENV)/.done $(SRC)
+	gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
 
 pytest: $(VENV)/.done
 	python -m pytest -q

@@ -1,4 +1,4 @@
-"""The command line: gruel mirror and gruel pair (capbank, tile and check come in later steps).
+"""The command line: gruel mirror, pair and capbank (tile and check come in later steps).
 
 Bad input gets one line on stderr naming the argument and what was expected, exit status 2, and no
 output folder is made or changed.
@@ -20,7 +20,7 @@ from . import netlist, report
 from .devices import GeometryError, Shapes, write_gds
 from .pattern import DUMMY, INPUT, PatternError, check_centroid, check_equal_counts, check_ratio, parse, parse_ratio
 from .sky130 import GRID, MODELS, Model
-from .tiler import ArraySpec, GroupNets, tile
+from .tiler import ArraySpec, GroupNets, tile, tile_caps
 
 GUARDS = {"ptap": ("tap", "nmos"), "nwell": ("tap", "pmos")}
 
@@ -191,6 +191,53 @@ def pair(args: argparse.Namespace, argv: list[str]) -> int:
     return _finish(command, folder, name, spec, ports, devices, header, {a: "pair", b: "pair"})
 
 
+SHIELDS = ("met2",)
+SHIELD_MARGIN_NM = 1000  # the shield covers every capm with this margin (architecture: gruel check, rule 3)
+
+
+def capbank(args: argparse.Namespace, argv: list[str]) -> int:
+    model, w, l = parse_unit(args.unit)
+    if model.kind != "mim":
+        raise InputError(f"--unit: {model.name} is not a capacitor; expected cap_mim_m3_1")
+    if args.count < 1:
+        raise InputError(f"--count: {args.count}; expected a whole number of 1 or more")
+    if args.shield is not None and args.shield not in SHIELDS:
+        raise InputError(f"--shield: unknown shield layer {args.shield!r}; expected {' or '.join(SHIELDS)}")
+    folder, name = out_dir(args.o, "capbank")
+    sh, pl = tile_caps(w, l, args.count, args.shield)
+    tops = [f"T{i}" for i in range(args.count)]
+    ports = tops + ["B"] + (["SH"] if args.shield else [])
+    for net in tops:
+        p = next(u for u in pl.units if u["group"] == net)
+        x, y = int(p["x"]), int(p["y"])
+        sh.label("met4", net, x - x % GRID, y - y % GRID)
+    x0, y0, x1, y1 = pl.plates["B"]
+    sh.label("met3", "B", x0 + 500, y0 + 500)  # in the plate's margin, off every capm
+    shields = []
+    if args.shield:
+        s = pl.plates["SH"]
+        sh.label(args.shield, "SH", s[0] + 250, s[1] + 250)  # in the shield's margin, off the bottom plate
+        cov = min(min(u["x"] - w / 2 - s[0], s[2] - u["x"] - w / 2, u["y"] - l / 2 - s[1], s[3] - u["y"] - l / 2)
+                  for u in pl.units)
+        if cov < SHIELD_MARGIN_NM:
+            raise GeometryError(f"the shield covers the capm by {cov} nm, under {SHIELD_MARGIN_NM} nm")
+        shields.append({"kind": "plane", "layer": args.shield, "net": "SH", "covers": tops,
+                        "margin_um": SHIELD_MARGIN_NM / 1000, "box_um": [round(v / 1000, 4) for v in s]})
+    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
+    devices = [netlist.Device(f"C{i}", (f"T{i}", "B"), model.spice, size) for i in range(args.count)]
+    command = _command("capbank", argv)
+    header = [f"{name}: {args.count} {model.name} units, written by gruel's netlister from", f"  {command}",
+              "Each unit: top plate (capm, via3, met4) first, then the common met3 bottom plate B."
+              + (" SH is the met2 shield under the bank; no device joins it." if args.shield else "")]
+    spice = netlist.subckt(name, ports, devices, header)
+    unit = {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))}
+    rep = report.build(name, command, unit, pl, {t: "unit" for t in tops}, [], shields, ports, common_centroid=False)
+    write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
+                          f"{name}.placement.txt": report.to_text(rep)},
+                 {f"{name}.gds": lambda p: write_gds(sh, name, p)})
+    return 0
+
+
 def _ring_record(ring, groups) -> dict:
     return {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": list(groups) + [DUMMY],
             "inner_um": [round(v / 1000, 4) for v in ring.inner], "width_um": round(ring.width / 1000, 4)}
@@ -238,6 +285,12 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--guard", required=True, help="guard ring: nwell (around a pMOS array) or ptap (around an nMOS array)")
     p.add_argument("-o", help="output folder; its name is the cell name (default build/pair)")
     p.set_defaults(func=pair)
+    c = sub.add_parser("capbank", help="a bank of MIM capacitor units", description="Draw a bank of MIM units on one bottom plate, with a shield under it.")
+    c.add_argument("--unit", required=True, help="capacitor and size in um, e.g. cap_mim_m3_1:w=5,l=5")
+    c.add_argument("--count", type=_whole, required=True, help="number of units, each its own top plate T0, T1, ...")
+    c.add_argument("--shield", help="shield layer under the bank: met2")
+    c.add_argument("-o", help="output folder; its name is the cell name (default build/capbank)")
+    c.set_defaults(func=capbank)
     return ap
 
 

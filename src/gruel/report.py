@@ -21,7 +21,8 @@ def _um(v: Fraction | int) -> float:
 
 
 def build(cell: str, command: str, unit: dict, placement, roles: dict[str, str], guards: list[dict],
-          shields: list[dict], ports: list[str]) -> dict:
+          shields: list[dict], ports: list[str], common_centroid: bool = True) -> dict:
+    """common_centroid: the groups are meant to share the array's centre (False for a bank of single units)."""
     units = [{"row": p["row"], "col": p["col"], "group": p["group"], "x_um": _um(p["x"]), "y_um": _um(p["y"])}
              for p in placement.units]
     by_group: dict[str, list] = {}
@@ -43,6 +44,7 @@ def build(cell: str, command: str, unit: dict, placement, roles: dict[str, str],
         "rows": max(p["row"] for p in placement.units) + 1,
         "cols": max(p["col"] for p in placement.units) + 1,
         "centre_um": [_um(placement.centre[0]), _um(placement.centre[1])],
+        "common_centroid": common_centroid,
         "groups": groups,
         "dummies": ndum,
         "units": units,
@@ -57,7 +59,8 @@ def to_text(rep: dict) -> str:
     out = [f"placement of {rep['cell']} (gruel {rep['format']})", f"command: {rep['command']}",
            f"unit: {rep['unit']['device']} w = {rep['unit']['w_um']} um, l = {rep['unit']['l_um']} um",
            f"grid: {rep['rows']} rows x {rep['cols']} columns, pitch x = {rep['pitch_um'][0]} um, y = {rep['pitch_um'][1]} um",
-           f"array centre: ({rep['centre_um'][0]:.4f}, {rep['centre_um'][1]:.4f}) um", "",
+           f"array centre: ({rep['centre_um'][0]:.4f}, {rep['centre_um'][1]:.4f}) um"
+           + ("" if rep["common_centroid"] else " (the units are separate groups; no common centroid is asked for)"), "",
            "group  role     count  centroid x (um)  centroid y (um)"]
     for g, d in rep["groups"].items():
         out.append(f"{g:<6} {d['role']:<8} {d['count']:>5}  {d['centroid_um'][0]:>15.4f}  {d['centroid_um'][1]:>15.4f}")
@@ -71,7 +74,8 @@ def to_text(rep: dict) -> str:
         out.append("guard: none asked for")
     if rep["shields"]:
         for s in rep["shields"]:
-            out.append(f"shield: {s['kind']} on {s['layer']}, net {s['net']}, covers {', '.join(s['covers'])}")
+            out.append(f"shield: {s['kind']} on {s['layer']}, net {s['net']}, covers {', '.join(s['covers'])} "
+                       f"with at least {s['margin_um']} um margin, box {s['box_um']} um")
     else:
         out.append("shield: none asked for")
     out.append(f"ports: {' '.join(rep['ports'])}")

@@ -135,6 +135,21 @@ RULES = {
     "m2_width": _r("m2.1", 140, "min. m2 width", "klayout"),
     "m2_space": _r("m2.2", 140, "min. m2 spacing", "klayout"),
     "m2_area": _r("m2.6", 67600, "min. m2 area, in nm2 x 1000 (0.0676 um2)", "klayout"),
+    # via2, met3, via3, met4 and the MIM capacitor (capm on met3, via3 to a met4 top plate)
+    "m3_width": _r("m3.1", 300, "min. m3 width", "klayout"),
+    "m3_space": _r("m3.2", 300, "min. m3 spacing", "klayout"),
+    "via3_size": _r("via3.1_a", 200, "width of via3 (via3.1_b: also its maximum)", "klayout"),
+    "via3_space": _r("via3.2", 200, "min. via3 spacing", "klayout"),
+    "m3_enc_via3": _r("via3.4", 60, "min. m3 enclosure of via3", "klayout"),
+    "m4_enc_via3": _r("m4.3", 65, "min. m4 enclosure of via3", "klayout"),
+    "m4_width": _r("m4.1", 300, "min. m4 width", "klayout"),
+    "m4_space": _r("m4.2", 300, "min. m4 spacing", "klayout"),
+    "capm_width": _r("capm.1", 1000, "min. capm width", "klayout"),
+    "capm_space": _r("capm.2a", 840, "min. capm spacing", "klayout"),
+    "m3_enc_capm": _r("capm.3", 140, "min. m3 enclosure of capm", "klayout"),
+    "capm_enc_via3": _r("capm.4", 140, "min. capm enclosure of via3", "klayout"),
+    "capm_m3_space": _r("capm.11", 500, "min. spacing of capm and met3 not overlapping capm", "klayout"),
+    "capm_other_m3_space": _r("capm.11", 1340, "MiM cap spacing to unrelated metal3", "magic"),
     # latch-up (Magic's full rules)
     "lu_ptap_dist": _r("LU.2", 15000, "n-diffusion distance to a p-tap must be under this", "magic"),
     "lu_ntap_dist": _r("LU.3", 15000, "p-diffusion distance to an n-tap must be under this", "magic"),
@@ -159,9 +174,12 @@ class Model:
     l_max: float
 
 
-# Size ranges read from the lmin/lmax/wmin/wmax of the model bins in
+# MOS size ranges read from the lmin/lmax/wmin/wmax of the model bins in
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
 MODELS = {
     "nfet_01v8_lvt": Model("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 0.42, 1000.0, 0.15, 20.0),
     "pfet_01v8_lvt": Model("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 0.42, 1000.0, 0.35, 20.0),
+    # the MIM capacitor: w and l of the capm plate, from 2 to 30 um as the kit's device generator
+    # ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults) allows
+    "cap_mim_m3_1": Model("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "mim", 2.0, 30.0, 2.0, 30.0),
 }

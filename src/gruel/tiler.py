@@ -55,6 +55,7 @@ class Placement:
     rings: list[Ring] = field(default_factory=list)
     bbox: tuple[int, int, int, int] = (0, 0, 0, 0)
     verticals: dict[str, tuple[int, int, int, int]] = field(default_factory=dict)
+    plates: dict[str, tuple[int, int, int, int]] = field(default_factory=dict)  # bottom plate, shield
 
 
 TRUNK_W = max(rule("via_size") + 2 * rule("m1_enc_via"), rule("mcon_size") + 2 * rule("m1_enc_mcon"))
@@ -229,3 +230,52 @@ def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
 
 def unit_geometry(spec: ArraySpec) -> MosUnit:
     return mos_unit(spec.w, spec.l, spec.model.kind)
+
+
+# ---------------------------------------------------------------------------------------------
+# MIM capacitor banks
+
+CAP_MARGIN = 1000  # met3 bottom plate beyond the capm on every side (the same for every unit)
+SHIELD_OVER = 500  # met2 shield beyond the bottom plate on every side
+
+
+def tile_caps(w: int, l: int, count: int, shield: str | None) -> tuple[Shapes, Placement]:
+    """`count` MIM units on a grid as square as it goes, one met3 bottom plate, one met2 shield under all."""
+    import math
+
+    from .devices import cut_row
+
+    sh = Shapes()
+    cols = math.ceil(math.sqrt(count))
+    rows = math.ceil(count / cols)
+    gap = _up(max(rule("capm_space"), rule("m4_space")))
+    px, py = w + gap, l + gap
+    pl = Placement(pitch=(px, py))
+    v3 = rule("via3_size")
+    xs = cut_row(0, w, v3, rule("via3_space"), rule("capm_enc_via3"))
+    ys = cut_row(0, l, v3, rule("via3_space"), rule("capm_enc_via3"))
+    for i in range(count):
+        r, c = divmod(i, cols)
+        ox, oy = c * px, r * py
+        sh.box("capm", ox, oy, ox + w, oy + l)
+        sh.box("met4", ox, oy, ox + w, oy + l)  # the top plate: capm.4 and m4.3 hold at the via3 array's edge
+        for x in xs:
+            for y in ys:
+                sh.box("via3", ox + x, oy + y, ox + x + v3, oy + y + v3)
+        pl.units.append({"row": r, "col": c, "group": f"T{i}", "x": Fraction(2 * ox + w, 2), "y": Fraction(2 * oy + l, 2)})
+    x1 = (cols - 1) * px + w
+    y1 = (rows - 1) * py + l
+    plate = (-CAP_MARGIN, -CAP_MARGIN, x1 + CAP_MARGIN, y1 + CAP_MARGIN)
+    sh.box("met3", *plate)
+    pl.plates["B"] = plate
+    bbox = plate
+    if shield:
+        s = (plate[0] - SHIELD_OVER, plate[1] - SHIELD_OVER, plate[2] + SHIELD_OVER, plate[3] + SHIELD_OVER)
+        sh.box(shield, *s)
+        pl.plates["SH"] = s
+        bbox = s
+    pl.bbox = bbox
+    cx = sum(p["x"] for p in pl.units) / count
+    cy = sum(p["y"] for p in pl.units) / count
+    pl.centre = (cx, cy)
+    return sh, pl
