@@ -13,7 +13,7 @@ import shlex
 import shutil
 import sys
 import tempfile
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 from . import netlist, report
@@ -48,11 +48,10 @@ def parse_unit(text: str) -> tuple[Model, int, int]:
         k, eq, v = part.partition("=")
         if not eq or k not in ("w", "l") or k in vals:
             raise InputError(f"--unit: {part!r} in {text!r}; expected w=W and l=L once each, in um")
-        try:
-            vals[k] = Decimal(v)
-        except InvalidOperation:
-            raise InputError(f"--unit: {k}={v!r} is not a number; expected um, such as {k}=1") from None
-        if not vals[k].is_finite() or vals[k] <= 0:
+        if not re.fullmatch(r"[0-9]+(\.[0-9]+)?|\.[0-9]+", v, flags=re.ASCII):
+            raise InputError(f"--unit: {k}={v!r} is not a plain decimal number; expected um, such as {k}=1 or {k}=0.5")
+        vals[k] = Decimal(v)
+        if vals[k] <= 0:
             raise InputError(f"--unit: {k}={v}; expected a size above 0 um")
     if set(vals) != {"w", "l"}:
         raise InputError(f"--unit: {text!r}; expected both w and l")
@@ -78,27 +77,48 @@ def out_dir(path: str | None, command: str) -> tuple[Path, str]:
     return p, name
 
 
+def check_replaceable(folder: Path, names: list[str]) -> None:
+    """An existing output folder is replaced only if it holds nothing but gruel's own files of this cell."""
+    if folder.is_symlink() or (folder.exists() and not folder.is_dir()):
+        raise InputError(f"-o: {folder} exists and is not a folder; expected a new folder or one gruel wrote")
+    if folder.is_dir():
+        foreign = sorted(p.name for p in folder.iterdir() if p.name not in names)
+        if foreign:
+            raise InputError(f"-o: {folder} holds files gruel did not write ({', '.join(foreign[:3])}); "
+                             f"expected a new folder or one that holds only {', '.join(names)}")
+
+
 def write_atomic(folder: Path, files: dict[str, bytes | str], writers: dict | None = None) -> None:
-    """Write all files into a fresh temporary folder beside `folder`, then put it in place in one step."""
+    """Write all files into a fresh temporary folder beside `folder`, then put it in place in one step.
+
+    An earlier folder of the same cell is moved aside first and put back if the last step fails.
+    """
+    check_replaceable(folder, list(files) + list(writers or {}))
     folder.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix=f".{folder.name}.", dir=folder.parent))
+    mask = os.umask(0)
+    os.umask(mask)
+    old = None
     try:
+        os.chmod(tmp, 0o777 & ~mask)  # as mkdir would make it
         for fname, data in files.items():
             mode = "wb" if isinstance(data, bytes) else "w"
             with open(tmp / fname, mode) as f:
                 f.write(data)
         for fname, fn in (writers or {}).items():
             fn(tmp / fname)
-        old = None
         if folder.exists():
             old = Path(tempfile.mkdtemp(prefix=f".{folder.name}.old.", dir=folder.parent))
             os.rename(folder, old / folder.name)
         os.rename(tmp, folder)
-        if old is not None:
-            shutil.rmtree(old)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
+        if old is not None and not folder.exists():
+            os.rename(old / folder.name, folder)
+            shutil.rmtree(old, ignore_errors=True)
         raise
+    if old is not None:
+        shutil.rmtree(old)
 
 
 def _check_guard(guard: str, model: Model) -> None:
@@ -302,6 +322,11 @@ def _whole(text: str) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
+    for a in argv:
+        if any(ord(ch) < 32 or ord(ch) == 127 for ch in a):
+            shown = a.encode("unicode_escape").decode("ascii")
+            sys.stderr.write(f"gruel: error: argument {shown!r} holds a control character; expected printable text\n")
+            return 2
     ap = build_parser()
     args = ap.parse_args(argv)
     try:

@@ -8,6 +8,7 @@
 
 from __future__ import annotations
 
+import re
 import string
 from dataclasses import dataclass
 from fractions import Fraction
@@ -90,11 +91,9 @@ def parse(text: str, rows: int = 1, dummies: int = 0, inner_d: bool = True) -> G
 def parse_ratio(text: str) -> list[int]:
     """'1:8' -> [1, 8]."""
     parts = text.split(":")
-    try:
-        terms = [int(p) for p in parts]
-    except ValueError:
-        terms = []
-    if len(terms) < 2 or any(t < 1 for t in terms) or any(not p.isdigit() for p in parts):
+    ascii_whole = all(re.fullmatch(r"[0-9]+", p, flags=re.ASCII) for p in parts)
+    terms = [int(p) for p in parts] if ascii_whole else []
+    if len(terms) < 2 or any(t < 1 for t in terms):
         raise PatternError(f"--ratio: {text!r}; expected whole numbers of 1 or more joined by ':', such as 1:8")
     return terms
 
