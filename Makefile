@@ -1,7 +1,7 @@
 # gruel: the exact commands that build the example arrays and run the sign-off.
 #   make            set-up (venv) and build the example arrays (the main job)
-#   make test       set-up, pytest, build, the sign-off of every design, then the pending list
-#   make check-mir8 build mir8 and run its sign-off (signoff run signoff/mir8.toml)
+#   make test       set-up, pytest, then for every design: build, gruel check, signoff run; then the pending list
+#   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml)
 
 SHELL := /bin/bash
 PYTHON_BASE ?= python3.11
@@ -9,6 +9,8 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+# gruel runs from ./src, so a copy of the project (as the sign-off's planted faults make) runs its own code
+export PYTHONPATH := src
 
 DESIGNS := mir8 pair capbank
 
@@ -40,15 +42,17 @@ build/capbank/capbank.gds: $(VENV)/.done $(SRC)
 pytest: $(VENV)/.done
 	python -m pytest -q
 
-# The sign-off of one design; the verdict is its last line (only SIGNOFF PASS is signed off).
+# gruel's own layout check, then the sign-off of one design; the verdict is the last line (only SIGNOFF PASS is signed off).
 .SECONDEXPANSION:
 check-%: build/$$*/$$*.gds
+	gruel check build/$*
 	signoff run signoff/$*.toml
 
 test: pytest
 	@set -o pipefail; status=0; \
 	for d in $(DESIGNS); do \
 	  $(MAKE) --no-print-directory build/$$d/$$d.gds || status=1; \
+	  gruel check build/$$d || status=1; \
 	  /usr/bin/time -f "time: signoff run signoff/$$d.toml: %e s wall, %U s user + %S s sys CPU" \
 	    signoff run signoff/$$d.toml || status=1; \
 	done; \

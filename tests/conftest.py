@@ -44,3 +44,102 @@ def mir8(tmp_path_factory):
     assert res.returncode == 0, res.stderr
     folder = base / "build" / "mir8"
     return folder, json.loads((folder / "mir8.placement.json").read_text())
+
+
+# The step-2 and step-3 commands (architecture: Commands), with -o relative to the working folder.
+GOOD_PAIR = ["pair", "--unit", "pfet_01v8_lvt:w=4,l=0.5", "--pattern", "ABBA/BAAB", "--dummies", "1",
+             "--guard", "nwell", "-o", "build/pair"]
+GOOD_CAPBANK = ["capbank", "--unit", "cap_mim_m3_1:w=5,l=5", "--count", "4", "--shield", "met2",
+                "-o", "build/capbank"]
+
+
+def build_good(tmp_path_factory, argv: list[str]):
+    """One good build by python -m gruel in its own temporary folder: (folder, placement report)."""
+    import subprocess
+    import sys
+
+    name = Path(argv[-1]).name
+    base = tmp_path_factory.mktemp(name)
+    folder = base / "build" / name
+    res = subprocess.run([sys.executable, "-m", "gruel", *argv[:-1], str(folder)], capture_output=True, text=True,
+                         timeout=60)
+    assert res.returncode == 0, res.stderr
+    return folder, json.loads((folder / f"{name}.placement.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    """The good pair build (GOOD_PAIR), once a module: (folder, placement report)."""
+    return build_good(tmp_path_factory, GOOD_PAIR)
+
+
+@pytest.fixture(scope="module")
+def capbank(tmp_path_factory):
+    """The good capbank build (GOOD_CAPBANK), once a module: (folder, placement report)."""
+    return build_good(tmp_path_factory, GOOD_CAPBANK)
+
+
+def read_bad_cases(fname: str) -> list:
+    """A bad-input case file as mirror_bad_input.txt: 'CHANGES | ARGUMENT' a line after the first line."""
+    import shlex
+
+    rows = []
+    for line in (CASES / fname).read_text().splitlines()[1:]:
+        if line.strip() and not line.startswith("#"):
+            changes, arg = (s.strip() for s in line.rsplit("|", 1))
+            rows.append(pytest.param(arg, shlex.split(changes), id=changes))
+    return rows
+
+
+def apply_changes(good: list[str], changes: list[str]) -> list[str]:
+    """The good command with each flag's value replaced (or the flag dropped for <none>, added if absent)."""
+    argv = list(good)
+    for flag, value in zip(changes[::2], changes[1::2]):
+        i = argv.index(flag) if flag in argv else None
+        if value == "<none>":
+            if i is not None:
+                del argv[i:i + 2]
+        elif i is None:
+            argv += [flag, value]
+        else:
+            argv[i + 1] = value
+    return argv
+
+
+def gds_layers(folder: Path, name: str):
+    """(layout, top cell, region of a GDS layer/datatype) of a built folder's NAME.gds."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(folder / f"{name}.gds"))
+    top = ly.top_cell()
+
+    def region(layer: int, datatype: int):
+        li = ly.find_layer(layer, datatype)
+        return kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li))
+
+    return ly, top, region
+
+
+def labels(ly, top) -> list[tuple[int, int, str, int, int]]:
+    """Every text in the top cell: (layer, datatype, string, x, y), in nm."""
+    out = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in top.shapes(li).each():
+            if s.is_text():
+                p = s.text.trans.disp
+                out.append((info.layer, info.datatype, s.text.string, p.x, p.y))
+    return out
+
+
+def off_grid_points(ly, grid_nm: int = 5) -> list:
+    """Every vertex or text origin off the grid, as (layer, x, y); and the count of points looked at."""
+    bad, n = [], 0
+    for li in ly.layer_indexes():
+        for cell in ly.each_cell():
+            for s in cell.shapes(li).each():
+                pts = [s.text.trans.disp] if s.is_text() else list(s.polygon.each_point_hull())
+                n += len(pts)
+                bad += [(str(ly.get_info(li)), p.x, p.y) for p in pts if p.x % grid_nm or p.y % grid_nm]
+    return bad, n

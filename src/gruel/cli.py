@@ -1,4 +1,4 @@
-"""The command line: gruel mirror, pair and capbank (tile and check come in later steps).
+"""The command line: gruel mirror, pair, capbank and check (tile comes in a later step).
 
 Bad input gets one line on stderr naming the argument and what was expected, exit status 2, and no
 output folder is made or changed.
@@ -189,6 +189,8 @@ def mirror(args: argparse.Namespace, argv: list[str]) -> int:
 
 def pair(args: argparse.Namespace, argv: list[str]) -> int:
     model, w, l = parse_unit(args.unit)
+    if model.kind not in ("nmos", "pmos"):
+        raise InputError(f"--unit: {model.name} is not a transistor; expected pfet_01v8_lvt or nfet_01v8_lvt")
     _check_guard(args.guard, model)
     folder, name = out_dir(args.o, "pair")
     grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=False)
@@ -311,7 +313,18 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--shield", help="shield layer under the bank: met2")
     c.add_argument("-o", help="output folder; its name is the cell name (default build/capbank)")
     c.set_defaults(func=capbank)
+    k = sub.add_parser("check", help="gruel's own layout checks of a built folder",
+                       description="Check DIR/NAME.gds against DIR/NAME.placement.json and DIR/NAME.spice: "
+                                   "pattern, guard, shield, ports. Exit 0 PASS, 1 FAIL, 2 bad or disagreeing input.")
+    k.add_argument("dir", metavar="DIR", help="a folder built by gruel; its name is the cell name")
+    k.set_defaults(func=check)
     return ap
+
+
+def check(args: argparse.Namespace, argv: list[str]) -> int:
+    from .check import run
+
+    return run(args.dir)
 
 
 def _whole(text: str) -> int:

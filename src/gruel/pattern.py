@@ -120,10 +120,10 @@ def check_equal_counts(grid: Grid) -> None:
     groups = grid.groups()
     counts = {g: grid.count(g) for g in groups}
     if len(groups) != 2:
-        raise PatternError(f"--pattern: {len(groups)} groups ({', '.join(groups)}); expected two, A and B")
+        raise PatternError(f"--pattern: {len(groups)} group{'s' if len(groups) != 1 else ''} ({', '.join(groups)}); expected two groups, such as A and B")
     a, b = groups
     if counts[a] != counts[b]:
-        raise PatternError(f"--pattern: {counts[a]} units of {a} and {counts[b]} of {b}; expected equal counts")
+        raise PatternError(f"--pattern: {counts[a]} unit{'s' if counts[a] != 1 else ''} of {a} and {counts[b]} of {b}; expected equal counts")
 
 
 def _label(g: str) -> str:

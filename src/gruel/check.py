@@ -1,0 +1,647 @@
+"""gruel check DIR: gruel's own layout checks of a built folder (architecture: gruel check).
+
+NAME is the folder's name. The check reads DIR/NAME.gds (klayout.db), DIR/NAME.placement.json and
+DIR/NAME.spice, and prints one line a check, or one line a recorded ring or shield:
+
+| check | PASS when |
+|---|---|
+| pattern | each recorded unit has a drawn gate (poly AND diff; capm for a MIM bank) centred on it to 1 nm in x and y; every drawn gate is recorded; each group's centroid and the array centre agree with the report to 1 nm; with common_centroid, every group's centroid is the array centre to 1 nm |
+| guard | each recorded ring is one tap loop (one merged polygon, one hole) over its recorded place, under its implant (psdm for ptap, nsdm for nwell) and outside (ptap) or inside (nwell) the n-well, with licon and mcon on it and a closed met1 loop over it; the gates of its groups lie in the hole; its met1 carries a label of its net |
+| shield | each recorded shield is one piece of its layer with no hole, covers every capm of its groups by margin_um on every side, and carries a label of its net on that layer |
+| ports | every port of `.subckt NAME` in NAME.spice has a text label on a label layer (sky130.LABELS) lying on a shape of that metal |
+
+A kind the report records none of prints `PASS <check>: nothing recorded, nothing checked`.
+Exit status: 0 when every line is PASS; 1 on any FAIL; 2 when a file is missing or unreadable, a
+report section is missing or malformed, or the report, the GDS and the netlist disagree (the report's
+cell is not the GDS top cell, a recorded unit has no drawn device at its place, a ring or shield
+carries only another net's label, the netlist's ports are not the report's). Exit 2 prints one line
+on stderr. A crash of the check is exit 2, never a pass.
+"""
+
+from __future__ import annotations
+
+import json
+import sys
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from .pattern import DUMMY
+from .report import FORMAT
+from .sky130 import LABELS, LAYERS, MODELS
+
+TOL_NM = Fraction(1)  # pattern: unit centres and centroids agree to 1 nm in x and y
+DBU_UM = 0.001
+RING_KINDS = {"ptap": ("psdm", False), "nwell": ("nsdm", True)}  # kind -> (implant, inside the n-well)
+SHIELD_KINDS = ("plane",)
+SECTIONS = ("format", "cell", "command", "unit", "pitch_um", "rows", "cols", "centre_um", "common_centroid", "groups",
+            "dummies", "units", "guards", "shields", "ports", "bbox_um")
+SEARCH_NM = 100_000  # the largest shield margin the PASS line measures (100 um)
+
+
+class InputFault(Exception):
+    """A missing or unreadable file, or files that disagree: exit 2."""
+
+
+# ---------------------------------------------------------------------------------------------
+# formatting (um, from exact nm)
+
+def _u(v) -> str:
+    s = f"{float(Fraction(v)) / 1000:.4f}".rstrip("0").rstrip(".")
+    return "0" if s == "-0" else s
+
+
+def _pt(x, y) -> str:
+    return f"({_u(x)}, {_u(y)}) um"
+
+
+def _box(b) -> str:
+    return f"({_u(b.left)}, {_u(b.bottom)}; {_u(b.right)}, {_u(b.top)}) um"
+
+
+def _boxes(region, most: int = 3) -> str:
+    bs = [p.bbox() for p in region.merged().each()]
+    bs.sort(key=lambda b: (b.left, b.bottom))
+    text = ", ".join(_box(b) for b in bs[:most])
+    return text + (f" and {len(bs) - most} more" if len(bs) > most else "")
+
+
+def _join(items: list[str], most: int = 4) -> str:
+    return "; ".join(items[:most]) + (f"; and {len(items) - most} more" if len(items) > most else "")
+
+
+# ---------------------------------------------------------------------------------------------
+# the report: every section the checks read, with its type
+
+def _nm(v, where: str) -> Fraction:
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise InputFault(f"report: {where} is {v!r}; expected a number in um")
+    return Fraction(str(v)) * 1000
+
+
+def _key(d, key: str, where: str):
+    if not isinstance(d, dict):
+        raise InputFault(f"report: {where} is not a table")
+    if key not in d:
+        raise InputFault(f"report: {where} has no {key!r}")
+    return d[key]
+
+
+def _str(d, key: str, where: str) -> str:
+    v = _key(d, key, where)
+    if not isinstance(v, str) or not v:
+        raise InputFault(f"report: {where}.{key} is {v!r}; expected a name")
+    return v
+
+
+def _list(d, key: str, where: str) -> list:
+    v = _key(d, key, where)
+    if not isinstance(v, list):
+        raise InputFault(f"report: {where}.{key} is {v!r}; expected a list")
+    return v
+
+
+def _names(d, key: str, where: str) -> list[str]:
+    v = _list(d, key, where)
+    if not all(isinstance(s, str) and s for s in v):
+        raise InputFault(f"report: {where}.{key} is {v!r}; expected a list of names")
+    return v
+
+
+def _coords(d, key: str, where: str, n: int) -> list[Fraction]:
+    v = _list(d, key, where)
+    if len(v) != n:
+        raise InputFault(f"report: {where}.{key} is {v!r}; expected {n} numbers in um")
+    return [_nm(x, f"{where}.{key}") for x in v]
+
+
+def _int(d, key: str, where: str) -> int:
+    v = _key(d, key, where)
+    if isinstance(v, bool) or not isinstance(v, int) or v < 0:
+        raise InputFault(f"report: {where}.{key} is {v!r}; expected a whole number")
+    return v
+
+
+@dataclass
+class Unit:
+    row: int
+    col: int
+    group: str
+    x: Fraction  # nm
+    y: Fraction
+
+    @property
+    def name(self) -> str:
+        return f"unit row {self.row} col {self.col} ({self.group})"
+
+
+@dataclass
+class Ring:
+    kind: str
+    layer: str
+    net: str
+    encloses: list[str]
+    inner: list[Fraction]
+    width: Fraction
+
+
+@dataclass
+class Shield:
+    kind: str
+    layer: str
+    net: str
+    covers: list[str]
+    margin: Fraction
+    box: list[Fraction]
+
+
+@dataclass
+class Report:
+    cell: str
+    device: str
+    units: list[Unit]
+    groups: dict[str, tuple[Fraction, Fraction]]  # recorded centroids, nm
+    centre: tuple[Fraction, Fraction]
+    common: bool
+    guards: list[Ring]
+    shields: list[Shield]
+    ports: list[str]
+
+
+def read_report(path: Path) -> Report:
+    try:
+        rep = json.loads(path.read_text())
+    except OSError as e:
+        raise InputFault(f"{path}: can't be read ({e.strerror})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise InputFault(f"{path}: not JSON ({e})") from None
+    for k in SECTIONS:  # every section the format writes, read here or not
+        _key(rep, k, "the report")
+    fmt = _key(rep, "format", "the report")
+    if fmt != FORMAT:
+        raise InputFault(f"report: format {fmt!r}; expected {FORMAT!r}")
+    cell = _str(rep, "cell", "the report")
+    device = _str(_key(rep, "unit", "the report"), "device", "unit")
+    if device not in MODELS:
+        raise InputFault(f"report: unit.device {device!r}; expected one of {', '.join(MODELS)}")
+    units = []
+    for i, u in enumerate(_list(rep, "units", "the report")):
+        w = f"units[{i}]"
+        units.append(Unit(_int(u, "row", w), _int(u, "col", w), _str(u, "group", w),
+                          _nm(_key(u, "x_um", w), f"{w}.x_um"), _nm(_key(u, "y_um", w), f"{w}.y_um")))
+    if not units:
+        raise InputFault("report: units is empty; expected the placed units")
+    groups = {}
+    gsec = _key(rep, "groups", "the report")
+    if not isinstance(gsec, dict):
+        raise InputFault("report: groups is not a table")
+    for g, d in gsec.items():
+        c = _coords(d, "centroid_um", f"groups.{g}", 2)
+        groups[g] = (c[0], c[1])
+        n = _int(d, "count", f"groups.{g}")
+        drawn = sum(1 for u in units if u.group == g)
+        if n != drawn:
+            raise InputFault(f"report: groups.{g}.count is {n}, but {drawn} units of {g} are listed")
+    listed = {u.group for u in units if u.group != DUMMY}
+    if listed != set(groups):
+        raise InputFault(f"report: units name groups {', '.join(sorted(listed))}; groups lists {', '.join(sorted(groups))}")
+    ndum = _int(rep, "dummies", "the report")
+    if ndum != sum(1 for u in units if u.group == DUMMY):
+        raise InputFault(f"report: dummies is {ndum}, but {sum(1 for u in units if u.group == DUMMY)} dummy units are listed")
+    c = _coords(rep, "centre_um", "the report", 2)
+    common = _key(rep, "common_centroid", "the report")
+    if not isinstance(common, bool):
+        raise InputFault(f"report: common_centroid is {common!r}; expected true or false")
+    known = set(groups) | {DUMMY}
+    guards = []
+    for i, r in enumerate(_list(rep, "guards", "the report")):
+        w = f"guards[{i}]"
+        kind, layer = _str(r, "kind", w), _str(r, "layer", w)
+        if kind not in RING_KINDS:
+            raise InputFault(f"report: {w}.kind {kind!r}; expected {' or '.join(RING_KINDS)}")
+        if layer != "tap":
+            raise InputFault(f"report: {w}.layer {layer!r}; expected tap")
+        ring = Ring(kind, layer, _str(r, "net", w), _names(r, "encloses", w), _coords(r, "inner_um", w, 4),
+                    _nm(_key(r, "width_um", w), f"{w}.width_um"))
+        if ring.width <= 0 or ring.inner[2] <= ring.inner[0] or ring.inner[3] <= ring.inner[1]:
+            raise InputFault(f"report: {w} has an empty inner box or width")
+        for g in ring.encloses:
+            if g not in known:
+                raise InputFault(f"report: {w} encloses group {g}, which no unit has")
+        guards.append(ring)
+    shields = []
+    for i, s in enumerate(_list(rep, "shields", "the report")):
+        w = f"shields[{i}]"
+        kind, layer = _str(s, "kind", w), _str(s, "layer", w)
+        if kind not in SHIELD_KINDS:
+            raise InputFault(f"report: {w}.kind {kind!r}; expected {' or '.join(SHIELD_KINDS)}")
+        if layer not in LABELS or layer not in LAYERS:
+            raise InputFault(f"report: {w}.layer {layer!r}; expected one of {', '.join(LABELS)}")
+        sh = Shield(kind, layer, _str(s, "net", w), _names(s, "covers", w),
+                    _nm(_key(s, "margin_um", w), f"{w}.margin_um"), _coords(s, "box_um", w, 4))
+        if sh.margin < 0:
+            raise InputFault(f"report: {w}.margin_um is under 0")
+        for g in sh.covers:
+            if g not in groups:
+                raise InputFault(f"report: {w} covers group {g}, which no unit has")
+        shields.append(sh)
+    ports = _names(rep, "ports", "the report")
+    return Report(cell, device, units, groups, (c[0], c[1]), common, guards, shields, ports)
+
+
+def read_ports(path: Path, name: str) -> list[str]:
+    """The ports of `.subckt NAME` (with its '+' continuation lines)."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as e:
+        raise InputFault(f"{path}: can't be read ({e.strerror})") from None
+    except UnicodeDecodeError as e:
+        raise InputFault(f"{path}: not text ({e})") from None
+    found = None
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            if found is not None:
+                raise InputFault(f"{path}: two .subckt {name} lines")
+            words = tok[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            found = [w for w in words if "=" not in w and w.lower() != "params:"]
+    if found is None:
+        raise InputFault(f"{path}: no .subckt {name} line")
+    return found
+
+
+# ---------------------------------------------------------------------------------------------
+# the layout
+
+class Gds:
+    def __init__(self, path: Path, name: str):
+        import klayout.db as kdb
+
+        self.kdb = kdb
+        ly = kdb.Layout()
+        try:
+            ly.read(str(path))
+        except Exception as e:  # klayout raises RuntimeError on a file it can't read
+            raise InputFault(f"{path}: not a readable GDS ({str(e).splitlines()[0] if str(e) else type(e).__name__})") from None
+        if abs(ly.dbu - DBU_UM) > 1e-12:
+            raise InputFault(f"{path}: database unit {ly.dbu} um; expected {DBU_UM} um")
+        tops = [c.name for c in ly.top_cells()]
+        if tops != [name]:
+            raise InputFault(f"{path}: top cells {', '.join(tops) or 'none'}; expected one top cell {name}")
+        self.ly = ly
+        self.top = ly.top_cell()
+        self._cache: dict = {}
+
+    def region(self, layer: str):
+        if layer not in self._cache:
+            spec = LAYERS[layer]
+            li = self.ly.find_layer(spec.layer, spec.datatype)
+            r = self.kdb.Region() if li is None else self.kdb.Region(self.top.begin_shapes_rec(li))
+            self._cache[layer] = r.merged()
+        return self._cache[layer]
+
+    def texts(self, layer: str) -> list[tuple[str, int, int]]:
+        """Labels on the label layer of a metal: (text, x, y) in nm."""
+        spec = LABELS[layer]
+        li = self.ly.find_layer(spec.layer, spec.datatype)
+        if li is None:
+            return []
+        out = []
+        it = self.top.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                t = s.text.transformed(it.trans())
+                out.append((t.string, t.x, t.y))
+            it.next()
+        return out
+
+    def box_region(self, b):
+        return self.kdb.Region(self.kdb.Box(*[int(round(v)) for v in b]))
+
+
+def _centroid(poly) -> tuple[Fraction, Fraction]:
+    """The area centroid of a polygon with holes, exact (nm)."""
+    a2 = sx = sy = Fraction(0)
+
+    def contour(pts, sign):
+        nonlocal a2, sx, sy
+        ca = cx = cy = 0
+        for i in range(len(pts)):
+            x0, y0 = pts[i]
+            x1, y1 = pts[(i + 1) % len(pts)]
+            cr = x0 * y1 - x1 * y0
+            ca += cr
+            cx += (x0 + x1) * cr
+            cy += (y0 + y1) * cr
+        if ca < 0:
+            ca, cx, cy = -ca, -cx, -cy
+        a2 += sign * ca
+        sx += sign * cx
+        sy += sign * cy
+
+    contour([(p.x, p.y) for p in poly.each_point_hull()], 1)
+    for h in range(poly.holes()):
+        contour([(p.x, p.y) for p in poly.each_point_hole(h)], -1)
+    return (sx / (3 * a2), sy / (3 * a2))
+
+
+def _on(poly_region, x, y) -> bool:
+    import klayout.db as kdb
+
+    p = kdb.Point(int(x), int(y))
+    return any(poly.inside(p) for poly in poly_region.each() if poly.bbox().contains(p))
+
+
+@dataclass
+class Device:
+    poly: object  # klayout.db.Polygon
+    x: Fraction
+    y: Fraction
+
+
+class Check:
+    def __init__(self, folder: Path):
+        if not folder.is_dir():
+            raise InputFault(f"{folder}: no such folder; expected a folder built by gruel")
+        self.name = folder.resolve().name
+        paths = {k: folder / f"{self.name}{k}" for k in (".gds", ".placement.json", ".spice")}
+        for p in paths.values():
+            if not p.is_file():
+                raise InputFault(f"{p}: missing")
+        self.rep = read_report(paths[".placement.json"])
+        if self.rep.cell != self.name:
+            raise InputFault(f"report: cell {self.rep.cell!r}; the folder and its files name {self.name!r}")
+        self.spice_ports = read_ports(paths[".spice"], self.name)
+        if self.spice_ports != self.rep.ports:
+            raise InputFault(f"{paths['.spice']}: ports {' '.join(self.spice_ports)}; the report lists "
+                             f"{' '.join(self.rep.ports)}")
+        self.gds = Gds(paths[".gds"], self.rep.cell)
+        self.mim = MODELS[self.rep.device].kind == "mim"
+        self.what = "capm" if self.mim else "gate"
+        if self.mim:
+            drawn = self.gds.region("capm")
+        else:
+            drawn = (self.gds.region("poly") & self.gds.region("diff")).merged()
+        self.devices = [Device(p, *_centroid(p)) for p in drawn.each()]
+        self.match: list[int] = []  # unit index -> device index
+        for u in self.rep.units:
+            hits = [i for i, d in enumerate(self.devices)
+                    if d.poly.bbox().left <= u.x <= d.poly.bbox().right and d.poly.bbox().bottom <= u.y <= d.poly.bbox().top]
+            if not hits:
+                raise InputFault(f"report and GDS disagree: {u.name} is recorded at {_pt(u.x, u.y)}, "
+                                 f"where no {self.what} is drawn")
+            self.match.append(min(hits, key=lambda i: abs(self.devices[i].x - u.x) + abs(self.devices[i].y - u.y)))
+
+    def device_region(self, groups) -> object:
+        kdb = self.gds.kdb
+        r = kdb.Region()
+        for u, i in zip(self.rep.units, self.match):
+            if u.group in groups:
+                r.insert(self.devices[i].poly)
+        return r
+
+    def labels_on(self, layer: str, shape) -> list[tuple[str, int, int]]:
+        return [t for t in self.gds.texts(layer) if _on(shape, t[1], t[2])]
+
+    def net_of(self, what: str, net: str, layer: str, shape) -> tuple[str | None, str]:
+        """(problem or None, the label's place) for a shape that should carry `net`."""
+        labels = self.labels_on(layer, shape)
+        nets = sorted({t[0] for t in labels})
+        mine = [t for t in labels if t[0] == net]
+        if not labels:
+            return f"no label on its {layer}", ""
+        if not mine:
+            t = labels[0]
+            raise InputFault(f"report and GDS disagree: {what} is recorded on net {net}; its {layer} carries "
+                             f"{', '.join(nets)} (label {t[0]} at {_pt(t[1], t[2])})")
+        if len(nets) > 1:
+            others = ", ".join(n for n in nets if n != net)
+            return f"its {layer} carries {net} and also {others}", ""
+        return None, f"label {net} at {_pt(mine[0][1], mine[0][2])}"
+
+    # --- 1. pattern
+    def pattern(self) -> list[tuple[bool, str]]:
+        rep = self.rep
+        bad = []
+        used: dict[int, Unit] = {}
+        worst = Fraction(0)
+        for u, i in zip(rep.units, self.match):
+            d = self.devices[i]
+            if i in used:
+                bad.append(f"{used[i].name} and {u.name} are recorded on one {self.what} at {_pt(d.x, d.y)}")
+            used[i] = u
+            off = max(abs(d.x - u.x), abs(d.y - u.y))
+            worst = max(worst, off)
+            if off > TOL_NM:
+                bad.append(f"{u.name} is recorded at {_pt(u.x, u.y)}; its {self.what} is centred at "
+                           f"{_pt(d.x, d.y)}, {float(off):.1f} nm off, over 1 nm")
+        for i, d in enumerate(self.devices):
+            if i not in used:
+                bad.append(f"the {self.what} centred at {_pt(d.x, d.y)} is not in the report")
+        n = len(rep.units)
+        cx = sum(self.devices[i].x for i in self.match) / n
+        cy = sum(self.devices[i].y for i in self.match) / n
+        if max(abs(cx - rep.centre[0]), abs(cy - rep.centre[1])) > TOL_NM:
+            bad.append(f"the array centre is drawn at {_pt(cx, cy)}, recorded at {_pt(*rep.centre)}, over 1 nm apart")
+        cents = {}
+        for g, (rx, ry) in rep.groups.items():
+            idx = [i for u, i in zip(rep.units, self.match) if u.group == g]
+            gx = sum(self.devices[i].x for i in idx) / len(idx)
+            gy = sum(self.devices[i].y for i in idx) / len(idx)
+            cents[g] = (gx, gy)
+            off = max(abs(gx - rx), abs(gy - ry))
+            if off > TOL_NM:
+                bad.append(f"group {g} centroid is drawn at {_pt(gx, gy)}, recorded at {_pt(rx, ry)}: "
+                           f"{float(off):.1f} nm apart, over 1 nm")
+            if rep.common:
+                off = max(abs(gx - cx), abs(gy - cy))
+                if off > TOL_NM:
+                    bad.append(f"group {g} centroid is drawn at {_pt(gx, gy)}, {float(off):.1f} nm from the "
+                               f"array centre {_pt(cx, cy)}, over 1 nm")
+        if bad:
+            return [(False, f"FAIL pattern: {_join(bad)}")]
+        gs = ", ".join(rep.groups)
+        ndum = sum(1 for u in rep.units if u.group == DUMMY)
+        what = "gates (poly and diff)" if not self.mim else "capm"
+        head = f"PASS pattern: {n} units ({ndum} dummies) on {len(self.devices)} drawn {what}, each within {float(worst):.1f} nm of its record"
+        if rep.common:
+            tail = f"centroids of {gs} at {_pt(cx, cy)}, the array centre, to 1 nm"
+        else:
+            tail = f"centroids of {gs} as recorded to 1 nm; no common centroid recorded"
+        return [(True, f"{head}; {tail}")]
+
+    # --- 2. guard
+    def guard(self) -> list[tuple[bool, str]]:
+        if not self.rep.guards:
+            return [(True, "PASS guard: nothing recorded, nothing checked")]
+        return [self._ring(r) for r in self.rep.guards]
+
+    def _ring(self, r: Ring) -> tuple[bool, str]:
+        kdb, gds = self.gds.kdb, self.gds
+        x0, y0, x1, y1 = r.inner
+        w = r.width
+        outer = (x0 - w, y0 - w, x1 + w, y1 + w)
+        place = gds.box_region(outer) - gds.box_region(r.inner)
+        what = f"{r.kind} ring {r.net}"
+        tap = gds.region("tap").interacting(place)
+        if tap.is_empty():
+            return False, f"FAIL guard: {what} is absent: no tap on its recorded place {_box(kdb.Box(*[int(round(v)) for v in outer]))}"
+        bad = []
+        gaps = place - gds.region("tap")
+        pieces = list(tap.each())
+        loop = pieces[0] if len(pieces) == 1 and pieces[0].holes() == 1 else None
+        if loop is None:
+            if gaps.is_empty():
+                bad.append(f"is not one closed tap loop ({len(pieces)} piece{'' if len(pieces) == 1 else 's'}, "
+                           f"{sum(p.holes() for p in pieces)} holes)")
+            else:
+                bad.append(f"is cut: no tap at {_boxes(gaps)}")
+            ring = place
+        else:
+            if not gaps.is_empty():
+                bad.append(f"is narrower than its {_u(w)} um: no tap at {_boxes(gaps)}")
+            ring = kdb.Region(loop)
+        implant, in_well = RING_KINDS[r.kind]
+        bare = ring - gds.region(implant)
+        if not bare.is_empty():
+            bad.append(f"has no {implant} at {_boxes(bare)}")
+        well = ring & gds.region("nwell") if not in_well else ring - gds.region("nwell")
+        if not well.is_empty():
+            bad.append(f"{'lies in' if not in_well else 'is outside'} the n-well at {_boxes(well)}")
+        nlicon = gds.region("licon").inside(ring).count()
+        nmcon = gds.region("mcon").inside(ring).count()
+        if nlicon == 0:
+            bad.append("has no licon on its tap")
+        if nmcon == 0:
+            bad.append("has no mcon on it")
+        m1 = gds.region("met1")
+        m1loop = (m1 & ring).merged()
+        m1pieces = list(m1loop.each())
+        if not (len(m1pieces) == 1 and m1pieces[0].holes() == 1):
+            missing = ring - m1
+            where = f": no met1 at {_boxes(missing)}" if not missing.is_empty() else ""
+            n = len(m1pieces)
+            bad.append(f"has no closed met1 loop over it ({n} piece{'' if n == 1 else 's'}{where})")
+        if loop is not None:
+            hole = kdb.Region(kdb.Polygon([p for p in loop.each_point_hole(0)]))
+            gates = self.device_region(r.encloses)
+            out = gates - hole
+            if not out.is_empty():
+                bad.append(f"does not enclose the {self.what}s at {_boxes(out)}")
+            ngates = gates.count()
+        labelled = ""
+        shape = m1.interacting(m1loop) if not m1loop.is_empty() else kdb.Region()
+        if not shape.is_empty():
+            problem, labelled = self.net_of(f"the {r.kind} ring", r.net, "met1", shape)
+            if problem:
+                bad.append(problem)
+        else:
+            bad.append("has no met1 to carry its net")
+        if bad:
+            return False, f"FAIL guard: {what} {_join(bad)}"
+        b = loop.bbox()
+        return True, (f"PASS guard: {what}: one tap loop {_box(b)}, width {_u(w)} um, {implant}, "
+                      f"{'in' if in_well else 'outside'} the n-well, {nlicon} licon, {nmcon} mcon, closed met1 loop; "
+                      f"encloses {', '.join(r.encloses)} ({ngates} {self.what}s); {labelled}")
+
+    # --- 3. shield
+    def shield(self) -> list[tuple[bool, str]]:
+        if not self.rep.shields:
+            return [(True, "PASS shield: nothing recorded, nothing checked")]
+        return [self._shield(s) for s in self.rep.shields]
+
+    def _shield(self, s: Shield) -> tuple[bool, str]:
+        kdb, gds = self.gds.kdb, self.gds
+        what = f"{s.layer} {s.kind} {s.net}"
+        caps = self.device_region(s.covers)
+        layer = gds.region(s.layer)
+        plane = layer.interacting(caps)
+        if plane.is_empty():
+            b = kdb.Box(*[int(round(v)) for v in s.box])
+            return False, f"FAIL shield: {what} is absent: no {s.layer} under {', '.join(s.covers)} (recorded {_box(b)})"
+        bad = []
+        pieces = list(plane.each())
+        if len(pieces) > 1:
+            bad.append(f"is in {len(pieces)} pieces: {_boxes(plane)}")
+        holes = plane.holes()
+        if not holes.is_empty():
+            bad.append(f"is holed: hole at {_boxes(holes)}")
+        margins = []
+        for u, i in zip(self.rep.units, self.match):
+            if u.group not in s.covers:
+                continue
+            cap = kdb.Region(self.devices[i].poly)
+
+            def covered(d: int) -> bool:
+                return (cap.sized(d) - plane).is_empty()
+
+            if not covered(0):
+                bad.append(f"{u.group} is not covered at {_boxes(cap - plane)}")
+                continue
+            need = int(s.margin)
+            if covered(need):
+                lo, hi = need, SEARCH_NM
+                if covered(hi):
+                    margins.append(hi)
+                    continue
+            else:
+                lo, hi = 0, need
+            while hi - lo > 1:  # the largest margin in nm that holds on every side
+                mid = (lo + hi) // 2
+                lo, hi = (mid, hi) if covered(mid) else (lo, mid)
+            margins.append(lo)
+            if lo < s.margin:
+                bad.append(f"{u.group} is covered by {_u(lo)} um, under {_u(s.margin)} um, "
+                           f"at {_boxes(cap.sized(need) - plane)}")
+        problem, labelled = self.net_of(f"the {s.layer} shield", s.net, s.layer, plane)
+        if problem:
+            bad.append(problem)
+        if bad:
+            return False, f"FAIL shield: {what} {_join(bad)}"
+        return True, (f"PASS shield: {what}: one piece {_box(pieces[0].bbox())}, no hole; covers "
+                      f"{', '.join(s.covers)} by {_u(min(margins))} um at least ({_u(s.margin)} um asked); {labelled}")
+
+    # --- 4. ports
+    def ports(self) -> list[tuple[bool, str]]:
+        ports = self.spice_ports
+        if not ports:
+            return [(True, "PASS ports: nothing recorded, nothing checked")]
+        found, bad = [], []
+        for net in ports:
+            places = [(layer, x, y) for layer in LABELS for t, x, y in self.gds.texts(layer) if t == net]
+            on = [(layer, x, y) for layer, x, y in places if _on(self.gds.region(layer), x, y)]
+            if on:
+                layer, x, y = on[0]
+                found.append(f"{net} on {layer} at {_pt(x, y)}")
+            elif places:
+                layer, x, y = places[0]
+                bad.append(f"the label {net} at {_pt(x, y)} lies on no {layer}")
+            else:
+                bad.append(f"port {net} has no label")
+        if bad:
+            return [(False, f"FAIL ports: {_join(bad)}")]
+        return [(True, f"PASS ports: {len(ports)} ports of .subckt {self.name} labelled on metal: {', '.join(found)}")]
+
+
+def run(folder: str) -> int:
+    """Print the checks' lines; return the exit status (0 PASS, 1 FAIL, 2 bad or disagreeing input)."""
+    status = 0
+    try:
+        chk = Check(Path(folder))
+        for part in (chk.pattern, chk.guard, chk.shield, chk.ports):
+            for ok, line in part():
+                print(line, flush=True)
+                if not ok:
+                    status = 1
+    except InputFault as e:
+        sys.stderr.write(f"gruel check: error: {e}\n")
+        return 2
+    except Exception as e:  # a check that crashes has not passed
+        sys.stderr.write(f"gruel check: error: the check stopped on {type(e).__name__}: {e}\n")
+        return 2
+    return status

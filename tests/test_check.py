@@ -1,0 +1,206 @@
+"""gruel check DIR (architecture: gruel check): clean builds, planted layout faults, bad input, limits.
+
+Exit status: 0 all PASS, 1 a FAIL, 2 a missing, unreadable or disagreeing file (one line on stderr).
+Each limit has a case on each side: the shield's 1 um margin (0.995 um fails, 1.000 um passes), the closed
+loop (a 5 nm gap in the tap or the met1 fails; the intact ring passes), the 1 nm centroid and unit
+tolerance (1.5 nm fails, 0.5 nm passes, on a copy of the report).
+"""
+
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from gruel.cli import main
+
+FAULTS = Path(__file__).parent / "cases" / "faults"
+
+BUILDS = {
+    "mir8": ["mirror", "--unit", "nfet_01v8_lvt:w=2,l=1", "--ratio", "1:8", "--pattern", "DAAAADAAAAD",
+             "--rows", "2", "--guard", "ptap"],
+    "pair": ["pair", "--unit", "pfet_01v8_lvt:w=4,l=0.5", "--pattern", "ABBA/BAAB", "--dummies", "1", "--guard", "nwell"],
+    "capbank": ["capbank", "--unit", "cap_mim_m3_1:w=5,l=5", "--count", "4", "--shield", "met2"],
+}
+
+# planted fault -> (design, the FAIL line's text that gruel check must print)
+FAULT_LINES = {
+    "guard_removed": ("mir8", "FAIL guard: ptap ring VSS is absent: no tap on its recorded place (-1.35, -1.29; 21.32, 7.19) um"),
+    "guard_cut": ("mir8", "FAIL guard: ptap ring VSS is cut: no tap at (20.91, 2.7; 21.32, 3.2) um"),
+    "shield_removed": ("capbank", "FAIL shield: met2 plane SH is absent: no met2 under T0, T1, T2, T3"),
+    "shield_holed": ("capbank", "FAIL shield: met2 plane SH is holed: hole at (4.92, 4.92; 5.92, 5.92) um"),
+}
+
+TAP, MET1, MET2 = (65, 44), (68, 20), (69, 20)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The three example arrays, built once into a temporary folder: name -> folder."""
+    base = tmp_path_factory.mktemp("built")
+    out = {}
+    for name, argv in BUILDS.items():
+        assert main(argv + ["-o", str(base / name)]) == 0
+        out[name] = base / name
+    return out
+
+
+@pytest.fixture
+def copy(built, tmp_path):
+    """A fresh copy of one built folder: copy(name) -> folder."""
+    def make(name: str) -> Path:
+        dst = tmp_path / name
+        shutil.copytree(built[name], dst)
+        return dst
+    return make
+
+
+def check(folder: Path, capsys) -> tuple[int, list[str], str]:
+    capsys.readouterr()
+    code = main(["check", str(folder)])
+    out, err = capsys.readouterr()
+    return code, out.splitlines(), err
+
+
+def edit_report(folder: Path, fn) -> None:
+    p = folder / f"{folder.name}.placement.json"
+    rep = json.loads(p.read_text())
+    fn(rep)
+    p.write_text(json.dumps(rep))
+
+
+def edit_layer(folder: Path, layer: tuple[int, int], fn) -> None:
+    """Replace the shapes of one GDS layer by fn(their merged region)."""
+    p = folder / f"{folder.name}.gds"
+    ly = kdb.Layout()
+    ly.read(str(p))
+    shapes = ly.top_cell().shapes(ly.find_layer(*layer))
+    region = kdb.Region(shapes).merged()
+    shapes.clear()
+    shapes.insert(fn(region))
+    ly.write(str(p))
+
+
+@pytest.mark.parametrize("name", list(BUILDS))
+def test_clean_build_passes(built, name, capsys):
+    code, lines, err = check(built[name], capsys)
+    assert (code, err) == (0, "")
+    assert [ln.split(":")[0] for ln in lines] == ["PASS pattern", "PASS guard", "PASS shield", "PASS ports"]
+    nothing = {"mir8": "shield", "pair": "shield", "capbank": "guard"}[name]
+    assert f"PASS {nothing}: nothing recorded, nothing checked" in lines
+
+
+@pytest.mark.parametrize("fault", list(FAULT_LINES))
+def test_planted_fault_fails(copy, fault, capsys):
+    design, line = FAULT_LINES[fault]
+    folder = copy(design)
+    script = FAULTS / f"{fault}.py"
+    assert "deliberate test bug" in script.read_text().splitlines()[0].lower()
+    res = subprocess.run([sys.executable, str(script), str(folder / f"{design}.gds")], capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    code, lines, err = check(folder, capsys)
+    assert code == 1
+    assert any(ln.startswith(line) for ln in lines), lines
+
+
+def _drop_key(rep):
+    del rep["guards"]
+
+
+@pytest.mark.parametrize("damage", ["no_gds", "no_report", "no_spice", "bad_json", "missing_key", "not_gds",
+                                    "other_cell", "unit_without_device", "ring_on_other_net", "spice_ports_differ"])
+def test_bad_or_disagreeing_input_exits_2(copy, damage, capsys):
+    folder = copy("mir8")
+    gds, rep, spice = (folder / f"mir8{s}" for s in (".gds", ".placement.json", ".spice"))
+    if damage == "no_gds":
+        gds.unlink()
+    elif damage == "no_report":
+        rep.unlink()
+    elif damage == "no_spice":
+        spice.unlink()
+    elif damage == "bad_json":
+        rep.write_text(rep.read_text()[:-20])
+    elif damage == "missing_key":
+        edit_report(folder, _drop_key)
+    elif damage == "not_gds":
+        gds.write_bytes(b"not a GDS file\n")
+    elif damage == "other_cell":
+        edit_report(folder, lambda r: r.update(cell="mir9"))
+    elif damage == "unit_without_device":
+        edit_report(folder, lambda r: r["units"][3].update(x_um=r["units"][3]["x_um"] + 100))
+    elif damage == "ring_on_other_net":  # the GDS's ring carries VSS
+        edit_report(folder, lambda r: r["guards"][0].update(net="VDD"))
+    elif damage == "spice_ports_differ":
+        spice.write_text(spice.read_text().replace(".subckt mir8 IN OUT VSS", ".subckt mir8 IN OUT"))
+    code, lines, err = check(folder, capsys)
+    assert code == 2
+    assert len(err.splitlines()) == 1 and err.startswith("gruel check: error:"), err
+    assert not any(ln.startswith("PASS guard") for ln in lines)
+    if damage == "ring_on_other_net":
+        assert "disagree" in err and "VSS" in err
+
+
+@pytest.mark.parametrize("right_um, ok", [(11.835, False), (11.84, True)])
+def test_shield_margin_limit(copy, right_um, ok, capsys):
+    """The capm of T1 and T3 ends at x = 10.84 um: margin 0.995 um fails, 1.000 um passes."""
+    folder = copy("capbank")
+    edit_layer(folder, MET2, lambda r: r & kdb.Region(kdb.Box(-10**6, -10**6, round(right_um * 1000), 10**6)))
+    code, lines, err = check(folder, capsys)
+    shield = next(ln for ln in lines if ln.startswith(("PASS shield", "FAIL shield")))
+    if ok:
+        assert code == 0 and "by 1 um at least" in shield
+    else:
+        assert code == 1
+        assert shield.startswith("FAIL shield: met2 plane SH T1 is covered by 0.995 um, under 1 um"), shield
+        assert "T3 is covered by 0.995 um" in shield
+
+
+@pytest.mark.parametrize("layer, text", [(TAP, "is cut: no tap at (20.91, 2.5; 21.32, 2.505) um"),
+                                         (MET1, "has no closed met1 loop over it (1 piece: no met1 at (20.91, 2.5; 21.32, 2.505) um)")])
+def test_ring_with_5nm_gap_fails(copy, layer, text, capsys):
+    """A 5 nm gap across the ring's right side (x 20.91 to 21.32 um, y 2.5 um) opens the loop."""
+    folder = copy("mir8")
+    edit_layer(folder, layer, lambda r: r - kdb.Region(kdb.Box(20910, 2500, 21320, 2505)))
+    code, lines, err = check(folder, capsys)
+    assert code == 1
+    guard = next(ln for ln in lines if ln.startswith("FAIL guard"))
+    assert guard.startswith("FAIL guard: ptap ring VSS ") and text in guard, guard
+
+
+@pytest.mark.parametrize("off_um, ok", [(0.0015, False), (0.0005, True)])
+def test_group_centroid_tolerance(copy, off_um, ok, capsys):
+    folder = copy("mir8")
+    edit_report(folder, lambda r: r["groups"]["A"]["centroid_um"].__setitem__(0, r["groups"]["A"]["centroid_um"][0] + off_um))
+    code, lines, err = check(folder, capsys)
+    assert code == (0 if ok else 1)
+    if not ok:
+        assert lines[0] == ("FAIL pattern: group A centroid is drawn at (9.985, 2.8125) um, recorded at "
+                            "(9.9865, 2.8125) um: 1.5 nm apart, over 1 nm")
+
+
+@pytest.mark.parametrize("off_um, ok", [(0.0015, False), (0.0005, True)])
+def test_unit_centre_tolerance(copy, off_um, ok, capsys):
+    folder = copy("pair")
+    edit_report(folder, lambda r: r["units"][1].update(y_um=r["units"][1]["y_um"] + off_um))
+    code, lines, err = check(folder, capsys)
+    assert code == (0 if ok else 1)
+    if not ok:
+        assert lines[0].startswith("FAIL pattern: unit row 0 col 1 (A) is recorded at (1.875, 2.0015) um; its gate "
+                                   "is centred at (1.875, 2) um, 1.5 nm off, over 1 nm"), lines[0]
+
+
+def test_port_without_label_fails(copy, capsys):
+    folder = copy("capbank")
+    p = folder / "capbank.gds"
+    ly = kdb.Layout()
+    ly.read(str(p))
+    shapes = ly.top_cell().shapes(ly.find_layer(70, 5))
+    shapes.clear()  # the label B on met3
+    ly.write(str(p))
+    code, lines, err = check(folder, capsys)
+    assert code == 1 and lines[-1] == "FAIL ports: port B has no label"
