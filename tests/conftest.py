@@ -91,6 +91,19 @@ def read_bad_cases(fname: str) -> list:
     return rows
 
 
+def assert_refused(code: int, out: str, err: str, arg: str, folder: Path) -> None:
+    """Bad input: exit 2, nothing on stdout, one line on stderr naming `arg`, and `folder` left empty."""
+    import re
+
+    assert code == 2
+    assert out == ""
+    lines = err.splitlines()
+    assert len(lines) == 1, err
+    assert err.endswith("\n")
+    assert re.search(rf"(^|[\s'\"]){re.escape(arg)}([:\s'\"]|$)", lines[0]), lines[0]
+    assert list(folder.iterdir()) == []  # no build/, no output folder, no temporary folder
+
+
 def apply_changes(good: list[str], changes: list[str]) -> list[str]:
     """The good command with each flag's value replaced (or the flag dropped for <none>, added if absent)."""
     argv = list(good)

@@ -12,7 +12,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import GOOD_CAPBANK, apply_changes, gds_layers, labels, off_grid_points, read_bad_cases
+from conftest import GOOD_CAPBANK, apply_changes, gds_layers, labels, off_grid_points, read_bad_cases, assert_refused
 
 FILES = ["capbank.gds", "capbank.placement.json", "capbank.placement.txt", "capbank.spice"]
 TOPS = ["T0", "T1", "T2", "T3"]
@@ -158,13 +158,7 @@ def test_unit_at_the_kit_edges_builds(unit, gruel, tmp_path, monkeypatch):
 def test_bad_input(arg, changes, gruel, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     code, out, err = gruel(apply_changes(GOOD_CAPBANK, changes))
-    assert code == 2
-    assert out == ""
-    lines = err.splitlines()
-    assert len(lines) == 1, err
-    assert err.endswith("\n")
-    assert re.search(rf"(^|[\s'\"]){re.escape(arg)}([:\s'\"]|$)", lines[0]), lines[0]
-    assert list(tmp_path.iterdir()) == []  # no build/, no output folder, no temporary folder
+    assert_refused(code, out, err, arg, tmp_path)
 
 
 def test_cases_file_read():

@@ -4,65 +4,34 @@ no output folder made or changed. The cases are in tests/cases/mirror_bad_input.
 Each case runs in-process in its own empty working folder (pytest's tmp_path); -o is relative to it.
 """
 
-import re
-import shlex
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, GOOD
-
-
-def read_cases():
-    rows = []
-    for line in (CASES / "mirror_bad_input.txt").read_text().splitlines()[1:]:
-        if line.strip() and not line.startswith("#"):
-            changes, arg = (s.strip() for s in line.rsplit("|", 1))
-            rows.append(pytest.param(arg, shlex.split(changes), id=changes))
-    return rows
-
-
-def apply(changes: list[str]) -> list[str]:
-    """The good command with each flag's value replaced (or the flag dropped for <none>)."""
-    argv = list(GOOD)
-    for flag, value in zip(changes[::2], changes[1::2]):
-        i = argv.index(flag) if flag in argv else None
-        if value == "<none>":
-            del argv[i:i + 2]
-        elif i is None:
-            argv += [flag, value]
-        else:
-            argv[i + 1] = value
-    return argv
+from conftest import GOOD, apply_changes, assert_refused, read_bad_cases
 
 
 def snapshot(folder):
     return {p.relative_to(folder): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
 
 
-@pytest.mark.parametrize("arg, changes", read_cases())
+@pytest.mark.parametrize("arg, changes", read_bad_cases("mirror_bad_input.txt"))
 def test_bad_input(arg, changes, gruel, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    code, out, err = gruel(apply(changes))
-    assert code == 2
-    assert out == ""
-    lines = err.splitlines()
-    assert len(lines) == 1, err
-    assert err.endswith("\n")
-    assert re.search(rf"(^|[\s'\"]){re.escape(arg)}([:\s'\"]|$)", lines[0]), lines[0]
-    assert list(tmp_path.iterdir()) == []  # no build/, no output folder, no temporary folder
+    code, out, err = gruel(apply_changes(GOOD, changes))
+    assert_refused(code, out, err, arg, tmp_path)
 
 
 def test_cases_file_read():
-    assert len(read_cases()) >= 16
+    assert len(read_bad_cases("mirror_bad_input.txt")) >= 16
 
 
 @pytest.mark.parametrize("pattern, ratio", [("DAADAAAAAAD", "1:8"), ("DAABBDAABBD", "1:4:4")])
 def test_centroid_check_refuses(pattern, ratio, gruel, tmp_path, monkeypatch):
     """The ratio fits, so the common-centroid check is what refuses; the line gives each group's centroid."""
     monkeypatch.chdir(tmp_path)
-    code, _, err = gruel(apply(["--pattern", pattern, "--ratio", ratio]))
+    code, _, err = gruel(apply_changes(GOOD, ["--pattern", pattern, "--ratio", ratio]))
     assert code == 2
     assert "not common-centroid" in err
     assert "input D at (" in err and "A at (" in err
@@ -70,7 +39,7 @@ def test_centroid_check_refuses(pattern, ratio, gruel, tmp_path, monkeypatch):
 
 def test_bad_input_by_subprocess(tmp_path):
     """The same through python -m gruel: the process's own exit status."""
-    argv = apply(["--ratio", "1:4"])
+    argv = apply_changes(GOOD, ["--ratio", "1:4"])
     res = subprocess.run([sys.executable, "-m", "gruel", *argv], cwd=tmp_path, capture_output=True, text=True,
                          timeout=60)
     assert res.returncode == 2
@@ -86,7 +55,7 @@ def test_bad_input_leaves_existing_folder_alone(changes, gruel, tmp_path, monkey
     (folder / "marker.txt").write_bytes(b"made by the test\n")
     (folder / "mir8.spice").write_bytes(b"* an earlier netlist\n")
     before = snapshot(tmp_path)
-    code, _, _ = gruel(apply(changes))
+    code, _, _ = gruel(apply_changes(GOOD, changes))
     assert code == 2
     assert snapshot(tmp_path) == before
     assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["mir8"]
@@ -110,7 +79,7 @@ def test_bad_input_leaves_existing_folder_alone(changes, gruel, tmp_path, monkey
 ])
 def test_garbled_unit_exits_2(unit, gruel, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    code, _, err = gruel(apply(["--unit", unit]))
+    code, _, err = gruel(apply_changes(GOOD, ["--unit", unit]))
     assert code == 2
     assert len(err.splitlines()) == 1
     assert "--unit" in err
@@ -119,6 +88,6 @@ def test_garbled_unit_exits_2(unit, gruel, tmp_path, monkeypatch):
 
 def test_nonascii_ratio_exits_2(gruel, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    code, _, err = gruel(apply(["--ratio", "\uff11:\uff18"]))
+    code, _, err = gruel(apply_changes(GOOD, ["--ratio", "\uff11:\uff18"]))
     assert code == 2
     assert "--ratio" in err

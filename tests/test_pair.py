@@ -11,7 +11,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import GOOD_PAIR, apply_changes, gds_layers, labels, off_grid_points, read_bad_cases
+from conftest import GOOD_PAIR, apply_changes, gds_layers, labels, off_grid_points, read_bad_cases, assert_refused
 
 FILES = ["pair.gds", "pair.placement.json", "pair.placement.txt", "pair.spice"]
 TOL = 1e-4  # um
@@ -225,13 +225,7 @@ def snapshot(folder):
 def test_bad_input(arg, changes, gruel, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     code, out, err = gruel(apply_changes(GOOD_PAIR, changes))
-    assert code == 2
-    assert out == ""
-    lines = err.splitlines()
-    assert len(lines) == 1, err
-    assert err.endswith("\n")
-    assert re.search(rf"(^|[\s'\"]){re.escape(arg)}([:\s'\"]|$)", lines[0]), lines[0]
-    assert list(tmp_path.iterdir()) == []  # no build/, no output folder, no temporary folder
+    assert_refused(code, out, err, arg, tmp_path)
 
 
 def test_cases_file_read():
