@@ -30,7 +30,7 @@ Parasitics "c" carry no DC current.
 
 The stretch row is missed by the kit's mismatch at this unit size. Mean 0.97 %, sigma 6.28 % over the
 30 samples (from the 30 run logs of the mc bench). The unit size is fixed by the specification's command;
-about 16 times the gate area would be needed for 3 sigma of 5 %.
+sigma would have to fall from 6.28 % to 1.67 %, which takes about 14 times the gate area (sigma scales as 1 / sqrt(area)).
 
 ## Second checks
 
@@ -39,3 +39,10 @@ about 16 times the gate area would be needed for 3 sigma of 5 %.
 | ratio bench | stand-ins with the output at m = 15, 17 and 8, and IN and OUT swapped, run with ngspice on the bench deck | 6.2500 %, 6.2500 %, 50.000 %, 98.4375 %: equal to 1 - 15/16, 17/16 - 1, 1 - 8/16, 1 - 2/128 |
 | mc sign | output at m = 17, mismatch off | +6.25 % (signed as Iout/(8 Iin) - 1) |
 | mc sigma | hand calculation: sigma(dVt) = 5.456 mV um / sqrt(2 um2) x sqrt(1/2 + 1/16) = 2.893 mV (kit parameter sw_mm_vth0 of nfet_01v8_lvt); gm/Id = 21.58 /V of one unit at 0.5 uA (ngspice, tt); 21.58 x 2.893 mV = 6.24 % | 6.28 % from the 30 samples |
+
+## Planted layout faults (gruel check)
+
+| fault | FAIL line |
+|---|---|
+| guard_removed | FAIL guard: ptap ring VSS is absent: no tap on its recorded place (-1.35, -1.29; 21.32, 7.19) um |
+| guard_cut | FAIL guard: ptap ring VSS is cut: no tap at (20.91, 2.7; 21.32, 3.2) um |

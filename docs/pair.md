@@ -32,3 +32,10 @@ The stretch row is missed by the kit's mismatch at this unit size: mean -1.62 mV
 |---|---|---|
 | offset bench | a 1 mV source in series with the gate of A, on the extracted netlist (tt, 1.2 V), ngspice on the bench deck | offset_uv = 999.90 (1000 expected, less the servo's 1e-4 residual); offset_mv = -1.000 (GA sits 1 mV below GB) |
 | mc sigma | hand calculation: 10.89 mV um (kit parameter sw_mm_vth0 of pfet_01v8_lvt) / sqrt(2 um2) = 7.70 mV a unit; 4 units a side: 3.85 mV; difference of the two sides: 5.45 mV | 5.66 mV from the 30 samples |
+
+## Planted layout faults (gruel check)
+
+| fault | FAIL line |
+|---|---|
+| guard_removed | FAIL guard: nwell ring NW is absent: no tap on its recorded place (-2.25, -1.74; 9.57, 13.53) um |
+| guard_cut | FAIL guard: nwell ring NW is cut: no tap at (9.16, 5.645; 9.57, 6.145) um |
