@@ -15,10 +15,25 @@ Two commands do everything on a fresh machine, from the project's root:
 `make` runs, exactly:
 
     gruel mirror --unit nfet_01v8_lvt:w=2,l=1 --ratio 1:8 --pattern DAAAADAAAAD --rows 2 --guard ptap -o build/mir8
+    gruel pair --unit pfet_01v8_lvt:w=4,l=0.5 --pattern ABBA/BAAB --dummies 1 --guard nwell -o build/pair
+    gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
 
 Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
-NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring).
-`make check-mir8` builds mir8 and runs its sign-off.
+NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
+and shield asked for). Bad input gets one line on stderr naming the argument, exit status 2, and no
+output folder. `gruel COMMAND --help` lists the options.
+
+`gruel check build/NAME` runs gruel's own layout checks (pattern, guard, shield, ports): one PASS or FAIL
+line each; exit 1 on a FAIL, 2 on a missing, unreadable or disagreeing file. `make check-NAME` builds
+NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
+
+| design | datasheet | sign-off |
+|---|---|---|
+| mir8 | docs/mir8.md | signoff/mir8.toml |
+| pair | docs/pair.md | signoff/pair.toml |
+| capbank | docs/capbank.md | signoff/capbank.toml |
+
+docs/review.md holds the review table; docs/cells.md the rules carried for cells not built yet.
 
 ## Required tools
 
