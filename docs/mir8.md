@@ -36,8 +36,8 @@ sigma would have to fall from 6.28 % to 1.67 %, which takes about 14 times the g
 
 | figure | check | result |
 |---|---|---|
-| ratio bench | stand-ins with the output at m = 15, 17 and 8, and IN and OUT swapped, run with ngspice on the bench deck | 6.2500 %, 6.2500 %, 50.000 %, 98.4375 %: equal to 1 - 15/16, 17/16 - 1, 1 - 8/16, 1 - 2/128 |
-| mc sign | output at m = 17, mismatch off | +6.25 % (signed as Iout/(8 Iin) - 1) |
+| ratio bench | hand-written stand-in schematics with the output at m = 15, 17 and 8, and with IN and OUT swapped, run with ngspice on the bench deck (schematic, tt, 1.2 V) | 6.2500 %, 6.2500 %, 50.000 %, 98.4375 %: equal to 1 - 15/16, 17/16 - 1, 1 - 8/16, 1 - 2/128 |
+| mc sign | stand-in schematic with the output at m = 17, mismatch off | +6.25 % (signed as Iout/(8 Iin) - 1) |
 | mc sigma | hand calculation: sigma(dVt) = 5.456 mV um / sqrt(2 um2) x sqrt(1/2 + 1/16) = 2.893 mV (kit parameter sw_mm_vth0 of nfet_01v8_lvt); gm/Id = 21.58 /V of one unit at 0.5 uA (ngspice, tt); 21.58 x 2.893 mV = 6.24 % | 6.28 % from the 30 samples |
 
 ## Planted layout faults (gruel check)
