@@ -144,6 +144,11 @@ def _finish(command: str, folder: Path, name: str, spec: ArraySpec, ports: list[
     guards = [_ring_record(r, groups) for r in pl.rings]
     unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
     rep = report.build(name, command, unit, pl, roles, guards, [], ports)
+    return _write(folder, name, sh, spice, rep)
+
+
+def _write(folder: Path, name: str, sh: Shapes, spice: str, rep: dict) -> int:
+    """The four files of a build, in one step."""
     write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
                           f"{name}.placement.txt": report.to_text(rep)},
                  {f"{name}.gds": lambda p: write_gds(sh, name, p)})
@@ -254,10 +259,7 @@ def capbank(args: argparse.Namespace, argv: list[str]) -> int:
     spice = netlist.subckt(name, ports, devices, header)
     unit = {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))}
     rep = report.build(name, command, unit, pl, {t: "unit" for t in tops}, [], shields, ports, common_centroid=False)
-    write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
-                          f"{name}.placement.txt": report.to_text(rep)},
-                 {f"{name}.gds": lambda p: write_gds(sh, name, p)})
-    return 0
+    return _write(folder, name, sh, spice, rep)
 
 
 def _ring_record(ring, groups) -> dict:
@@ -287,25 +289,25 @@ def _labels(sh: Shapes, pl, ports: list[str], rail: str) -> None:
             raise InputError(f"port {net} has no metal to label")
 
 
+def _array_options(sp: argparse.ArgumentParser, unit_example: str, pattern_help: str, command: str) -> None:
+    """The options that gruel mirror and gruel pair share."""
+    sp.add_argument("--unit", required=True, help=f"device and size in um, e.g. {unit_example}")
+    sp.add_argument("--pattern", required=True, help=pattern_help)
+    sp.add_argument("--rows", type=_whole, default=1, help="repeat a one-row pattern this many times (default 1)")
+    sp.add_argument("--dummies", type=_whole, default=0, help="dummy columns added at each end of every row (default 0)")
+    sp.add_argument("--guard", required=True, help="guard ring: ptap (around an nMOS array) or nwell (around a pMOS array)")
+    sp.add_argument("-o", help=f"output folder; its name is the cell name (default build/{command})")
+
+
 def build_parser() -> argparse.ArgumentParser:
     ap = _Parser(prog="gruel", description="gruel: matched unit arrays for SKY130 (1.2 V), with guard rings and shields.")
     sub = ap.add_subparsers(dest="command", required=True, parser_class=_Parser)
     m = sub.add_parser("mirror", help="a current-mirror array", description="Draw a current-mirror array, write its SPICE and its placement report.")
-    m.add_argument("--unit", required=True, help="device and size in um, e.g. nfet_01v8_lvt:w=2,l=1")
+    _array_options(m, "nfet_01v8_lvt:w=2,l=1", "units by row, rows separated by '/'; D at a row's end is a dummy, D inside is the input", "mirror")
     m.add_argument("--ratio", required=True, help="input:output, e.g. 1:8 (one term per output group, A to Z)")
-    m.add_argument("--pattern", required=True, help="units by row, rows separated by '/'; D at a row's end is a dummy, D inside is the input")
-    m.add_argument("--rows", type=_whole, default=1, help="repeat a one-row pattern this many times (default 1)")
-    m.add_argument("--dummies", type=_whole, default=0, help="dummy columns added at each end of every row (default 0)")
-    m.add_argument("--guard", required=True, help="guard ring: ptap (around an nMOS array) or nwell (around a pMOS array)")
-    m.add_argument("-o", help="output folder; its name is the cell name (default build/mirror)")
     m.set_defaults(func=mirror)
     p = sub.add_parser("pair", help="a differential-pair array", description="Draw a matched pair array, write its SPICE and its placement report.")
-    p.add_argument("--unit", required=True, help="device and size in um, e.g. pfet_01v8_lvt:w=4,l=0.5")
-    p.add_argument("--pattern", required=True, help="units of groups A and B by row, rows separated by '/'; D at a row's end is a dummy")
-    p.add_argument("--rows", type=_whole, default=1, help="repeat a one-row pattern this many times (default 1)")
-    p.add_argument("--dummies", type=_whole, default=0, help="dummy columns added at each end of every row (default 0)")
-    p.add_argument("--guard", required=True, help="guard ring: nwell (around a pMOS array) or ptap (around an nMOS array)")
-    p.add_argument("-o", help="output folder; its name is the cell name (default build/pair)")
+    _array_options(p, "pfet_01v8_lvt:w=4,l=0.5", "units of groups A and B by row, rows separated by '/'; D at a row's end is a dummy", "pair")
     p.set_defaults(func=pair)
     c = sub.add_parser("capbank", help="a bank of MIM capacitor units", description="Draw a bank of MIM units on one bottom plate, with a shield under it.")
     c.add_argument("--unit", required=True, help="capacitor and size in um, e.g. cap_mim_m3_1:w=5,l=5")

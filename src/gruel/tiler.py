@@ -14,7 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from .devices import MosUnit, Ring, Shapes, draw_mos, draw_ring, mos_unit, ring_width
+from .devices import Ring, Shapes, draw_mos, draw_ring, mos_unit, ring_width
 from .pattern import DUMMY, Grid
 from .sky130 import GRID, Model, rule
 
@@ -226,10 +226,6 @@ def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
     ys = [p["y"] for p in pl.units]
     pl.centre = (sum(xs) / len(xs), sum(ys) / len(ys))
     return sh, pl
-
-
-def unit_geometry(spec: ArraySpec) -> MosUnit:
-    return mos_unit(spec.w, spec.l, spec.model.kind)
 
 
 # ---------------------------------------------------------------------------------------------
