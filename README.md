@@ -29,11 +29,11 @@ NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
 
 | design | datasheet | sign-off |
 |---|---|---|
-| mir8 | docs/mir8.md | signoff/mir8.toml |
-| pair | docs/pair.md | signoff/pair.toml |
-| capbank | docs/capbank.md | signoff/capbank.toml |
+| mir8 | doc/mir8.md | signoff/mir8.toml |
+| pair | doc/pair.md | signoff/pair.toml |
+| capbank | doc/capbank.md | signoff/capbank.toml |
 
-docs/review.md holds the review table; docs/cells.md the rules carried for cells not built yet.
+doc/review.md holds the review table; doc/cells.md the rules carried for cells not built yet.
 
 ## Required tools
 
