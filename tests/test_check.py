@@ -204,3 +204,91 @@ def test_port_without_label_fails(copy, capsys):
     ly.write(str(p))
     code, lines, err = check(folder, capsys)
     assert code == 1 and lines[-1] == "FAIL ports: port B has no label"
+
+
+# contacts along every side of a ring: the licons and mcons of mir8's bottom side lie at a 340 and 360 nm
+# pitch, y -1.17 to -1.0 um; the ring's centre line runs at y = -1.085 um
+LICON, MCON, LI = (66, 44), (67, 44), (67, 20)
+BOTTOM = (-1200, -950)
+
+
+def _regap(region, cut_from: int, cut_to: int, new_left: int | None):
+    """Cuts whose left edge lies in [cut_from, cut_to] on the bottom side removed, one 170 nm cut added."""
+    region = region - kdb.Region(kdb.Box(cut_from, BOTTOM[0], cut_to + 170, BOTTOM[1]))
+    if new_left is not None:
+        region.insert(kdb.Box(new_left, -1170, new_left + 170, -1000))
+    return region
+
+
+@pytest.mark.parametrize("design", ["mir8", "pair"])
+def test_uncontacted_side_fails(copy, design, capsys):
+    """The planted fault of both configurations: a ring side with no licon still passed before the gap rule."""
+    line = {"mir8": "FAIL guard: ptap ring VSS has no licon along 8.74 um of its centre line, "
+                    "from (-0.81, 6.985) um to (-0.81, -1.085) um, over the 1 um limit",
+            "pair": "FAIL guard: nwell ring NW has no licon along 15.56 um of its centre line, "
+                    "from (-1.695, 13.325) um to (-1.695, -1.535) um, over the 1 um limit"}[design]
+    folder = copy(design)
+    script = FAULTS / "guard_uncontacted.py"
+    assert "deliberate test bug" in script.read_text().splitlines()[0].lower()
+    res = subprocess.run([sys.executable, str(script), str(folder / f"{design}.gds")], capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    code, lines, err = check(folder, capsys)
+    assert code == 1
+    assert line in lines, lines
+
+
+@pytest.mark.parametrize("layer, cut, start, gap_nm, ok", [
+    (LICON, (2250, 3270), 2080, 1000, True),
+    (LICON, (2250, 3270), 2080, 1005, False),
+    (MCON, (2520, 3240), 2330, 1000, True),
+    (MCON, (2520, 3240), 2330, 1005, False),
+])
+def test_contact_gap_limit(copy, layer, cut, start, gap_nm, ok, capsys):
+    """A gap of 1.000 um between cuts along the ring passes; 1.005 um fails."""
+    folder = copy("mir8")
+    edit_layer(folder, layer, lambda r: _regap(r, *cut, start + gap_nm))
+    code, lines, err = check(folder, capsys)
+    guard = next(ln for ln in lines if "guard" in ln.split(":")[0])
+    name = "licon" if layer == LICON else "mcon"
+    if ok:
+        assert code == 0 and guard.startswith("PASS guard"), guard
+        assert "largest gaps" in guard and "1 um" in guard
+    else:
+        assert code == 1
+        assert guard == (f"FAIL guard: ptap ring VSS has no {name} along 1.005 um of its centre line, from "
+                         f"({start / 1000:g}, -1.085) um to ({(start + 1005) / 1000:g}, -1.085) um, over the 1 um limit")
+
+
+@pytest.mark.parametrize("first, second", [((2250, 2930), (5650, 6670)), ((2250, 3270), (5650, 6330))])
+def test_contact_gap_names_the_longest(copy, first, second, capsys):
+    """Gaps of 1.19 and 1.53 um on one side, in both orders along the ring: the line names the 1.53 um one."""
+    folder = copy("mir8")
+    edit_layer(folder, LICON, lambda r: _regap(_regap(r, *first, None), *second, None))
+    code, lines, err = check(folder, capsys)
+    guard = next(ln for ln in lines if ln.startswith("FAIL guard"))
+    assert code == 1
+    assert "has no licon along 1.53 um" in guard and "1.19" not in guard, guard
+
+
+def test_side_without_li_fails(copy, capsys):
+    """The left side's li removed: its licons and mcons no longer join, so both gaps open."""
+    folder = copy("mir8")
+    edit_layer(folder, LI, lambda r: r - kdb.Region(kdb.Box(-1350, -880, -940, 6780)))
+    code, lines, err = check(folder, capsys)
+    guard = next(ln for ln in lines if ln.startswith("FAIL guard"))
+    assert code == 1
+    assert "has no licon along 7.9 um of its centre line, from (-1.145, 6.9) um to (-1.145, -1) um" in guard, guard
+    assert "has no mcon along" in guard, guard
+
+
+def test_floating_shield_fails(copy, capsys):
+    """The label SH moved off the shield onto a pad of its own: the port still has metal, the shield has no net."""
+    folder = copy("capbank")
+    script = FAULTS / "shield_floating.py"
+    assert "deliberate test bug" in script.read_text().splitlines()[0].lower()
+    res = subprocess.run([sys.executable, str(script), str(folder / "capbank.gds")], capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    code, lines, err = check(folder, capsys)
+    assert code == 1
+    assert "FAIL shield: met2 plane SH has no label on its met2" in lines, lines
+    assert lines[-1].startswith("PASS ports")

@@ -1,22 +1,4 @@
-"""gruel check DIR: gruel's own layout checks of a built folder (architecture: gruel check).
-
-NAME is the folder's name. The check reads DIR/NAME.gds (klayout.db), DIR/NAME.placement.json and
-DIR/NAME.spice, and prints one line a check, or one line a recorded ring or shield:
-
-| check | PASS when |
-|---|---|
-| pattern | each recorded unit has a drawn gate (poly AND diff; capm for a MIM bank) centred on it to 1 nm in x and y; every drawn gate is recorded; each group's centroid and the array centre agree with the report to 1 nm; with common_centroid, every group's centroid is the array centre to 1 nm |
-| guard | each recorded ring is one tap loop (one merged polygon, one hole) over its recorded place, under its implant (psdm for ptap, nsdm for nwell) and outside (ptap) or inside (nwell) the n-well, with licon and mcon on it and a closed met1 loop over it; the gates of its groups lie in the hole; its met1 carries a label of its net |
-| shield | each recorded shield is one piece of its layer with no hole, covers every capm of its groups by margin_um on every side, and carries a label of its net on that layer |
-| ports | every port of `.subckt NAME` in NAME.spice has a text label on a label layer (sky130.LABELS) lying on a shape of that metal |
-
-A kind the report records none of prints `PASS <check>: nothing recorded, nothing checked`.
-Exit status: 0 when every line is PASS; 1 on any FAIL; 2 when a file is missing or unreadable, a
-report section is missing or malformed, or the report, the GDS and the netlist disagree (the report's
-cell is not the GDS top cell, a recorded unit has no drawn device at its place, a ring or shield
-carries only another net's label, the netlist's ports are not the report's). Exit 2 prints one line
-on stderr. A crash of the check is exit 2, never a pass.
-"""
+"""gruel check DIR: gruel's own layout checks of a built folder (described in the README)."""
 
 from __future__ import annotations
 
@@ -33,6 +15,8 @@ from .sky130 import LABELS, LAYERS, MODELS
 TOL_NM = Fraction(1)  # pattern: unit centres and centroids agree to 1 nm in x and y
 DBU_UM = 0.001
 RING_KINDS = {"ptap": ("psdm", False), "nwell": ("nsdm", True)}  # kind -> (implant, inside the n-well)
+# longest stretch of a ring without a tied licon or mcon; the README gives the reason
+CONTACT_GAP_NM = 1000
 SHIELD_KINDS = ("plane",)
 SECTIONS = ("format", "cell", "command", "unit", "pitch_um", "rows", "cols", "centre_um", "common_centroid", "groups",
             "dummies", "units", "guards", "shields", "ports", "bbox_um")
@@ -168,22 +152,16 @@ class Report:
     ports: list[str]
 
 
-def read_report(path: Path) -> Report:
+def _load_json(path: Path) -> dict:
     try:
-        rep = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except OSError as e:
         raise InputFault(f"{path}: can't be read ({e.strerror})") from None
     except (UnicodeDecodeError, json.JSONDecodeError) as e:
         raise InputFault(f"{path}: not JSON ({e})") from None
-    for k in SECTIONS:  # every section the format writes, read here or not
-        _key(rep, k, "the report")
-    fmt = _key(rep, "format", "the report")
-    if fmt != FORMAT:
-        raise InputFault(f"report: format {fmt!r}; expected {FORMAT!r}")
-    cell = _str(rep, "cell", "the report")
-    device = _str(_key(rep, "unit", "the report"), "device", "unit")
-    if device not in MODELS:
-        raise InputFault(f"report: unit.device {device!r}; expected one of {', '.join(MODELS)}")
+
+
+def _read_units(rep: dict) -> list[Unit]:
     units = []
     for i, u in enumerate(_list(rep, "units", "the report")):
         w = f"units[{i}]"
@@ -191,11 +169,15 @@ def read_report(path: Path) -> Report:
                           _nm(_key(u, "x_um", w), f"{w}.x_um"), _nm(_key(u, "y_um", w), f"{w}.y_um")))
     if not units:
         raise InputFault("report: units is empty; expected the placed units")
+    return units
+
+
+def _read_groups(rep: dict, units: list[Unit]) -> dict[str, tuple[Fraction, Fraction]]:
     groups = {}
-    gsec = _key(rep, "groups", "the report")
-    if not isinstance(gsec, dict):
+    section = _key(rep, "groups", "the report")
+    if not isinstance(section, dict):
         raise InputFault("report: groups is not a table")
-    for g, d in gsec.items():
+    for g, d in section.items():
         c = _coords(d, "centroid_um", f"groups.{g}", 2)
         groups[g] = (c[0], c[1])
         n = _int(d, "count", f"groups.{g}")
@@ -205,46 +187,65 @@ def read_report(path: Path) -> Report:
     listed = {u.group for u in units if u.group != DUMMY}
     if listed != set(groups):
         raise InputFault(f"report: units name groups {', '.join(sorted(listed))}; groups lists {', '.join(sorted(groups))}")
+    return groups
+
+
+def _read_ring(r, w: str, known: set[str]) -> Ring:
+    kind, layer = _str(r, "kind", w), _str(r, "layer", w)
+    if kind not in RING_KINDS:
+        raise InputFault(f"report: {w}.kind {kind!r}; expected {' or '.join(RING_KINDS)}")
+    if layer != "tap":
+        raise InputFault(f"report: {w}.layer {layer!r}; expected tap")
+    ring = Ring(kind, layer, _str(r, "net", w), _names(r, "encloses", w), _coords(r, "inner_um", w, 4),
+                _nm(_key(r, "width_um", w), f"{w}.width_um"))
+    if ring.width <= 0 or ring.inner[2] <= ring.inner[0] or ring.inner[3] <= ring.inner[1]:
+        raise InputFault(f"report: {w} has an empty inner box or width")
+    for g in ring.encloses:
+        if g not in known:
+            raise InputFault(f"report: {w} encloses group {g}, which no unit has")
+    return ring
+
+
+def _read_shield(s, w: str, groups: dict) -> Shield:
+    kind, layer = _str(s, "kind", w), _str(s, "layer", w)
+    if kind not in SHIELD_KINDS:
+        raise InputFault(f"report: {w}.kind {kind!r}; expected {' or '.join(SHIELD_KINDS)}")
+    if layer not in LABELS or layer not in LAYERS:
+        raise InputFault(f"report: {w}.layer {layer!r}; expected one of {', '.join(LABELS)}")
+    shield = Shield(kind, layer, _str(s, "net", w), _names(s, "covers", w),
+                    _nm(_key(s, "margin_um", w), f"{w}.margin_um"), _coords(s, "box_um", w, 4))
+    if shield.margin < 0:
+        raise InputFault(f"report: {w}.margin_um is under 0")
+    for g in shield.covers:
+        if g not in groups:
+            raise InputFault(f"report: {w} covers group {g}, which no unit has")
+    return shield
+
+
+def read_report(path: Path) -> Report:
+    rep = _load_json(path)
+    for k in SECTIONS:  # every section the format writes, read here or not
+        _key(rep, k, "the report")
+    fmt = _key(rep, "format", "the report")
+    if fmt != FORMAT:
+        raise InputFault(f"report: format {fmt!r}; expected {FORMAT!r}")
+    cell = _str(rep, "cell", "the report")
+    device = _str(_key(rep, "unit", "the report"), "device", "unit")
+    if device not in MODELS:
+        raise InputFault(f"report: unit.device {device!r}; expected one of {', '.join(MODELS)}")
+    units = _read_units(rep)
+    groups = _read_groups(rep, units)
     ndum = _int(rep, "dummies", "the report")
-    if ndum != sum(1 for u in units if u.group == DUMMY):
-        raise InputFault(f"report: dummies is {ndum}, but {sum(1 for u in units if u.group == DUMMY)} dummy units are listed")
+    drawn = sum(1 for u in units if u.group == DUMMY)
+    if ndum != drawn:
+        raise InputFault(f"report: dummies is {ndum}, but {drawn} dummy units are listed")
     c = _coords(rep, "centre_um", "the report", 2)
     common = _key(rep, "common_centroid", "the report")
     if not isinstance(common, bool):
         raise InputFault(f"report: common_centroid is {common!r}; expected true or false")
     known = set(groups) | {DUMMY}
-    guards = []
-    for i, r in enumerate(_list(rep, "guards", "the report")):
-        w = f"guards[{i}]"
-        kind, layer = _str(r, "kind", w), _str(r, "layer", w)
-        if kind not in RING_KINDS:
-            raise InputFault(f"report: {w}.kind {kind!r}; expected {' or '.join(RING_KINDS)}")
-        if layer != "tap":
-            raise InputFault(f"report: {w}.layer {layer!r}; expected tap")
-        ring = Ring(kind, layer, _str(r, "net", w), _names(r, "encloses", w), _coords(r, "inner_um", w, 4),
-                    _nm(_key(r, "width_um", w), f"{w}.width_um"))
-        if ring.width <= 0 or ring.inner[2] <= ring.inner[0] or ring.inner[3] <= ring.inner[1]:
-            raise InputFault(f"report: {w} has an empty inner box or width")
-        for g in ring.encloses:
-            if g not in known:
-                raise InputFault(f"report: {w} encloses group {g}, which no unit has")
-        guards.append(ring)
-    shields = []
-    for i, s in enumerate(_list(rep, "shields", "the report")):
-        w = f"shields[{i}]"
-        kind, layer = _str(s, "kind", w), _str(s, "layer", w)
-        if kind not in SHIELD_KINDS:
-            raise InputFault(f"report: {w}.kind {kind!r}; expected {' or '.join(SHIELD_KINDS)}")
-        if layer not in LABELS or layer not in LAYERS:
-            raise InputFault(f"report: {w}.layer {layer!r}; expected one of {', '.join(LABELS)}")
-        sh = Shield(kind, layer, _str(s, "net", w), _names(s, "covers", w),
-                    _nm(_key(s, "margin_um", w), f"{w}.margin_um"), _coords(s, "box_um", w, 4))
-        if sh.margin < 0:
-            raise InputFault(f"report: {w}.margin_um is under 0")
-        for g in sh.covers:
-            if g not in groups:
-                raise InputFault(f"report: {w} covers group {g}, which no unit has")
-        shields.append(sh)
+    guards = [_read_ring(r, f"guards[{i}]", known) for i, r in enumerate(_list(rep, "guards", "the report"))]
+    shields = [_read_shield(s, f"shields[{i}]", groups) for i, s in enumerate(_list(rep, "shields", "the report"))]
     ports = _names(rep, "ports", "the report")
     return Report(cell, device, units, groups, (c[0], c[1]), common, guards, shields, ports)
 
@@ -365,6 +366,8 @@ class Device:
 
 
 class Check:
+    """The folder's three files, read and matched: each recorded unit against its drawn device."""
+
     def __init__(self, folder: Path):
         if not folder.is_dir():
             raise InputFault(f"{folder}: no such folder; expected a folder built by gruel")
@@ -383,23 +386,29 @@ class Check:
         self.gds = Gds(paths[".gds"], self.rep.cell)
         self.mim = MODELS[self.rep.device].kind == "mim"
         self.what = "capm" if self.mim else "gate"
+        self.devices = self._drawn_devices()
+        self.match = [self._device_of(u) for u in self.rep.units]  # unit index -> device index
+
+    def _drawn_devices(self) -> list[Device]:
         if self.mim:
             drawn = self.gds.region("capm")
         else:
             drawn = (self.gds.region("poly") & self.gds.region("diff")).merged()
-        self.devices = [Device(p, *_centroid(p)) for p in drawn.each()]
-        self.match: list[int] = []  # unit index -> device index
-        for u in self.rep.units:
-            hits = [i for i, d in enumerate(self.devices)
-                    if d.poly.bbox().left <= u.x <= d.poly.bbox().right and d.poly.bbox().bottom <= u.y <= d.poly.bbox().top]
-            if not hits:
-                raise InputFault(f"report and GDS disagree: {u.name} is recorded at {_pt(u.x, u.y)}, "
-                                 f"where no {self.what} is drawn")
-            self.match.append(min(hits, key=lambda i: abs(self.devices[i].x - u.x) + abs(self.devices[i].y - u.y)))
+        return [Device(p, *_centroid(p)) for p in drawn.each()]
+
+    def _device_of(self, u: Unit) -> int:
+        hits = []
+        for i, d in enumerate(self.devices):
+            b = d.poly.bbox()
+            if b.left <= u.x <= b.right and b.bottom <= u.y <= b.top:
+                hits.append(i)
+        if not hits:
+            raise InputFault(f"report and GDS disagree: {u.name} is recorded at {_pt(u.x, u.y)}, "
+                             f"where no {self.what} is drawn")
+        return min(hits, key=lambda i: abs(self.devices[i].x - u.x) + abs(self.devices[i].y - u.y))
 
     def device_region(self, groups) -> object:
-        kdb = self.gds.kdb
-        r = kdb.Region()
+        r = self.gds.kdb.Region()
         for u, i in zip(self.rep.units, self.match):
             if u.group in groups:
                 r.insert(self.devices[i].poly)
@@ -414,7 +423,7 @@ class Check:
         nets = sorted({t[0] for t in labels})
         mine = [t for t in labels if t[0] == net]
         if not labels:
-            return f"no label on its {layer}", ""
+            return f"has no label on its {layer}", ""
         if not mine:
             t = labels[0]
             raise InputFault(f"report and GDS disagree: {what} is recorded on net {net}; its {layer} carries "
@@ -424,208 +433,335 @@ class Check:
             return f"its {layer} carries {net} and also {others}", ""
         return None, f"label {net} at {_pt(mine[0][1], mine[0][2])}"
 
-    # --- 1. pattern
-    def pattern(self) -> list[tuple[bool, str]]:
-        rep = self.rep
-        bad = []
-        used: dict[int, Unit] = {}
-        worst = Fraction(0)
-        for u, i in zip(rep.units, self.match):
-            d = self.devices[i]
-            if i in used:
-                bad.append(f"{used[i].name} and {u.name} are recorded on one {self.what} at {_pt(d.x, d.y)}")
-            used[i] = u
-            off = max(abs(d.x - u.x), abs(d.y - u.y))
-            worst = max(worst, off)
-            if off > TOL_NM:
-                bad.append(f"{u.name} is recorded at {_pt(u.x, u.y)}; its {self.what} is centred at "
-                           f"{_pt(d.x, d.y)}, {float(off):.1f} nm off, over 1 nm")
-        for i, d in enumerate(self.devices):
-            if i not in used:
-                bad.append(f"the {self.what} centred at {_pt(d.x, d.y)} is not in the report")
-        n = len(rep.units)
-        cx = sum(self.devices[i].x for i in self.match) / n
-        cy = sum(self.devices[i].y for i in self.match) / n
-        if max(abs(cx - rep.centre[0]), abs(cy - rep.centre[1])) > TOL_NM:
-            bad.append(f"the array centre is drawn at {_pt(cx, cy)}, recorded at {_pt(*rep.centre)}, over 1 nm apart")
-        cents = {}
-        for g, (rx, ry) in rep.groups.items():
-            idx = [i for u, i in zip(rep.units, self.match) if u.group == g]
-            gx = sum(self.devices[i].x for i in idx) / len(idx)
-            gy = sum(self.devices[i].y for i in idx) / len(idx)
-            cents[g] = (gx, gy)
-            off = max(abs(gx - rx), abs(gy - ry))
-            if off > TOL_NM:
-                bad.append(f"group {g} centroid is drawn at {_pt(gx, gy)}, recorded at {_pt(rx, ry)}: "
-                           f"{float(off):.1f} nm apart, over 1 nm")
-            if rep.common:
-                off = max(abs(gx - cx), abs(gy - cy))
-                if off > TOL_NM:
-                    bad.append(f"group {g} centroid is drawn at {_pt(gx, gy)}, {float(off):.1f} nm from the "
-                               f"array centre {_pt(cx, cy)}, over 1 nm")
-        if bad:
-            return [(False, f"FAIL pattern: {_join(bad)}")]
-        gs = ", ".join(rep.groups)
-        ndum = sum(1 for u in rep.units if u.group == DUMMY)
-        what = "gates (poly and diff)" if not self.mim else "capm"
-        head = f"PASS pattern: {n} units ({ndum} dummies) on {len(self.devices)} drawn {what}, each within {float(worst):.1f} nm of its record"
+
+# ---------------------------------------------------------------------------------------------
+# 1. pattern
+
+def _unit_places(chk: Check, bad: list[str]) -> Fraction:
+    """Each unit on its own drawn device, centred to 1 nm; every device recorded. Returns the worst offset."""
+    used: dict[int, Unit] = {}
+    worst = Fraction(0)
+    for u, i in zip(chk.rep.units, chk.match):
+        d = chk.devices[i]
+        if i in used:
+            bad.append(f"{used[i].name} and {u.name} are recorded on one {chk.what} at {_pt(d.x, d.y)}")
+        used[i] = u
+        off = max(abs(d.x - u.x), abs(d.y - u.y))
+        worst = max(worst, off)
+        if off > TOL_NM:
+            bad.append(f"{u.name} is recorded at {_pt(u.x, u.y)}; its {chk.what} is centred at "
+                       f"{_pt(d.x, d.y)}, {float(off):.1f} nm off, over 1 nm")
+    for i, d in enumerate(chk.devices):
+        if i not in used:
+            bad.append(f"the {chk.what} centred at {_pt(d.x, d.y)} is not in the report")
+    return worst
+
+
+def _group_centroids(chk: Check, centre: tuple[Fraction, Fraction], bad: list[str]) -> None:
+    rep = chk.rep
+    cx, cy = centre
+    for g, (rx, ry) in rep.groups.items():
+        idx = [i for u, i in zip(rep.units, chk.match) if u.group == g]
+        gx = sum(chk.devices[i].x for i in idx) / len(idx)
+        gy = sum(chk.devices[i].y for i in idx) / len(idx)
+        off = max(abs(gx - rx), abs(gy - ry))
+        if off > TOL_NM:
+            bad.append(f"group {g} centroid is drawn at {_pt(gx, gy)}, recorded at {_pt(rx, ry)}: "
+                       f"{float(off):.1f} nm apart, over 1 nm")
         if rep.common:
-            tail = f"centroids of {gs} at {_pt(cx, cy)}, the array centre, to 1 nm"
-        else:
-            tail = f"centroids of {gs} as recorded to 1 nm; no common centroid recorded"
-        return [(True, f"{head}; {tail}")]
+            off = max(abs(gx - cx), abs(gy - cy))
+            if off > TOL_NM:
+                bad.append(f"group {g} centroid is drawn at {_pt(gx, gy)}, {float(off):.1f} nm from the "
+                           f"array centre {_pt(cx, cy)}, over 1 nm")
 
-    # --- 2. guard
-    def guard(self) -> list[tuple[bool, str]]:
-        if not self.rep.guards:
-            return [(True, "PASS guard: nothing recorded, nothing checked")]
-        return [self._ring(r) for r in self.rep.guards]
 
-    def _ring(self, r: Ring) -> tuple[bool, str]:
-        kdb, gds = self.gds.kdb, self.gds
-        x0, y0, x1, y1 = r.inner
-        w = r.width
-        outer = (x0 - w, y0 - w, x1 + w, y1 + w)
-        place = gds.box_region(outer) - gds.box_region(r.inner)
-        what = f"{r.kind} ring {r.net}"
-        tap = gds.region("tap").interacting(place)
-        if tap.is_empty():
-            return False, f"FAIL guard: {what} is absent: no tap on its recorded place {_box(kdb.Box(*[int(round(v)) for v in outer]))}"
-        bad = []
-        gaps = place - gds.region("tap")
-        pieces = list(tap.each())
-        loop = pieces[0] if len(pieces) == 1 and pieces[0].holes() == 1 else None
-        if loop is None:
-            if gaps.is_empty():
-                bad.append(f"is not one closed tap loop ({len(pieces)} piece{'' if len(pieces) == 1 else 's'}, "
-                           f"{sum(p.holes() for p in pieces)} holes)")
-            else:
-                bad.append(f"is cut: no tap at {_boxes(gaps)}")
-            ring = place
-        else:
-            if not gaps.is_empty():
-                bad.append(f"is narrower than its {_u(w)} um: no tap at {_boxes(gaps)}")
-            ring = kdb.Region(loop)
-        implant, in_well = RING_KINDS[r.kind]
-        bare = ring - gds.region(implant)
-        if not bare.is_empty():
-            bad.append(f"has no {implant} at {_boxes(bare)}")
-        well = ring & gds.region("nwell") if not in_well else ring - gds.region("nwell")
-        if not well.is_empty():
-            bad.append(f"{'lies in' if not in_well else 'is outside'} the n-well at {_boxes(well)}")
-        nlicon = gds.region("licon").inside(ring).count()
-        nmcon = gds.region("mcon").inside(ring).count()
-        if nlicon == 0:
-            bad.append("has no licon on its tap")
-        if nmcon == 0:
-            bad.append("has no mcon on it")
-        m1 = gds.region("met1")
-        m1loop = (m1 & ring).merged()
-        m1pieces = list(m1loop.each())
-        if not (len(m1pieces) == 1 and m1pieces[0].holes() == 1):
-            missing = ring - m1
-            where = f": no met1 at {_boxes(missing)}" if not missing.is_empty() else ""
-            n = len(m1pieces)
-            bad.append(f"has no closed met1 loop over it ({n} piece{'' if n == 1 else 's'}{where})")
-        if loop is not None:
-            hole = kdb.Region(kdb.Polygon([p for p in loop.each_point_hole(0)]))
-            gates = self.device_region(r.encloses)
-            out = gates - hole
-            if not out.is_empty():
-                bad.append(f"does not enclose the {self.what}s at {_boxes(out)}")
-            ngates = gates.count()
-        labelled = ""
-        shape = m1.interacting(m1loop) if not m1loop.is_empty() else kdb.Region()
-        if not shape.is_empty():
-            problem, labelled = self.net_of(f"the {r.kind} ring", r.net, "met1", shape)
-            if problem:
-                bad.append(problem)
-        else:
-            bad.append("has no met1 to carry its net")
-        if bad:
-            return False, f"FAIL guard: {what} {_join(bad)}"
-        b = loop.bbox()
-        return True, (f"PASS guard: {what}: one tap loop {_box(b)}, width {_u(w)} um, {implant}, "
-                      f"{'in' if in_well else 'outside'} the n-well, {nlicon} licon, {nmcon} mcon, closed met1 loop; "
-                      f"encloses {', '.join(r.encloses)} ({ngates} {self.what}s); {labelled}")
+def check_pattern(chk: Check) -> list[tuple[bool, str]]:
+    rep = chk.rep
+    bad: list[str] = []
+    worst = _unit_places(chk, bad)
+    n = len(rep.units)
+    cx = sum(chk.devices[i].x for i in chk.match) / n
+    cy = sum(chk.devices[i].y for i in chk.match) / n
+    if max(abs(cx - rep.centre[0]), abs(cy - rep.centre[1])) > TOL_NM:
+        bad.append(f"the array centre is drawn at {_pt(cx, cy)}, recorded at {_pt(*rep.centre)}, over 1 nm apart")
+    _group_centroids(chk, (cx, cy), bad)
+    if bad:
+        return [(False, f"FAIL pattern: {_join(bad)}")]
+    gs = ", ".join(rep.groups)
+    ndum = sum(1 for u in rep.units if u.group == DUMMY)
+    what = "gates (poly and diff)" if not chk.mim else "capm"
+    head = f"PASS pattern: {n} units ({ndum} dummies) on {len(chk.devices)} drawn {what}, each within {float(worst):.1f} nm of its record"
+    if rep.common:
+        tail = f"centroids of {gs} at {_pt(cx, cy)}, the array centre, to 1 nm"
+    else:
+        tail = f"centroids of {gs} as recorded to 1 nm; no common centroid recorded"
+    return [(True, f"{head}; {tail}")]
 
-    # --- 3. shield
-    def shield(self) -> list[tuple[bool, str]]:
-        if not self.rep.shields:
-            return [(True, "PASS shield: nothing recorded, nothing checked")]
-        return [self._shield(s) for s in self.rep.shields]
 
-    def _shield(self, s: Shield) -> tuple[bool, str]:
-        kdb, gds = self.gds.kdb, self.gds
-        what = f"{s.layer} {s.kind} {s.net}"
-        caps = self.device_region(s.covers)
-        layer = gds.region(s.layer)
-        plane = layer.interacting(caps)
-        if plane.is_empty():
-            b = kdb.Box(*[int(round(v)) for v in s.box])
-            return False, f"FAIL shield: {what} is absent: no {s.layer} under {', '.join(s.covers)} (recorded {_box(b)})"
-        bad = []
-        pieces = list(plane.each())
-        if len(pieces) > 1:
-            bad.append(f"is in {len(pieces)} pieces: {_boxes(plane)}")
-        holes = plane.holes()
-        if not holes.is_empty():
-            bad.append(f"is holed: hole at {_boxes(holes)}")
-        margins = []
-        for u, i in zip(self.rep.units, self.match):
-            if u.group not in s.covers:
-                continue
-            cap = kdb.Region(self.devices[i].poly)
+# ---------------------------------------------------------------------------------------------
+# 2. guard
 
-            def covered(d: int) -> bool:
-                return (cap.sized(d) - plane).is_empty()
+def _ring_loop(chk: Check, r: Ring, place, tap, bad: list[str]):
+    """(the tap loop or None, the region the other checks look at)."""
+    kdb, gds = chk.gds.kdb, chk.gds
+    gaps = place - gds.region("tap")
+    pieces = list(tap.each())
+    loop = pieces[0] if len(pieces) == 1 and pieces[0].holes() == 1 else None
+    if loop is not None:
+        if not gaps.is_empty():
+            bad.append(f"is narrower than its {_u(r.width)} um: no tap at {_boxes(gaps)}")
+        return loop, kdb.Region(loop)
+    if gaps.is_empty():
+        bad.append(f"is not one closed tap loop ({len(pieces)} piece{'' if len(pieces) == 1 else 's'}, "
+                   f"{sum(p.holes() for p in pieces)} holes)")
+    else:
+        bad.append(f"is cut: no tap at {_boxes(gaps)}")
+    return None, place
 
-            if not covered(0):
-                bad.append(f"{u.group} is not covered at {_boxes(cap - plane)}")
-                continue
-            need = int(s.margin)
-            if covered(need):
-                lo, hi = need, SEARCH_NM
-                if covered(hi):
-                    margins.append(hi)
-                    continue
-            else:
-                lo, hi = 0, need
-            while hi - lo > 1:  # the largest margin in nm that holds on every side
-                mid = (lo + hi) // 2
-                lo, hi = (mid, hi) if covered(mid) else (lo, mid)
-            margins.append(lo)
-            if lo < s.margin:
-                bad.append(f"{u.group} is covered by {_u(lo)} um, under {_u(s.margin)} um, "
-                           f"at {_boxes(cap.sized(need) - plane)}")
-        problem, labelled = self.net_of(f"the {s.layer} shield", s.net, s.layer, plane)
+
+def _ring_layers(chk: Check, r: Ring, ring, bad: list[str]) -> None:
+    gds = chk.gds
+    implant, in_well = RING_KINDS[r.kind]
+    bare = ring - gds.region(implant)
+    if not bare.is_empty():
+        bad.append(f"has no {implant} at {_boxes(bare)}")
+    well = ring & gds.region("nwell") if not in_well else ring - gds.region("nwell")
+    if not well.is_empty():
+        bad.append(f"{'lies in' if not in_well else 'is outside'} the n-well at {_boxes(well)}")
+
+
+def _loop_spans(cuts, r: Ring) -> tuple[list[tuple[Fraction, Fraction]], tuple]:
+    """Where the cuts lie along the ring's centre line, counter-clockwise from its lower left corner.
+
+    A cut counts on each side whose strip holds its centre, so a corner cut counts on two sides.
+    """
+    x0, y0, x1, y1 = r.inner
+    half = r.width / 2
+    xl, xr, yb, yt = x0 - half, x1 + half, y0 - half, y1 + half
+    lx, ly = xr - xl, yt - yb
+    spans = []
+    for p in cuts.each():
+        b, c = p.bbox(), p.bbox().center()
+        if c.y < y0:
+            spans.append((b.left - xl, b.right - xl, 0, lx))
+        if c.x > x1:
+            spans.append((lx + b.bottom - yb, lx + b.top - yb, lx, lx + ly))
+        if c.y > y1:
+            spans.append((lx + ly + xr - b.right, lx + ly + xr - b.left, lx + ly, 2 * lx + ly))
+        if c.x < x0:
+            spans.append((2 * lx + ly + yt - b.top, 2 * lx + ly + yt - b.bottom, 2 * lx + ly, 2 * (lx + ly)))
+    clipped = [(max(a, lo), min(b, hi)) for a, b, lo, hi in spans if min(b, hi) > max(a, lo)]
+    return sorted(clipped), (xl, xr, yb, yt)
+
+
+def _loop_point(s: Fraction, frame: tuple) -> tuple[Fraction, Fraction]:
+    xl, xr, yb, yt = frame
+    lx, ly = xr - xl, yt - yb
+    s %= 2 * (lx + ly)
+    for length, start, step in ((lx, (xl, yb), (1, 0)), (ly, (xr, yb), (0, 1)), (lx, (xr, yt), (-1, 0))):
+        if s <= length:
+            return start[0] + step[0] * s, start[1] + step[1] * s
+        s -= length
+    return xl, yt - s
+
+
+def contact_gap(cuts, r: Ring) -> tuple[Fraction, tuple, tuple]:
+    """The longest stretch of the ring's centre line without a cut: (length, its start, its end), nm."""
+    spans, frame = _loop_spans(cuts, r)
+    perimeter = 2 * (frame[1] - frame[0] + frame[3] - frame[2])
+    if not spans:
+        start = _loop_point(Fraction(0), frame)
+        return perimeter, start, start
+    best = (Fraction(-1), Fraction(0), Fraction(0))
+    reach = spans[0][1]
+    for a, b in spans[1:]:
+        if a - reach > best[0]:
+            best = (a - reach, reach, a)
+        reach = max(reach, b)
+    wrap = perimeter - reach + spans[0][0]
+    if wrap > best[0]:
+        best = (wrap, reach, spans[0][0])
+    length, a, b = best
+    return max(length, Fraction(0)), _loop_point(a, frame), _loop_point(b, frame)
+
+
+def _ring_contacts(chk: Check, r: Ring, ring, bad: list[str]) -> str:
+    """Contacts along every side: each stretch of the centre line without a tied licon or mcon is at most the limit."""
+    gds = chk.gds
+    licons = gds.region("licon").inside(ring)
+    mcons = gds.region("mcon").inside(ring)
+    if licons.is_empty():
+        bad.append("has no licon on its tap")
+    if mcons.is_empty():
+        bad.append("has no mcon on it")
+    li, m1 = gds.region("li"), gds.region("met1")
+    mcon_tied = mcons.inside(li).inside(m1)
+    li_tied = (li & ring).merged().interacting(mcon_tied)
+    licon_tied = licons.inside(li_tied)
+    largest = []
+    for name, cuts in (("licon", licon_tied), ("mcon", mcon_tied)):
+        if cuts.is_empty():
+            continue
+        gap, a, b = contact_gap(cuts, r)
+        largest.append(_u(gap))
+        if gap > CONTACT_GAP_NM:
+            bad.append(f"has no {name} along {_u(gap)} um of its centre line, from {_pt(*a)} to {_pt(*b)}, "
+                       f"over the {_u(CONTACT_GAP_NM)} um limit")
+    return (f"{licons.count()} licon and {mcons.count()} mcon along every side (largest gaps "
+            f"{' and '.join(largest)} um, limit {_u(CONTACT_GAP_NM)} um)")
+
+
+def _ring_metal(chk: Check, ring, bad: list[str]):
+    kdb = chk.gds.kdb
+    m1 = chk.gds.region("met1")
+    m1loop = (m1 & ring).merged()
+    m1pieces = list(m1loop.each())
+    if not (len(m1pieces) == 1 and m1pieces[0].holes() == 1):
+        missing = ring - m1
+        where = f": no met1 at {_boxes(missing)}" if not missing.is_empty() else ""
+        n = len(m1pieces)
+        bad.append(f"has no closed met1 loop over it ({n} piece{'' if n == 1 else 's'}{where})")
+    return m1.interacting(m1loop) if not m1loop.is_empty() else kdb.Region()
+
+
+def _ring_encloses(chk: Check, r: Ring, loop, bad: list[str]) -> int:
+    kdb = chk.gds.kdb
+    hole = kdb.Region(kdb.Polygon([p for p in loop.each_point_hole(0)]))
+    gates = chk.device_region(r.encloses)
+    out = gates - hole
+    if not out.is_empty():
+        bad.append(f"does not enclose the {chk.what}s at {_boxes(out)}")
+    return gates.count()
+
+
+def _check_ring(chk: Check, r: Ring) -> tuple[bool, str]:
+    kdb, gds = chk.gds.kdb, chk.gds
+    x0, y0, x1, y1 = r.inner
+    w = r.width
+    outer = (x0 - w, y0 - w, x1 + w, y1 + w)
+    place = gds.box_region(outer) - gds.box_region(r.inner)
+    what = f"{r.kind} ring {r.net}"
+    tap = gds.region("tap").interacting(place)
+    if tap.is_empty():
+        return False, f"FAIL guard: {what} is absent: no tap on its recorded place {_box(kdb.Box(*[int(round(v)) for v in outer]))}"
+    bad: list[str] = []
+    loop, ring = _ring_loop(chk, r, place, tap, bad)
+    _ring_layers(chk, r, ring, bad)
+    contacts = _ring_contacts(chk, r, ring, bad)
+    metal = _ring_metal(chk, ring, bad)
+    ngates = _ring_encloses(chk, r, loop, bad) if loop is not None else 0
+    labelled = ""
+    if metal.is_empty():
+        bad.append("has no met1 to carry its net")
+    else:
+        problem, labelled = chk.net_of(f"the {r.kind} ring", r.net, "met1", metal)
         if problem:
             bad.append(problem)
-        if bad:
-            return False, f"FAIL shield: {what} {_join(bad)}"
-        return True, (f"PASS shield: {what}: one piece {_box(pieces[0].bbox())}, no hole; covers "
-                      f"{', '.join(s.covers)} by {_u(min(margins))} um at least ({_u(s.margin)} um asked); {labelled}")
+    if bad:
+        return False, f"FAIL guard: {what} {_join(bad)}"
+    implant, in_well = RING_KINDS[r.kind]
+    return True, (f"PASS guard: {what}: one tap loop {_box(loop.bbox())}, width {_u(w)} um, {implant}, "
+                  f"{'in' if in_well else 'outside'} the n-well, {contacts}, closed met1 loop; "
+                  f"encloses {', '.join(r.encloses)} ({ngates} {chk.what}s); {labelled}")
 
-    # --- 4. ports
-    def ports(self) -> list[tuple[bool, str]]:
-        ports = self.spice_ports
-        if not ports:
-            return [(True, "PASS ports: nothing recorded, nothing checked")]
-        found, bad = [], []
-        for net in ports:
-            places = [(layer, x, y) for layer in LABELS for t, x, y in self.gds.texts(layer) if t == net]
-            on = [(layer, x, y) for layer, x, y in places if _on(self.gds.region(layer), x, y)]
-            if on:
-                layer, x, y = on[0]
-                found.append(f"{net} on {layer} at {_pt(x, y)}")
-            elif places:
-                layer, x, y = places[0]
-                bad.append(f"the label {net} at {_pt(x, y)} lies on no {layer}")
-            else:
-                bad.append(f"port {net} has no label")
-        if bad:
-            return [(False, f"FAIL ports: {_join(bad)}")]
-        return [(True, f"PASS ports: {len(ports)} ports of .subckt {self.name} labelled on metal: {', '.join(found)}")]
+
+def check_guard(chk: Check) -> list[tuple[bool, str]]:
+    if not chk.rep.guards:
+        return [(True, "PASS guard: nothing recorded, nothing checked")]
+    return [_check_ring(chk, r) for r in chk.rep.guards]
+
+
+# ---------------------------------------------------------------------------------------------
+# 3. shield
+
+def _shield_margin(chk: Check, s: Shield, cap, plane) -> int:
+    """The largest margin in nm by which the plane covers one capm on every side (SEARCH_NM at most)."""
+    def covered(d: int) -> bool:
+        return (cap.sized(d) - plane).is_empty()
+
+    need = int(s.margin)
+    if covered(need):
+        lo, hi = need, SEARCH_NM
+        if covered(hi):
+            return hi
+    else:
+        lo, hi = 0, need
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if covered(mid) else (lo, mid)
+    return lo
+
+
+def _shield_cover(chk: Check, s: Shield, plane, bad: list[str]) -> list[int]:
+    kdb = chk.gds.kdb
+    margins = []
+    for u, i in zip(chk.rep.units, chk.match):
+        if u.group not in s.covers:
+            continue
+        cap = kdb.Region(chk.devices[i].poly)
+        if not (cap - plane).is_empty():
+            bad.append(f"{u.group} is not covered at {_boxes(cap - plane)}")
+            continue
+        margin = _shield_margin(chk, s, cap, plane)
+        margins.append(margin)
+        if margin < s.margin:
+            bad.append(f"{u.group} is covered by {_u(margin)} um, under {_u(s.margin)} um, "
+                       f"at {_boxes(cap.sized(int(s.margin)) - plane)}")
+    return margins
+
+
+def _check_shield(chk: Check, s: Shield) -> tuple[bool, str]:
+    kdb, gds = chk.gds.kdb, chk.gds
+    what = f"{s.layer} {s.kind} {s.net}"
+    plane = gds.region(s.layer).interacting(chk.device_region(s.covers))
+    if plane.is_empty():
+        b = kdb.Box(*[int(round(v)) for v in s.box])
+        return False, f"FAIL shield: {what} is absent: no {s.layer} under {', '.join(s.covers)} (recorded {_box(b)})"
+    bad: list[str] = []
+    pieces = list(plane.each())
+    if len(pieces) > 1:
+        bad.append(f"is in {len(pieces)} pieces: {_boxes(plane)}")
+    holes = plane.holes()
+    if not holes.is_empty():
+        bad.append(f"is holed: hole at {_boxes(holes)}")
+    margins = _shield_cover(chk, s, plane, bad)
+    problem, labelled = chk.net_of(f"the {s.layer} shield", s.net, s.layer, plane)
+    if problem:
+        bad.append(problem)
+    if bad:
+        return False, f"FAIL shield: {what} {_join(bad)}"
+    return True, (f"PASS shield: {what}: one piece {_box(pieces[0].bbox())}, no hole; covers "
+                  f"{', '.join(s.covers)} by {_u(min(margins))} um at least ({_u(s.margin)} um asked); {labelled}")
+
+
+def check_shield(chk: Check) -> list[tuple[bool, str]]:
+    if not chk.rep.shields:
+        return [(True, "PASS shield: nothing recorded, nothing checked")]
+    return [_check_shield(chk, s) for s in chk.rep.shields]
+
+
+# ---------------------------------------------------------------------------------------------
+# 4. ports
+
+def check_ports(chk: Check) -> list[tuple[bool, str]]:
+    ports = chk.spice_ports
+    if not ports:
+        return [(True, "PASS ports: nothing recorded, nothing checked")]
+    found, bad = [], []
+    for net in ports:
+        places = [(layer, x, y) for layer in LABELS for t, x, y in chk.gds.texts(layer) if t == net]
+        on = [(layer, x, y) for layer, x, y in places if _on(chk.gds.region(layer), x, y)]
+        if on:
+            layer, x, y = on[0]
+            found.append(f"{net} on {layer} at {_pt(x, y)}")
+        elif places:
+            layer, x, y = places[0]
+            bad.append(f"the label {net} at {_pt(x, y)} lies on no {layer}")
+        else:
+            bad.append(f"port {net} has no label")
+    if bad:
+        return [(False, f"FAIL ports: {_join(bad)}")]
+    return [(True, f"PASS ports: {len(ports)} ports of .subckt {chk.name} labelled on metal: {', '.join(found)}")]
 
 
 def run(folder: str) -> int:
@@ -633,8 +769,8 @@ def run(folder: str) -> int:
     status = 0
     try:
         chk = Check(Path(folder))
-        for part in (chk.pattern, chk.guard, chk.shield, chk.ports):
-            for ok, line in part():
+        for part in (check_pattern, check_guard, check_shield, check_ports):
+            for ok, line in part(chk):
                 print(line, flush=True)
                 if not ok:
                     status = 1
