@@ -208,4 +208,7 @@ def write_gds(sh: Shapes, cell_name: str, path) -> None:
         spec = LABELS[layer]
         li = ly.layer(spec.layer, spec.datatype)
         top.shapes(li).insert(kdb.Text(text, kdb.Trans(x, y)))
-    ly.write(str(path))
+    # leave out the timestamps so that a rebuild of the same input gives the same bytes
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    ly.write(str(path), options)

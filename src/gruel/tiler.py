@@ -1,20 +1,11 @@
-"""The tiler: units on a grid from the pattern, with per-row met1 trunks, met2 verticals and a guard ring.
-
-Rows are translated copies (equal pitch in y); columns are at equal pitch in x. Each row has its
-met1 trunks: below the diffusion the source trunks (nearest first) and the rail of the dummies; above
-it the gate trunks (the first one lies over the poly contacts) and then the drain trunks. Every unit
-reaches its trunks by li strips: the source strip down, the gate riser and the drain strip up, one
-mcon at each trunk it joins. So every unit of a group is wired alike: the same strips, bends and vias.
-The trunks of one net are joined across rows by one met2 vertical in a channel beside the array,
-with one via on each row's trunk. The rail trunk runs on into the guard ring.
-"""
+"""The tiler: units on a grid from the pattern, with per-row met1 trunks, met2 verticals and a guard ring."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from .devices import Ring, Shapes, draw_mos, draw_ring, mos_unit, ring_width
+from .devices import MosUnit, Ring, Shapes, draw_mos, draw_ring, mos_unit, ring_width
 from .pattern import DUMMY, Grid
 from .sky130 import GRID, Model, rule
 
@@ -68,15 +59,82 @@ TRUNK_OVER = rule("via_size") // 2 + rule("m1_enc_via1")
 RING_CLEAR = 300  # space from the array's metal to the ring's inner edge, above m1.2 and li.3
 
 
+@dataclass(frozen=True)
+class _Frame:
+    """The unit, the pitches and each trunk's y centre above its row's origin, in nm."""
+
+    unit: MosUnit
+    pitch_x: int
+    pitch_y: int
+    trunk_y: dict[str, int]
+    row_lo: int  # lowest and highest trunk edge of one row
+    row_hi: int
+    nrows: int
+    ncols: int
+
+    @property
+    def x0(self) -> int:
+        return self.unit.left
+
+    @property
+    def x1(self) -> int:
+        return (self.ncols - 1) * self.pitch_x + self.unit.right
+
+    @property
+    def y0(self) -> int:
+        return self.row_lo
+
+    @property
+    def y1(self) -> int:
+        return (self.nrows - 1) * self.pitch_y + self.row_hi
+
+
+@dataclass(frozen=True)
+class _Channels:
+    """The x centres of the met2 verticals by net, and how far the verticals and trunks reach in x."""
+
+    left: dict[str, int]
+    right: dict[str, int]
+    edges: tuple[int, int]  # outer edges of the outermost verticals
+    trunk_ends: tuple[int, int]
+
+
 def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
-    u = mos_unit(spec.w, spec.l, spec.model.kind)
+    frame = _frame(spec)
     sh = Shapes()
-    g = spec.grid
+    pl = Placement(pitch=(frame.pitch_x, frame.pitch_y))
+    _place_units(sh, pl, spec, frame)
+    _implants(sh, spec, frame)
+
+    channels = _channels(spec, frame)
+    ring = _ring(spec, frame, channels)
+    if ring is not None:
+        pl.rings.append(ring)
+    _draw_trunks(sh, spec, frame, channels, ring)
+    _draw_verticals(sh, pl, frame, channels)
+
+    if ring is not None:
+        draw_ring(sh, ring)
+    pl.bbox = _bbox(frame, channels, ring)
+    if spec.model.kind == "pmos":
+        _nwell(sh, pl, ring)
+
+    # the array's centre: the mean of all unit centres (dummies included)
+    xs = [p["x"] for p in pl.units]
+    ys = [p["y"] for p in pl.units]
+    pl.centre = (sum(xs) / len(xs), sum(ys) / len(ys))
+    return sh, pl
+
+
+def _frame(spec: ArraySpec) -> _Frame:
+    u = mos_unit(spec.w, spec.l, spec.model.kind)
     pitch_x = _up(u.diff_len + rule("difftap_space"))
     # keep the poly head and li pad of a unit clear of its left neighbour's drain strip
     pitch_x = max(pitch_x, _up(u.d_col[1] - u.pad_x[0] + rule("li_space")))
     pitch_x = max(pitch_x, _up(u.diff_len - u.head[0] + rule("poly_space")))
 
+    # Below the diffusion go the source trunks and the dummies' rail, nearest first. Above it go the
+    # gate trunks, the first over the poly contacts, and then the drain trunks.
     half = TRUNK_W // 2
     pad_c = (u.pc[0] + u.pc[1]) // 2
     top_c = [pad_c + k * TRUNK_PITCH for k in range(len(spec.top))]
@@ -86,146 +144,167 @@ def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
     row_lo = min(bot_c) - half
     row_hi = max(top_c) + half
     pitch_y = _up(row_hi - row_lo + TRUNK_GAP)
-    trunk_y = {}
-    for net, c in zip(spec.top, top_c):
-        trunk_y[net] = c
+
+    trunk_y = dict(zip(spec.top, top_c))
     for net, c in zip(spec.bottom, bot_c):
         if net in trunk_y:
             raise ValueError(f"net {net} has two trunks")
         trunk_y[net] = c
+    return _Frame(unit=u, pitch_x=pitch_x, pitch_y=pitch_y, trunk_y=trunk_y, row_lo=row_lo, row_hi=row_hi,
+                  nrows=spec.grid.nrows, ncols=spec.grid.ncols)
 
-    pl = Placement(pitch=(pitch_x, pitch_y))
-    mcon = rule("mcon_size")
 
-    def strip(x0: int, x1: int, y_from: int, y_to: int) -> None:
-        sh.box("li", x0, min(y_from, y_to), x1, max(y_from, y_to))
-
-    def mcon_at(x0: int, yc: int) -> None:
-        sh.box("mcon", x0, yc - mcon // 2, x0 + mcon, yc - mcon // 2 + mcon)
-
-    for r, row in enumerate(g.rows):
-        oy = r * pitch_y
-        for c, grp in enumerate(row):
-            ox = c * pitch_x
+def _place_units(sh: Shapes, pl: Placement, spec: ArraySpec, frame: _Frame) -> None:
+    u = frame.unit
+    for r, row in enumerate(spec.grid.rows):
+        oy = r * frame.pitch_y
+        for c, group in enumerate(row):
+            ox = c * frame.pitch_x
             draw_mos(sh, u, ox, oy)
-            s0, s1 = u.s_col
-            d0, d1 = u.d_col
-            pl.units.append({"row": r, "col": c, "group": grp,
+            pl.units.append({"row": r, "col": c, "group": group,
                              "x": Fraction(2 * ox + u.diff_len, 2), "y": Fraction(2 * oy + u.w, 2)})
-            if grp == DUMMY:
-                ry = oy + trunk_y[spec.rail]
-                # source strip from the rail up through the poly contact pad: gate and source on the rail
-                strip(ox + s0, ox + s1, ry - mcon // 2, oy + u.pc[1])
-                strip(ox + d0, ox + d1, ry - mcon // 2, oy + u.sd_li[1])
-                mcon_at(ox + s0, ry)
-                mcon_at(ox + d0, ry)
-                continue
-            nets = spec.nets[grp]
-            # source strip down to its trunk
-            sy = oy + trunk_y[nets.source]
-            strip(ox + s0, ox + s1, sy - mcon // 2, oy + u.sd_li[1])
-            mcon_at(ox + s0, sy)
-            # gate riser from the pad up to its trunk
-            gy = oy + trunk_y[nets.gate]
-            strip(ox + s0, ox + s1, oy + u.pc[0], gy + mcon // 2)
-            mcon_at(ox + s0, gy)
-            # drain strip up to its trunk
-            dy = oy + trunk_y[nets.drain]
-            strip(ox + d0, ox + d1, oy + u.sd_li[0], dy + mcon // 2)
-            mcon_at(ox + d0, dy)
+            _wire_unit(sh, spec, frame, group, ox, oy)
 
-    ncols, nrows = g.ncols, g.nrows
-    arr_x0 = u.left
-    arr_x1 = (ncols - 1) * pitch_x + u.right
-    # implants and lvtn: one box over each row's units
+
+def _strip(sh: Shapes, x0: int, x1: int, y_from: int, y_to: int) -> None:
+    sh.box("li", x0, min(y_from, y_to), x1, max(y_from, y_to))
+
+
+def _mcon(sh: Shapes, x0: int, yc: int) -> None:
+    size = rule("mcon_size")
+    sh.box("mcon", x0, yc - size // 2, x0 + size, yc - size // 2 + size)
+
+
+def _wire_unit(sh: Shapes, spec: ArraySpec, frame: _Frame, group: str, ox: int, oy: int) -> None:
+    # We give every unit of a group the same strips, bends and mcons, so that the units match.
+    u = frame.unit
+    s0, s1 = u.s_col
+    d0, d1 = u.d_col
+    half_cut = rule("mcon_size") // 2
+    if group == DUMMY:
+        ry = oy + frame.trunk_y[spec.rail]
+        # source strip from the rail up through the poly contact pad: gate and source on the rail
+        _strip(sh, ox + s0, ox + s1, ry - half_cut, oy + u.pc[1])
+        _strip(sh, ox + d0, ox + d1, ry - half_cut, oy + u.sd_li[1])
+        _mcon(sh, ox + s0, ry)
+        _mcon(sh, ox + d0, ry)
+        return
+
+    nets = spec.nets[group]
+    # source strip down to its trunk
+    sy = oy + frame.trunk_y[nets.source]
+    _strip(sh, ox + s0, ox + s1, sy - half_cut, oy + u.sd_li[1])
+    _mcon(sh, ox + s0, sy)
+    # gate riser from the pad up to its trunk
+    gy = oy + frame.trunk_y[nets.gate]
+    _strip(sh, ox + s0, ox + s1, oy + u.pc[0], gy + half_cut)
+    _mcon(sh, ox + s0, gy)
+    # drain strip up to its trunk
+    dy = oy + frame.trunk_y[nets.drain]
+    _strip(sh, ox + d0, ox + d1, oy + u.sd_li[0], dy + half_cut)
+    _mcon(sh, ox + d0, dy)
+
+
+def _implants(sh: Shapes, spec: ArraySpec, frame: _Frame) -> None:
+    # one implant box and one lvtn box over each row's units
+    u = frame.unit
     enc = rule("sdm_enc_diff")
     implant = "nsdm" if spec.model.kind == "nmos" else "psdm"
-    for r in range(nrows):
-        oy = r * pitch_y
-        sh.box(implant, -enc, oy - enc, arr_x1 + enc, oy + u.w + enc)
+    for r in range(frame.nrows):
+        oy = r * frame.pitch_y
+        sh.box(implant, -enc, oy - enc, frame.x1 + enc, oy + u.w + enc)
         lv = rule("lvtn_enc_gate")
         sh.box("lvtn", u.gate[0] - lv, oy + u.poly_bottom - lv + rule("poly_endcap"),
-               (ncols - 1) * pitch_x + u.gate[1] + lv, oy + u.w + lv)
+               (frame.ncols - 1) * frame.pitch_x + u.gate[1] + lv, oy + u.w + lv)
 
-    # channels: verticals left and right of the array
-    left_x = {}
-    x = arr_x0 - TRUNK_GAP - TRUNK_OVER - VERT_W // 2
+
+def _channels(spec: ArraySpec, frame: _Frame) -> _Channels:
+    half = VERT_W // 2
+    left = {}
+    x = frame.x0 - TRUNK_GAP - TRUNK_OVER - half
     x -= x % GRID
     for net in spec.left:
-        left_x[net] = x
+        left[net] = x
         x -= VERT_PITCH
-    right_x = {}
-    x = _up(arr_x1 + TRUNK_GAP + TRUNK_OVER + VERT_W // 2)
+    right = {}
+    x = _up(frame.x1 + TRUNK_GAP + TRUNK_OVER + half)
     for net in spec.right:
-        right_x[net] = x
+        right[net] = x
         x += VERT_PITCH
-    chan_x0 = min([v for v in left_x.values()], default=arr_x0 + VERT_W // 2) - VERT_W // 2
-    chan_x1 = max([v for v in right_x.values()], default=arr_x1 - VERT_W // 2) + VERT_W // 2
-    trunk_x0 = min(arr_x0, min([v - TRUNK_OVER for v in left_x.values()], default=arr_x0))
-    trunk_x1 = max(arr_x1, max([v + TRUNK_OVER for v in right_x.values()], default=arr_x1))
 
-    y_lo = min(bot_c) - half
-    y_hi = (nrows - 1) * pitch_y + max(top_c) + half
-    ring = None
-    if spec.guard:
-        ix0 = _up(max(chan_x0, trunk_x0) - RING_CLEAR - GRID) - GRID
-        ix0 -= ix0 % GRID
-        ix1 = _up(max(chan_x1, trunk_x1) + RING_CLEAR)
-        iy0 = y_lo - RING_CLEAR
-        iy0 -= iy0 % GRID
-        iy1 = _up(y_hi + RING_CLEAR)
-        ring = Ring(kind=spec.guard, inner=(ix0, iy0, ix1, iy1), width=ring_width(),
-                    net=spec.rail)
-        pl.rings.append(ring)
+    edges = (min(left.values(), default=frame.x0 + half) - half,
+             max(right.values(), default=frame.x1 - half) + half)
+    trunk_ends = (min(frame.x0, min([v - TRUNK_OVER for v in left.values()], default=frame.x0)),
+                  max(frame.x1, max([v + TRUNK_OVER for v in right.values()], default=frame.x1)))
+    return _Channels(left=left, right=right, edges=edges, trunk_ends=trunk_ends)
 
-    # trunks
+
+def _ring(spec: ArraySpec, frame: _Frame, channels: _Channels) -> Ring | None:
+    if not spec.guard:
+        return None
+    ix0 = _up(max(channels.edges[0], channels.trunk_ends[0]) - RING_CLEAR - GRID) - GRID
+    ix0 -= ix0 % GRID
+    ix1 = _up(max(channels.edges[1], channels.trunk_ends[1]) + RING_CLEAR)
+    iy0 = frame.y0 - RING_CLEAR
+    iy0 -= iy0 % GRID
+    iy1 = _up(frame.y1 + RING_CLEAR)
+    return Ring(kind=spec.guard, inner=(ix0, iy0, ix1, iy1), width=ring_width(), net=spec.rail)
+
+
+def _draw_trunks(sh: Shapes, spec: ArraySpec, frame: _Frame, channels: _Channels, ring: Ring | None) -> None:
+    # A trunk with a vertical runs out to it and gets a via there. The rail trunk instead runs out to
+    # the guard ring's inner edge, where it meets the ring's met1.
+    half = TRUNK_W // 2
     via = rule("via_size")
-    for r in range(nrows):
-        oy = r * pitch_y
-        for net, yc in trunk_y.items():
-            x0, x1 = arr_x0, arr_x1
-            if net in left_x:
-                x0 = left_x[net] - TRUNK_OVER
-            if net in right_x:
-                x1 = right_x[net] + TRUNK_OVER
+    for r in range(frame.nrows):
+        oy = r * frame.pitch_y
+        for net, yc in frame.trunk_y.items():
+            x0, x1 = frame.x0, frame.x1
+            if net in channels.left:
+                x0 = channels.left[net] - TRUNK_OVER
+            if net in channels.right:
+                x1 = channels.right[net] + TRUNK_OVER
             if net == spec.rail and ring is not None:
                 x0, x1 = ring.inner[0], ring.inner[2]
             x0 -= x0 % GRID
             x1 = _up(x1)
             sh.box("met1", x0, oy + yc - half, x1, oy + yc + half)
-            for xv in ([left_x[net]] if net in left_x else []) + ([right_x[net]] if net in right_x else []):
-                sh.box("via", xv - via // 2, oy + yc - via // 2, xv - via // 2 + via, oy + yc - via // 2 + via)
-    # verticals: from the lowest to the highest trunk of the net, past the vias by m2.5
-    for net, xv in list(left_x.items()) + list(right_x.items()):
-        yc = trunk_y[net]
+            for side in (channels.left, channels.right):
+                if net in side:
+                    xv = side[net]
+                    sh.box("via", xv - via // 2, oy + yc - via // 2, xv - via // 2 + via, oy + yc - via // 2 + via)
+
+
+def _draw_verticals(sh: Shapes, pl: Placement, frame: _Frame, channels: _Channels) -> None:
+    # each vertical joins its net's trunk in every row and runs past the end vias by m2.5
+    via = rule("via_size")
+    for net, xv in list(channels.left.items()) + list(channels.right.items()):
+        yc = frame.trunk_y[net]
         y0 = yc - via // 2 - rule("m2_enc_via1")
-        y1 = (nrows - 1) * pitch_y + yc + via // 2 + rule("m2_enc_via1")
+        y1 = (frame.nrows - 1) * frame.pitch_y + yc + via // 2 + rule("m2_enc_via1")
         box = (xv - VERT_W // 2, y0 - y0 % GRID, xv - VERT_W // 2 + VERT_W, _up(y1))
         sh.box("met2", *box)
         pl.verticals[net] = box
 
-    if ring is not None:
-        draw_ring(sh, ring)
-        bx = ring.outer
-        e = rule("sdm_enc_diff")
-        pl.bbox = (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
-    else:
-        pl.bbox = (min(chan_x0, trunk_x0), y_lo, max(chan_x1, trunk_x1), y_hi)
-    if spec.model.kind == "pmos":
-        # one n-well over the array and its ring: diff/tap.8 around p-diffusion, diff/tap.10 around the n-tap
-        if ring is None:
-            raise ValueError("a pMOS array needs its n-well guard ring (the well's tie)")
-        e = max(rule("nwell_enc_pdiff"), rule("nwell_enc_ntap"))
-        bx = ring.outer
-        nw = (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
-        sh.box("nwell", *nw)
-        pl.bbox = (min(pl.bbox[0], nw[0]), min(pl.bbox[1], nw[1]), max(pl.bbox[2], nw[2]), max(pl.bbox[3], nw[3]))
 
-    # the array's centre: the mean of all unit centres (dummies included)
-    xs = [p["x"] for p in pl.units]
-    ys = [p["y"] for p in pl.units]
-    pl.centre = (sum(xs) / len(xs), sum(ys) / len(ys))
-    return sh, pl
+def _bbox(frame: _Frame, channels: _Channels, ring: Ring | None) -> tuple[int, int, int, int]:
+    if ring is None:
+        return (min(channels.edges[0], channels.trunk_ends[0]), frame.y0,
+                max(channels.edges[1], channels.trunk_ends[1]), frame.y1)
+    bx = ring.outer
+    e = rule("sdm_enc_diff")
+    return (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+
+
+def _nwell(sh: Shapes, pl: Placement, ring: Ring | None) -> None:
+    # one n-well over the array and its ring: diff/tap.8 around p-diffusion, diff/tap.10 around the n-tap
+    if ring is None:
+        raise ValueError("a pMOS array needs its n-well guard ring (the well's tie)")
+    e = max(rule("nwell_enc_pdiff"), rule("nwell_enc_ntap"))
+    bx = ring.outer
+    nw = (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+    sh.box("nwell", *nw)
+    pl.bbox = (min(pl.bbox[0], nw[0]), min(pl.bbox[1], nw[1]), max(pl.bbox[2], nw[2]), max(pl.bbox[3], nw[3]))
 
 
 # ---------------------------------------------------------------------------------------------
