@@ -6,6 +6,9 @@
 SHELL := /bin/bash
 PYTHON_BASE ?= python3.11
 VENV := .venv
+# The sign-off runs with the caller's own PATH and no PYTHONPATH, as `signoff run` is typed in a fresh shell.
+CALLER_PATH := $(PATH)
+SIGNOFF := env -u PYTHONPATH PATH="$(CALLER_PATH)" signoff
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
@@ -46,7 +49,7 @@ pytest: $(VENV)/.done
 .SECONDEXPANSION:
 check-%: build/$$*/$$*.gds
 	gruel check build/$*
-	signoff run signoff/$*.toml
+	$(SIGNOFF) run signoff/$*.toml
 
 test: pytest
 	@set -o pipefail; status=0; \
@@ -54,7 +57,7 @@ test: pytest
 	  $(MAKE) --no-print-directory build/$$d/$$d.gds || status=1; \
 	  gruel check build/$$d || status=1; \
 	  /usr/bin/time -f "time: signoff run signoff/$$d.toml: %e s wall, %U s user + %S s sys CPU" \
-	    signoff run signoff/$$d.toml || status=1; \
+	    $(SIGNOFF) run signoff/$$d.toml || status=1; \
 	done; \
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; \
 	exit $$status

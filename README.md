@@ -23,9 +23,42 @@ NAME.placement.json / NAME.placement.txt (every unit's centre, each group's cent
 and shield asked for). Bad input gets one line on stderr naming the argument, exit status 2, and no
 output folder. `gruel COMMAND --help` lists the options.
 
-`gruel check build/NAME` runs gruel's own layout checks (pattern, guard, shield, ports): one PASS or FAIL
-line each; exit 1 on a FAIL, 2 on a missing, unreadable or disagreeing file. `make check-NAME` builds
-NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
+`make check-NAME` builds NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
+After `make`, `signoff run signoff/NAME.toml` also works as typed in a fresh shell: its planted faults
+call gruel through .venv/bin/gruel, so nothing has to be on PATH.
+
+## gruel check
+
+`gruel check build/NAME` reads NAME.gds, NAME.placement.json and NAME.spice of a built folder and prints
+one PASS or FAIL line for each check, or for each recorded ring and shield. A ring or shield removed
+from the drawing does not show in RC extraction or LVS, which is why these checks exist.
+
+| check | passes when |
+|---|---|
+| pattern | each recorded unit has a drawn gate (poly and diff; capm for a MIM bank) centred on it to 1 nm in x and y; every drawn gate is recorded; each group's centroid and the array centre agree with the report to 1 nm; where the report asks for a common centroid, every group's centroid is the array centre to 1 nm |
+| guard | each recorded ring is one tap loop (one merged polygon with one hole) on its recorded place, under its implant (psdm for ptap, nsdm for nwell), outside (ptap) or inside (nwell) the n-well; contacts run along every side (below); a closed met1 loop lies over it; the gates of its groups lie in the hole; its met1 carries a label of its net |
+| shield | each recorded shield is one piece of its layer with no hole, covers every capm of its groups by the recorded margin on every side, and carries a label of its net on that layer (a shield whose label sits on a separate pad floats, and fails) |
+| ports | every port of `.subckt NAME` in NAME.spice has a text label lying on a shape of its metal |
+
+A kind that the report does not record prints `PASS <check>: nothing recorded, nothing checked`. The
+exit status is 0 when every line passes and 1 on any FAIL. It is 2, with one line on stderr, when a
+file is missing or unreadable, a report section is missing or malformed, or the files disagree (the
+report's cell is not the GDS top cell, a recorded unit has no drawn device, a ring or shield carries
+only another net's label, the netlist's ports are not the report's). A crash of the check is exit 2.
+
+Contacts along a ring. The kit counts a tap only where it is contacted (licon.16, "All taps must be
+contacted", and the latch-up reach of LU.2 and LU.3 is measured from tap contacts), but one licon
+anywhere on a ring satisfies licon.16 for the whole ring. So gruel check walks the ring's centre line
+and requires a licon on the tap, and an mcon on the li and under the met1, with no stretch longer
+than 1 um without one. A licon counts only where its li also carries an mcon, and an mcon only where
+both li and met1 cover it. With 1 um, the middle of a gap lies 0.5 um of 0.41 um wide tap from a
+contact: 240 ohm of p+ tap or 146 ohm of n+ tap (197 and 120 ohm/sq), below the 585 ohm and 185 ohm
+of the licon itself (the kit's Magic extraction rules), so a ring with such a gap is still as stiff
+as its contacts. gruel draws its licons at licon.2 spacing and its gaps are 0.295 um at most (the
+corners). In the middle of a side, two missing cuts in a row still pass and three fail. The FAIL line gives the gap and its two
+ends, for example
+
+    FAIL guard: ptap ring VSS has no licon along 8.74 um of its centre line, from (-0.81, 6.985) um to (-0.81, -1.085) um, over the 1 um limit
 
 | design | datasheet | sign-off |
 |---|---|---|
@@ -33,7 +66,7 @@ NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
 | pair | doc/pair.md | signoff/pair.toml |
 | capbank | doc/capbank.md | signoff/capbank.toml |
 
-doc/review.md holds the review table; doc/cells.md the rules carried for cells not built yet.
+doc/design_review.rst holds the review table; doc/cells.md the rules carried for cells not built yet.
 
 ## Required tools
 
