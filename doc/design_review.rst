@@ -1,0 +1,260 @@
+Design review findings
+======================
+
+This table holds the findings of the design reviews of the plan (R1 to R12 and S1), of the first
+review of what landed (R13) and of the review of steps 4 to 6 (T1 to T5). Each finding is given with
+the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+
+A row that nothing covers yet is marked open, with the step of the order of work that will cover it
+(the architecture document, section Order of work) and its row in signoff/pending. Each row has one
+severity: blocks the release (CI or the sign-off cannot pass as the specification asks), breaks a
+binding row or breaks a stretch row (the row fails a good design or passes a faulty one), costs time
+(CI or work time, with no result changed) or misleads a user (a figure passes while the design is off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A full ldx_channel sign-off simulates 216 conversions (conv 81, zero 9, ripple 18, and the
+       three faults again). At 47 to 51 CPU-s a conversion that is 196 to 209 CPU-min, about 117 min
+       on 2 cores.
+     - blocks the release
+     - Targets of 30 CPU-s for a clean and 100 CPU-s for a rippled extracted conversion, since
+       tightened by R13. .ci/run prints nproc, CPU and wall time.
+     - .ci/run prints nproc and the time of ``make test``, which prints the wall and CPU time of
+       each ``signoff run``. The speed targets are open: step 5 (``ldx_channel:*``).
+   * - R2
+     - Each fault re-runs its row in a copy with cores / faults cores and a 60-minute time-out. The
+       linearity row is 81 conversions, 63 to 69 min on one core, so its fault times out.
+     - blocks the release
+     - patience = 2 in signoff/ldx_channel.toml, which holds only the three spec faults.
+     - Open: step 7 (``ldx_channel:*``).
+   * - R3
+     - With v absolute and V_TH = 0.6 V, the term v / r_o drains an extra V_TH g_ds, 12 to 25% of
+       N i_in at L = 2 to 1 um. The code at 20 nA then reads 150 to 176 instead of 200.
+     - breaks a binding row
+     - The model works in deviations around V_op = V_TH, with threshold 0 and start V_R - V_TH.
+     - Open: step 4, src/gruel/model.py and its tests (``gruel:model``).
+   * - R4
+     - The extracted netlist renumbers devices, so @m[gds] and [id] give an error and void the run.
+       An operating point with START high or the node at a rail gives an r_o 117 to 229 times too
+       small.
+     - breaks a binding row
+     - r_o, N, I_DAC and C are measured at the ports of the extracted ldx_integ and ldx_dac, with
+       START low and the node held at V_TH. V_TH and V_R are labelled nets.
+     - Open: step 4 (ldx_integ) and step 6 (ldx_dac) (``gruel:model``, ``ldx_channel:*``).
+   * - R5
+     - The placement report held no guard or shield and LVS sees a tap ring as a wire, so gruel
+       check could not tell a removed ring or shield from one never asked for. On the tile the
+       shield check wanted a port SH that ldx_channel lacks, so the clean tile failed.
+     - blocks the release
+     - The placement report records each ring and shield asked for, with its layer, net and groups.
+       gruel check judges each recorded one on its own net and fails one that is absent.
+     - tests/test_mirror_build.py, tests/test_pair.py and tests/test_capbank.py (the records),
+       tests/test_check.py, and the faults guard_removed, guard_cut, guard_uncontacted,
+       shield_removed, shield_holed and shield_floating in the mir8, pair and capbank sign-offs. The tile is open: step 9
+       (``ldx_channel_x3:*``).
+   * - R6
+     - Both mirror devices see the same ripple on their source-drain voltage. At L = 0.35 um DIBL
+       raises the gain 1.6 to 5.5 times, so the 10 nA code clips at 256 at tt 1.3 V and ff and
+       elsewhere shifts at most 1.7 counts, and integrator_min_l is not caught.
+     - breaks a binding row
+     - A code of 0 or 256 in either ripple run is no measurement and fails (printed as 256). The
+       patch is proved on the schematic at all 9 points first, and a point it does not catch stays
+       a listed miss with its figures.
+     - Open: step 4 (the minimum-L study on the schematic) and step 8 (the ripple row and
+       integrator_min_l) (``ldx_channel:*``).
+   * - R7
+     - At ff, 1.3 V and 0 nA an output unit of W/L 2/1 um leaks 235 pA and zero_code reads 3. At
+       2/2 um it reads 2, with no margin.
+     - breaks a binding row
+     - Each integrator mirror unit leaks at most 50 pA at ff, 1.3 V (L >= 4 um at W = 2 um), with a
+       test. T1 replaces this limit per unit with one on the whole mirror.
+     - Open: step 4, through the row of T1 (``ldx_channel:*``).
+   * - R8
+     - Nine flops count decisions but nothing counts the 256 cycles. One cycle late reads 201 for
+       200, a shorted reset reads 257, and the code wraps at 512.
+     - breaks a binding row
+     - Port EN freezes the count. A sequencer times the 256 cycles and gives EOC (the bench for one
+       channel, one shared ldx_seq in the tile). See also S1.
+     - Open: step 5 (EN on ldx_count), step 7 (the channel benches) and step 9 (ldx_seq)
+       (``ldx_channel:*``, ``ldx_channel_x3:ldx_seq``).
+   * - R9
+     - In kit mismatch runs a 1:1 pfet_01v8_lvt mirror of w=40 l=10 at 10 nA has a sigma of 1.69%,
+       more than the whole 1.18% budget of a channel. A bias per channel adds a term that does not
+       cancel.
+     - breaks a stretch row
+     - One shared ldx_bias in the tile, mc runs on ldx_channel_x3, and mirror sizes from a table of
+       kit mismatch runs. The 5,000 um2 area goal is dropped.
+     - Open: step 9 (``ldx_channel_x3:*``). The first entries of the table are the mc rows of the mir8
+       and pair datasheets.
+   * - R10
+     - model_match allows 2 counts per input. Opposite errors at 0 and 20 nA give 4 counts in 200,
+       2% on the slope, against the cross-check's 1% bound.
+     - breaks a stretch row
+     - Each transistor-level code of the mc cross-check lies within 2 counts of the loop's, and its
+       CPU time is in the budget.
+     - Open: step 9, a test run in CI (``ldx_channel_x3:*``).
+   * - R11
+     - The specification keeps every test input the project writes in tests/cases/, and the plan
+       put the planted patches in tests/faults/.
+     - blocks the release
+     - The patches live in tests/cases/faults/.
+     - tests/cases/faults/ holds guard_removed, guard_cut, guard_uncontacted, shield_removed,
+       shield_holed and shield_floating, and tests/test_check.py runs them from there.
+   * - R12
+     - The sign-off judges "3sigma" as two values, mean - 3 sigma and mean + 3 sigma, so a lone max
+       fails a figure that meets it only by being negative. This was found on a scratch inverter
+       when the locked rows were tried on the sign-off.
+     - breaks a stretch row
+     - Every mismatch figure is printed signed, and its row sets min and max (+-5%, +-5%, +-10 mV).
+     - benches/mir8_mc.sp (ratio_err_pct_1u) and benches/pair_mc.sp (offset_mv) print signed
+       figures, the locked rows set min and max, and ``make test`` runs ``signoff run`` on mir8 and
+       pair. gain_mismatch is open: step 9 (``ldx_channel_x3:*``).
+   * - R13
+     - The budget read CI's 120-minute limit instead of the specification's 60 minutes. On a
+       2-core machine the linearity fault's 81 conversions at 31 CPU-s take 42 min on one core and
+       the main rows 28 min more, about 70 min of CI wall time.
+     - blocks the release
+     - Targets of 15 CPU-s for a clean and 50 CPU-s for a rippled extracted conversion (65 CPU-min
+       for a full ldx_channel sign-off, about 35 min wall on 2 cores). .ci/run stays within 60
+       minutes on 2 cores.
+     - .ci/run prints nproc and the run times. The targets are open: step 5 (``ldx_channel:*``).
+   * - T1
+     - At 0 nA M1 carries only the photodiode's dark current (2.7 pA at ff), so every M2 unit leaks
+       its off current. At ff 1.3 V with OUT at 0.6 V and w=2 l=4 units, I(OUT) was 24 pA with one
+       unit a side, 173 pA with 8 and 1.07 nA with 50, and the loop reads 1, 3 and 12 while every
+       unit passes 50 pA.
+     - breaks a binding row
+     - The row holds the whole mirror: I(OUT) at 0 nA with the photodiode at IIN, divided by N, is
+       at most 50 pA at ff 1.3 V, measured at ports. Matching area comes from long units, not from
+       many.
+     - Open: step 4, the mirror leakage of the integ bench (``ldx_channel:*``).
+   * - T2
+     - A 1:1 nfet_01v8_lvt mirror of w=40 l=10 from 25.6 nA, switched at its drain into OUT at
+       0.6 V at tt, removed 270.5 fC for a 1 after a 1 and 382.6 fC for a 1 after a 0. The loop then
+       lies 1.96% of full scale off its line and reads 48 counts low at 20 nA.
+     - breaks a binding row
+     - The DAC steers I_DAC between OUT and a node held at V_TH (270.0 and 270.4 fC). Its bench
+       prints both charges with a row on their difference, and the loop uses both.
+     - Open: step 6, the ldx_dac bench (``ldx_channel:*``).
+   * - T3
+     - Faults run after all other checks, each on max(1, cores / faults) cores, so on 2 cores the
+       linearity fault's 81 conversions run on one core after the main rows. At 15 and 50 CPU-s,
+       conversions take 64.5 of the 70 CPU-min and leave under a minute for DRC, LVS and rc
+       extraction of nine cells, the integ bench, 40 mc samples and the tile's cross-check.
+     - blocks the release
+     - The tile gets its own configuration and locked limits (signoff/ldx_channel_x3.toml), and
+       ``make test`` runs the configurations side by side. Step 4 times DRC, LVS and extraction of
+       ldx_integ, and the speed study projects the whole of CI.
+     - Open: steps 4, 5 and 9 (``ldx_channel:*``, ``ldx_channel_x3:*``). The tile's locked limits are in
+       place, but ``make test`` still runs the configurations one after another (about 17 s for
+       the three arrays); running them side by side comes with signoff/ldx_channel.toml in step 7.
+   * - T4
+     - Every bench starts from the operating point with START high, so OUT equals V_R however weak
+       M3 is. A minimum M3 (w=0.42 l=0.15) on 1 pF at ss 1.1 V left a node at 0.95 V unmoved in one
+       10 us START (V_R 0.7 V) and took 0.45 V only to 0.54 V. After an overload the next 0 nA
+       conversion reads 2, at the limit.
+     - breaks a binding row
+     - M3 is sized at ss 1.1 V (or made a transmission gate). A row of the project's own checks that
+       one START period from OUT near either rail leaves OUT within 0.1 DAC step of V_R at every
+       point.
+     - Open: step 4, the reset residue of the integ bench (``ldx_channel:*``).
+   * - T5
+     - The leak bends the ramp by about (mean v) / V_A of the swing. With C = 1 pF, a 0.256 V step
+       and V_A = 10 V, a model with r_o halved was off by 1.9 to 2.3% and one with no r_o by 1.8 to
+       2.3%, both inside the 3% of integrator_model, while model_match moves by about 1.4 counts.
+     - misleads a user
+     - The locked row stays. A row of the project's own compares the model's departure from a
+       straight ramp with the transient's, and a test shows that a halved r_o fails it.
+     - Open: step 4, the integ bench and a test of the model (``gruel:model``, ``ldx_channel:*``).
+   * - S1
+     - An 8-bit sequencer has 256 states, and the 256 EN cycles fill them, so none is left for
+       START or for holding the result. A free-running restart clears the code before it is read.
+     - blocks the release
+     - ldx_seq gets a request input REQ and the states IDLE, START, 256 EN cycles and HOLD, at least
+       258 states. An overload reads 256 and holds.
+     - Open: step 9, under the rule for ldx_seq in the cells document (``ldx_channel_x3:ldx_seq``).
+   * - L1
+     - The specification asks for this table in doc/design_review.rst with a severity for each
+       finding. The project kept it as docs/review.md, with no severity column.
+     - misleads a user
+     - The documents moved to doc/, and the table became this file, with a severity column.
+     - This file. Later findings are added as rows here.
+   * - L2
+     - On a copy of a built mir8, every licon of the ptap ring's left side was removed (24 with the
+       two corner contacts), leaving tap, li, mcon and met1. The side then ties nothing to VSS, yet
+       gruel check printed PASS guard, and drc, lvs, pex and spec passed in the sign-off, because one
+       licon anywhere on the ring meets licon.16 and extraction sees one tap net. pair behaved the
+       same with its 44 left-side licons.
+     - misleads a user
+     - gruel check walks the ring's centre line and fails any stretch over 1 um without a licon (on
+       tap, under li that carries an mcon) or an mcon (under li and met1). At 1 um the middle of a
+       gap is at most 240 ohm of p+ tap from a contact, below the licon's own 585 ohm (146 and
+       185 ohm for n+ tap), per the kit's Magic extraction rules and licon.16. The README gives the
+       rule.
+     - Fault guard_uncontacted in signoff/mir8.toml and signoff/pair.toml. tests/test_check.py: a
+       1.005 um gap fails and a 1.000 um gap passes (licon and mcon), the longer of two gaps is
+       named in both orders, and a side without li fails.
+   * - L3
+     - The same weakness for the shield: a plane tied to its port by nothing. Moving the label SH off
+       the met2 plane onto a pad of its own leaves the plane floating while the port SH still has a
+       label on metal, and drc, lvs, pex and spec still pass.
+     - misleads a user
+     - gruel check already failed this, since it asks for a label of the shield's net on the plane
+       itself. The case is planted as shield_floating. A shield whose net reaches the plane through
+       a route, as in a tile, needs a trace of the metal and vias from the plane to the port, which
+       gruel check does not have yet.
+     - Fault shield_floating in signoff/capbank.toml and its test in tests/test_check.py. The traced
+       shield is open: step 9, ``gruel tile`` (``gruel:tile``).
+   * - L4
+     - After ``make``, ``signoff run signoff/mir8.toml`` typed in a fresh shell failed every planted
+       fault with "gruel: command not found", since only make put the venv on PATH. The run was not
+       SIGNOFF PASS.
+     - blocks the release
+     - The faults call .venv/bin/gruel with PYTHONPATH=src, so the copy runs its own code, and
+       ``make test`` runs the sign-off with the caller's PATH and no PYTHONPATH.
+     - ``make test`` in .ci/run. The command was also run by hand in an empty environment (env -i,
+       PATH /usr/local/bin:/usr/bin:/bin, no PDK_ROOT): SIGNOFF PASS for mir8.
+   * - L5
+     - src/gruel/check.py opened with a table of its checks and exit codes, check.Check was one
+       262-line class, and tiler.tile was 158 lines.
+     - costs time
+     - check.py opens with one line and the checks are described once, in the README. Both units
+       are split into named steps of at most 40 lines, with no change of behaviour.
+     - The existing tests, unchanged, pass. The three example builds gave the same bytes before and
+       after the tiler's split. The four planted faults that existed then (six runs on mir8, pair
+       and capbank) gave the same gruel check output before and after the split of check.py.
+   * - L6
+     - Two builds of the same command, seconds apart, gave GDS files that differ in the library and
+       structure timestamps of the header, so a changed GDS did not mean a changed layout.
+     - misleads a user
+     - The GDS is written without timestamps (gds2_write_timestamps off).
+     - tests/test_repeatable.py builds each of the three arrays twice, a second apart, and compares
+       every file byte for byte.
+   * - L7
+     - The arrays' corners counted as closed with only the locked points run, where ss always has
+       high res and cap and ff low, at 27 C. ss with low res and cap, ff with high, and the
+       temperature ends had never been simulated.
+     - breaks a binding row
+     - Each array's shortest bench was run once outside CI at the crossings, on the extracted
+       netlist. Every row held. The mirror and pair figures are solver residue, and the four
+       capacitors stay equal at 48.478 fF (cap low) and 64.341 fF (cap high).
+     - The crossings sections of the mir8, pair and capbank datasheets, with their commands, from
+       ``signoff/crossings/*.toml``.
+   * - L8
+     - In the pair's crossings at ss, -40 C and 1.1 V with GB at 0.5 V, the source node S sat at
+       1.026 V, 74 mV below VDD (0.910 V at ss and 27 C). The bench's ideal tail hides this, but a
+       transistor tail there has almost no headroom. The temperature is beyond the specification's
+       27 C.
+     - breaks a binding row
+     - No fix in the array: the pair is a matched layout and its bias is the bench's. The comparator
+       that uses a pair must set its input common mode and tail for ss at 1.1 V.
+     - Open: step 6, the ldx_comp benches at ss 1.1 V and the comparator's crossings
+       (``ldx_channel:*``).
