@@ -1,6 +1,7 @@
 # gruel: the exact commands that build the example arrays and run the sign-off.
 #   make            set-up (venv) and build the example arrays (the main job)
-#   make test       set-up, pytest, then for every design: build, gruel check, signoff run; then the pending list
+#   make test       set-up, pytest, then for every design: build, gruel check, signoff run; the channel's
+#                   signoff run (SIGNOFF OPEN while cells are pending); then the pending list
 #   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml)
 
 SHELL := /bin/bash
@@ -59,6 +60,8 @@ test: pytest
 	  /usr/bin/time -f "time: signoff run signoff/$$d.toml: %e s wall, %U s user + %S s sys CPU" \
 	    $(SIGNOFF) run signoff/$$d.toml || status=1; \
 	done; \
+	/usr/bin/time -f "time: signoff run signoff/ldx_channel.toml: %e s wall, %U s user + %S s sys CPU" \
+	  $(SIGNOFF) run signoff/ldx_channel.toml || status=1; \
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; \
 	exit $$status
 

@@ -1,0 +1,136 @@
+"""Figures from the benches' ngspice output and their comparison with the integrator model."""
+
+from __future__ import annotations
+
+import math
+import re
+from collections.abc import Iterable, Sequence
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z0-9_()]+)\s*=\s*(.*?)\s*$")
+
+
+class MeasureError(ValueError):
+    """A log, samples file or figure that can't be used; the message names it."""
+
+
+def _read_text(path) -> str:
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read ({e.strerror or e})") from None
+
+
+def _finite(text: str) -> float | None:
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_figures(path, names: Iterable[str]) -> dict[str, float]:
+    wanted = list(names)
+    found: dict[str, float] = {}
+    for number, line in enumerate(_read_text(path).splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match or match[1] not in wanted:
+            continue
+        name, text = match[1], match[2]
+        value = _finite(text)
+        if value is None:
+            raise MeasureError(f"{path}:{number}: {name} is not a finite number: {text!r}")
+        if name in found and found[name] != value:
+            raise MeasureError(f"{path}:{number}: {name} printed twice, {found[name]!r} and {value!r}")
+        found[name] = value
+
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+    return {name: found[name] for name in wanted}
+
+
+def read_samples(path) -> list[tuple[float, float]]:
+    samples: list[tuple[float, float]] = []
+    for number, line in enumerate(_read_text(path).splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected 2 fields (time, value), got {len(fields)}")
+        time, value = (_finite(field) for field in fields)
+        if time is None or value is None:
+            raise MeasureError(f"{path}:{number}: not a pair of finite numbers: {line.strip()!r}")
+        if samples and time <= samples[-1][0]:
+            raise MeasureError(f"{path}:{number}: time {time!r} does not rise after {samples[-1][0]!r}")
+        samples.append((time, value))
+
+    if not samples:
+        raise MeasureError(f"{path}: no samples")
+    return samples
+
+
+def _trace(name: str, values: Sequence[float], least: int) -> list[float]:
+    values = [float(v) for v in values]
+    if len(values) < least:
+        raise MeasureError(f"{name} has {len(values)} samples, needs at least {least}")
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return values
+
+
+def model_err_pct(transient: Sequence[float], model: Sequence[float]) -> float:
+    if len(transient) != len(model):
+        raise MeasureError(f"model_err_pct: transient has {len(transient)} samples, model {len(model)}")
+    transient = _trace("transient", transient, 3)
+    model = _trace("model", model, 3)
+
+    swing = max(transient) - min(transient)
+    if swing == 0:
+        raise MeasureError("model_err_pct: transient has zero swing")
+    return 100.0 * max(abs(m - t) for m, t in zip(model, transient)) / swing
+
+
+def chord_bend(samples: Sequence[float]) -> float:
+    samples = _trace("chord_bend samples", samples, 3)
+    first, last, span = samples[0], samples[-1], len(samples) - 1
+    distances = [v - (first + (last - first) * k / span) for k, v in enumerate(samples)]
+    return max(distances, key=abs)
+
+
+def bend_ratio(transient: Sequence[float], model: Sequence[float]) -> float:
+    bend = chord_bend(transient)
+    if bend == 0:
+        raise MeasureError("bend_ratio: transient lies on its chord (zero bend)")
+    return chord_bend(model) / bend
+
+
+INTEG_FIGURES = ("v_th", "v_r", "i_in", "i_out", "n_mirror", "r_o", "c_out", "v_lo", "v_hi")
+
+
+def integ_figures(log_path, samples_path, i_dac: float, h: float = 10e-6) -> dict[str, float]:
+    """The integ bench's model comparison and reset residue, from its log and its ramp samples."""
+    from .model import ModelError, Integrator, ramp
+
+    bench = read_figures(log_path, INTEG_FIGURES)
+    times, volts = zip(*read_samples(samples_path))
+    for k in range(1, len(times)):
+        if abs(times[k] - times[k - 1] - h) > 1e-3 * h:
+            raise MeasureError(f"{samples_path}: samples {k - 1} and {k} are not {h:g} s apart")
+    try:
+        model = Integrator(r_o=bench["r_o"], c=bench["c_out"], h=h)
+        predicted = [bench["v_th"] + v for v in
+                     ramp(model, bench["n_mirror"], bench["i_in"], volts[0] - bench["v_th"], len(volts))]
+    except ModelError as e:
+        raise MeasureError(f"{log_path}: {e}") from None
+
+    step = i_dac * model.h / bench["c_out"]
+    residue = max(abs(bench["v_lo"] - bench["v_r"]), abs(bench["v_hi"] - bench["v_r"]))
+    return {
+        "phi": model.phi,
+        "gamma": model.gamma,
+        "dac_step_v": step,
+        "model_err_pct": model_err_pct(volts, predicted),
+        "bend_ratio": bend_ratio(volts, predicted),
+        "reset_steps": residue / step,
+    }

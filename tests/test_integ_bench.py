@@ -1,0 +1,113 @@
+"""The integ bench's post script and its arithmetic, on recorded runs at the two ends of bend_ratio."""
+
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gruel.measure import MeasureError, integ_figures
+
+CASES = Path(__file__).parent / "cases" / "integ"
+ROOT = Path(__file__).resolve().parents[1]
+I_DAC = 25.6e-9
+
+
+def copy_run(tmp_path: Path, point: str, r_o_scale: float = 1.0) -> tuple[Path, Path]:
+    log = (CASES / f"{point}_run.txt").read_text()
+    if r_o_scale != 1.0:
+        value = float(re.search(r"^r_o = (\S+)$", log, re.M)[1])
+        log = re.sub(r"^r_o = \S+$", f"r_o = {value * r_o_scale:.10e}", log, flags=re.M)
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "integ_ramp.txt").write_text((CASES / f"{point}_ramp.txt").read_text())
+    return tmp_path / "run.log", tmp_path / "integ_ramp.txt"
+
+
+# figures as signoff sim printed them for the same runs
+@pytest.mark.parametrize("point, err, bend, reset", [
+    ("ff_vdd_1.1", 0.25218, 0.7681, 0.0061458),
+    ("ss_vdd_1.3", 0.068371, 0.93908, 0.010194),
+])
+def test_recorded(tmp_path, point, err, bend, reset):
+    figures = integ_figures(*copy_run(tmp_path, point), I_DAC)
+    assert figures["model_err_pct"] == pytest.approx(err, rel=1e-4)
+    assert figures["bend_ratio"] == pytest.approx(bend, rel=1e-4)
+    assert figures["reset_steps"] == pytest.approx(reset, rel=1e-4)
+
+
+# model_bend holds bend_ratio between 0.6 and 1.3
+@pytest.mark.parametrize("point", ["ff_vdd_1.1", "ss_vdd_1.3"])
+def test_halved_r_o_fails_model_bend(tmp_path, point):
+    assert integ_figures(*copy_run(tmp_path, point, 0.5), I_DAC)["bend_ratio"] > 1.3
+
+
+@pytest.mark.parametrize("point", ["ff_vdd_1.1", "ss_vdd_1.3"])
+def test_doubled_r_o_fails_model_bend(tmp_path, point):
+    assert integ_figures(*copy_run(tmp_path, point, 2.0), I_DAC)["bend_ratio"] < 0.6
+
+
+def test_no_r_o_fails_model_bend(tmp_path):
+    assert integ_figures(*copy_run(tmp_path, "ff_vdd_1.1", 1e6), I_DAC)["bend_ratio"] < 0.6
+
+
+def test_no_r_o_still_inside_integrator_model(tmp_path):
+    # the locked row alone can't see r_o (design review T5)
+    assert integ_figures(*copy_run(tmp_path, "ff_vdd_1.1", 1e6), I_DAC)["model_err_pct"] < 3
+
+
+def test_sample_moved_just_past_3_pct(tmp_path):
+    log, ramp = copy_run(tmp_path, "ss_vdd_1.3")
+    rows = [line.split() for line in ramp.read_text().splitlines()]
+    volts = [float(v) for _, v in rows]
+    clean = integ_figures(log, ramp, I_DAC)["model_err_pct"]
+    swing = max(volts) - min(volts)
+    rows[5][1] = f"{volts[5] + (0.0301 + clean / 100) * swing:.12e}"
+    ramp.write_text("".join(f"{t} {v}\n" for t, v in rows))
+    assert integ_figures(log, ramp, I_DAC)["model_err_pct"] > 3
+
+
+def test_garbled_log(tmp_path):
+    log, ramp = copy_run(tmp_path, "ff_vdd_1.1")
+    log.write_text(re.sub(r"^c_out = \S+$", "c_out = 8.74e-13x", log.read_text(), flags=re.M))
+    with pytest.raises(MeasureError, match="c_out"):
+        integ_figures(log, ramp, I_DAC)
+
+
+def test_missing_figure(tmp_path):
+    log, ramp = copy_run(tmp_path, "ff_vdd_1.1")
+    log.write_text(re.sub(r"^v_hi .*$", "", log.read_text(), flags=re.M))
+    with pytest.raises(MeasureError, match="v_hi"):
+        integ_figures(log, ramp, I_DAC)
+
+
+def test_samples_not_10_us_apart(tmp_path):
+    log, ramp = copy_run(tmp_path, "ff_vdd_1.1")
+    lines = ramp.read_text().splitlines()
+    ramp.write_text("\n".join(lines[:3] + lines[4:]) + "\n")
+    with pytest.raises(MeasureError, match="not 1e-05 s apart"):
+        integ_figures(log, ramp, I_DAC)
+
+
+def post(tmp_path: Path) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "integ.py")], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+
+
+def test_post_script_prints_figures(tmp_path):
+    copy_run(tmp_path, "ff_vdd_1.1")
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^model_err_pct = 0\.2521", result.stdout, re.M)
+    assert re.search(r"^bend_ratio = 0\.768", result.stdout, re.M)
+
+
+def test_post_script_missing_samples_fails(tmp_path):
+    copy_run(tmp_path, "ff_vdd_1.1")
+    (tmp_path / "integ_ramp.txt").unlink()
+    result = post(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1 and "integ_ramp.txt" in result.stderr

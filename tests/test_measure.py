@@ -1,0 +1,98 @@
+"""Post-script arithmetic (src/gruel/measure.py) on hand-made logs, samples and traces."""
+
+import pytest
+
+from gruel.measure import MeasureError, bend_ratio, chord_bend, model_err_pct, read_figures, read_samples
+from gruel.model import Integrator, ramp
+
+TRANSIENT = [0.0, 0.5, 1.0, 0.25]  # swing 1.0
+
+
+@pytest.mark.parametrize("offset, pct", [(0.0301, 3.01), (0.0299, 2.99)])
+def test_model_err_at_three_pct(offset, pct):
+    model = list(TRANSIENT)
+    model[1] += offset
+    assert model_err_pct(TRANSIENT, model) == pytest.approx(pct, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[0.02, 0.01, 0.0, -0.005], [0.005, 0.0, -0.01, -0.02]])
+def test_model_err_picks_largest(errors):
+    model = [t + e for t, e in zip(TRANSIENT, errors)]
+    assert model_err_pct(TRANSIENT, model) == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("transient, model", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, 1.0]),
+    ([1.0, 1.0, 1.0], [1.0, 1.1, 1.0]),
+])
+def test_model_err_refused(transient, model):
+    with pytest.raises(MeasureError):
+        model_err_pct(transient, model)
+
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text("Circuit: bench\n\nro = 1.7000000000e+09\n  v(out) = 1.2500e-01\nother = abc\n")
+    assert read_figures(log, ["ro", "v(out)"]) == {"ro": 1.7e9, "v(out)": 0.125}
+
+
+@pytest.mark.parametrize("text, names", [
+    ("ro = abc\n", ["ro"]),
+    ("ro = nan\n", ["ro"]),
+    ("ro = 1.7e9\n", ["ro", "cint"]),
+    ("ro = 1.7e9\nro = 1.8e9\n", ["ro"]),
+])
+def test_bad_log_refused(tmp_path, text, names):
+    log = tmp_path / "bench.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError, match="bench.log"):
+        read_figures(log, names)
+
+
+def test_missing_log_refused(tmp_path):
+    with pytest.raises(MeasureError, match="none.log"):
+        read_figures(tmp_path / "none.log", ["ro"])
+
+
+def test_read_samples(tmp_path):
+    data = tmp_path / "vout.txt"
+    data.write_text(" 0.000000e+00  1.280000e-01\n 1.000000e-05  1.521759e-01\n\n")
+    assert read_samples(data) == [(0.0, 0.128), (1e-5, 0.1521759)]
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.1\n1e-5 0.2 0.3\n",
+    "0 0.1\n1e-5 abc\n",
+    "",
+    "0 0.1\n1e-5 0.2\n1e-5 0.3\n",
+    "0 0.1\n1e-5 0.2\n0.5e-5 0.3\n",
+])
+def test_bad_samples_refused(tmp_path, text):
+    data = tmp_path / "vout.txt"
+    data.write_text(text)
+    with pytest.raises(MeasureError, match="vout.txt"):
+        read_samples(data)
+
+
+def test_missing_samples_refused(tmp_path):
+    with pytest.raises(MeasureError, match="none.txt"):
+        read_samples(tmp_path / "none.txt")
+
+
+def test_chord_bend_by_hand():
+    # chord 0, 0.5, 1.0
+    assert chord_bend([0.0, 0.6, 1.0]) == pytest.approx(0.1)
+    assert chord_bend([0.0, 0.4, 1.0]) == pytest.approx(-0.1)
+
+
+def test_bend_ratio_halved_r_o():
+    transient = ramp(Integrator(r_o=1.7e9, c=1e-12), 1, 2.5e-9, 0.128, 11)
+    model = ramp(Integrator(r_o=0.85e9, c=1e-12), 1, 2.5e-9, 0.128, 11)
+    assert chord_bend(transient) > 0
+    assert 1.8 < bend_ratio(transient, model) < 2.2
+
+
+def test_bend_ratio_straight_transient_refused():
+    with pytest.raises(MeasureError):
+        bend_ratio([0.0, 0.5, 1.0], [0.0, 0.6, 1.0])

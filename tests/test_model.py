@@ -1,0 +1,98 @@
+"""The sampled integrator model (src/gruel/model.py) against hand numbers and the paper's DC gain."""
+
+import math
+
+import pytest
+
+from gruel.model import Integrator, ModelError, integrator, loop, loop_code, ramp
+
+I_DAC = 25.6e-9
+C_LOOP = 1e-12
+H = 10e-6
+
+
+def test_paper_dc_gain():
+    model = Integrator(r_o=17.34e6, c=0.1e-12)
+    assert model.dc_gain == pytest.approx(17.34e6, rel=1e-9)
+    assert model.gamma / (1 - model.phi) == pytest.approx(17.34e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("r_o, c, phi", [
+    # A h = -10e-6 / (17.34e6 * 0.1e-12) = -10e-6 / 1.734e-6 = -5.7670127, exp of that = 0.0031290911
+    (17.34e6, 0.1e-12, 0.0031290911392956),
+    # A h = -10e-6 / (1.7e9 * 1e-12) = -10e-6 / 1.7e-3 = -0.0058823529, exp of that = 0.9941349142
+    (1.7e9, 1e-12, 0.99413491422311),
+])
+def test_phi_by_hand(r_o, c, phi):
+    model = Integrator(r_o=r_o, c=c, h=H)
+    assert model.phi == pytest.approx(phi, rel=1e-9)
+    assert model.gamma == pytest.approx(r_o * (1 - phi), rel=1e-9)
+
+
+def test_no_leak():
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    assert model.phi == 1.0
+    assert model.gamma == H / C_LOOP
+
+
+def test_ramp_starts_at_v0():
+    trace = ramp(Integrator(r_o=math.inf, c=C_LOOP), 1, 2.5e-9, 0.128, 3)
+    assert trace == pytest.approx([0.128, 0.153, 0.178])
+
+
+@pytest.mark.parametrize("step", range(9))
+def test_loop_code_tracks_input(step):
+    i_in = step * 2.5e-9
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    code, trace = loop(model, 1, i_in, I_DAC, I_DAC * H / C_LOOP / 2)
+    assert len(trace) == 257
+    assert abs(code - 256 * i_in / I_DAC) <= 1 + 1e-9
+    if step == 0:
+        assert code == 1
+
+
+def test_loop_clips_past_full_scale():
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    assert loop_code(model, 1, 30e-9, I_DAC, I_DAC * H / C_LOOP / 2) == 256
+
+
+def good_params():
+    return {"r_o": 1.7e9, "c": 1e-12, "h": H}
+
+
+@pytest.mark.parametrize("name", ["r_o", "c", "h"])
+@pytest.mark.parametrize("value", [-1.0, 0.0, math.nan, True])
+def test_bad_parameter_refused(name, value):
+    params = good_params() | {name: value}
+    with pytest.raises(ModelError) as e:
+        integrator(params)
+    message = str(e.value)
+    assert name in message
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("name", ["r_o", "c"])
+def test_missing_parameter_refused(name):
+    params = good_params()
+    del params[name]
+    with pytest.raises(ModelError, match=f"missing parameter {name}$"):
+        integrator(params)
+
+
+def test_h_defaults():
+    assert integrator({"r_o": 1.7e9, "c": 1e-12}).h == H
+
+
+@pytest.mark.parametrize("name, args", [
+    ("n", dict(n=0)),
+    ("i_in", dict(i_in=-1e-9)),
+    ("i_dac", dict(i_dac=0.0)),
+    ("i_in", dict(i_in=math.inf)),
+    ("v0", dict(v0=math.nan)),
+    ("cycles", dict(cycles=0)),
+])
+def test_bad_loop_input_refused(name, args):
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    kwargs = dict(n=1, i_in=1e-9, i_dac=I_DAC, v0=0.128, cycles=256) | args
+    with pytest.raises(ModelError, match=name):
+        loop(model, **kwargs)
