@@ -2,7 +2,8 @@
 
 import pytest
 
-from gruel.measure import MeasureError, bend_ratio, chord_bend, model_err_pct, read_figures, read_samples
+from gruel.measure import (MeasureError, bend_ratio, chord_bend, compliance_edge, inl_pct_fs, model_err_pct, read_figures,
+                           read_samples)
 from gruel.model import Integrator, ramp
 
 TRANSIENT = [0.0, 0.5, 1.0, 0.25]  # swing 1.0
@@ -96,3 +97,72 @@ def test_bend_ratio_halved_r_o():
 def test_bend_ratio_straight_transient_refused():
     with pytest.raises(MeasureError):
         bend_ratio([0.0, 0.5, 1.0], [0.0, 0.6, 1.0])
+
+
+# inl_pct_fs: 9 codes on the line 10 counts per nA, one of them moved
+INPUTS = [k * 2.5 for k in range(9)]
+
+
+def line_codes():
+    return [25.0 * k for k in range(9)]
+
+
+@pytest.mark.parametrize("moved", [0, 8])
+def test_inl_largest_at_either_end(moved):
+    codes = line_codes()
+    codes[moved] += 3
+    # the fit moves with the code: a lone offset d at an end of 9 points leaves d (1 - 1/9 - 16/60) from the line
+    expected = 3 * (1 - 1 / 9 - 16 / 60) / 256 * 100
+    assert inl_pct_fs(INPUTS, codes) == pytest.approx(expected, rel=1e-9)
+
+
+def test_inl_just_past_one_percent():
+    codes = line_codes()
+    # at the middle input a lone offset d leaves d (1 - 1/9) from the line
+    codes[4] += 2.5601 / (1 - 1 / 9)
+    assert inl_pct_fs(INPUTS, codes) > 1.0
+    codes = line_codes()
+    codes[4] += 2.5599 / (1 - 1 / 9)
+    assert inl_pct_fs(INPUTS, codes) < 1.0
+
+
+def test_inl_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        inl_pct_fs(INPUTS, line_codes()[:8])
+    with pytest.raises(MeasureError):
+        inl_pct_fs([1.0] * 9, line_codes())
+    with pytest.raises(MeasureError):
+        inl_pct_fs(INPUTS, line_codes()[:8] + [float("nan")])
+
+
+# compliance_edge: a current that follows its line and then drops away
+def sweep(edge, side):
+    points = []
+    for k in range(101):
+        v = k * 0.01
+        line = 1e-8 - 1e-10 * (v - 0.5)
+        beyond = v - edge if side == "above" else edge - v
+        points.append((v, line - (1e-8 * beyond * 10 if beyond > 0 else 0.0)))
+    return points
+
+
+@pytest.mark.parametrize("side, edge", [("above", 0.8), ("below", 0.2)])
+def test_edge_found_on_either_side(side, edge):
+    # 1 % of 10 nA is 0.1 nA, reached 0.001 V past the knee
+    found = compliance_edge(sweep(edge, side), 0.5, -1e-10, side)
+    assert found == pytest.approx(edge + (0.001 if side == "above" else -0.001), abs=1e-9)
+
+
+def test_edge_refuses_a_sweep_without_one():
+    flat = [(k * 0.01, 1e-8) for k in range(101)]
+    with pytest.raises(MeasureError, match="stays within"):
+        compliance_edge(flat, 0.5, 0.0, "above")
+
+
+def test_edge_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        compliance_edge(sweep(0.8, "above"), 1.5, 0.0, "above")
+    with pytest.raises(MeasureError):
+        compliance_edge(sweep(0.8, "above"), 0.5, 0.0, "sideways")
+    with pytest.raises(MeasureError):
+        compliance_edge([(0.0, 1.0), (0.0, 1.0), (0.1, 1.0)], 0.05, 0.0, "above")

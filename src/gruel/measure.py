@@ -134,3 +134,50 @@ def integ_figures(log_path, samples_path, i_dac: float, h: float = 10e-6) -> dic
         "bend_ratio": bend_ratio(volts, predicted),
         "reset_steps": residue / step,
     }
+
+
+def inl_pct_fs(inputs: Sequence[float], codes: Sequence[float], full_scale: float = 256) -> float:
+    """Largest distance of the codes from their least-squares line, in % of full scale."""
+    xs = _trace("inputs", inputs, 3)
+    ys = _trace("codes", codes, 3)
+    if len(xs) != len(ys):
+        raise MeasureError(f"inl_pct_fs: {len(xs)} inputs but {len(ys)} codes")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("inl_pct_fs: the inputs are all equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return 100.0 * max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(xs, ys)) / full_scale
+
+
+def compliance_edge(points: Sequence[tuple[float, float]], v_ref: float, conductance: float, side: str,
+                    tolerance: float = 0.01) -> float:
+    """Where a swept current first falls short of its line through v_ref by `tolerance` of its value there.
+
+    The line is I(v_ref) + conductance (V - v_ref); the walk goes from v_ref to higher V ("above") or lower V
+    ("below"), and the edge is interpolated between the last sample inside and the first outside.
+    """
+    if side not in ("above", "below"):
+        raise MeasureError(f"compliance_edge: side must be above or below, got {side!r}")
+    volts = [v for v, _ in points]
+    if len(points) < 3 or any(b <= a for a, b in zip(volts, volts[1:])):
+        raise MeasureError("compliance_edge: needs at least 3 points at rising V")
+    if not volts[0] <= v_ref <= volts[-1]:
+        raise MeasureError(f"compliance_edge: v_ref {v_ref:g} V is outside the sweep")
+
+    def current(v: float) -> float:
+        k = max(i for i, x in enumerate(volts) if x <= v) if v < volts[-1] else len(volts) - 2
+        (v0, i0), (v1, i1) = points[k], points[k + 1]
+        return i0 + (i1 - i0) * (v - v0) / (v1 - v0)
+
+    i_ref = current(v_ref)
+    walk = [p for p in points if p[0] > v_ref] if side == "above" else [p for p in reversed(points) if p[0] < v_ref]
+    last = (v_ref, 0.0)
+    for v, i in walk:
+        shortfall = (i_ref + conductance * (v - v_ref)) - i
+        if shortfall > tolerance * abs(i_ref):
+            inside_v, inside_short = last
+            limit = tolerance * abs(i_ref)
+            return inside_v + (v - inside_v) * (limit - inside_short) / (shortfall - inside_short)
+        last = (v, shortfall)
+    raise MeasureError(f"compliance_edge: the current stays within {tolerance:.0%} of its line over the sweep")
