@@ -28,19 +28,22 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Targets of 30 CPU-s for a clean and 100 CPU-s for a rippled extracted conversion, since
        tightened by R13. .ci/run prints nproc, CPU and wall time.
      - .ci/run prints nproc and the time of ``make test``, which prints the wall and CPU time of
-       each ``signoff run``. The speed targets are open: step 5 (``ldx_channel:*``).
+       each ``signoff run``. The speed targets are open: step 5 (the conv and ripple rows in
+       signoff/pending).
    * - R2
      - Each fault re-runs its row in a copy with cores / faults cores and a 60-minute time-out. The
        linearity row is 81 conversions, 63 to 69 min on one core, so its fault times out.
      - blocks the release
      - patience = 2 in signoff/ldx_channel.toml, which holds only the three spec faults.
-     - Open: step 7 (``ldx_channel:*``).
+     - Open: step 7 (``ldx_channel:spec:linearity``).
    * - R3
      - With v absolute and V_TH = 0.6 V, the term v / r_o drains an extra V_TH g_ds, 12 to 25% of
        N i_in at L = 2 to 1 um. The code at 20 nA then reads 150 to 176 instead of 200.
      - breaks a binding row
      - The model works in deviations around V_op = V_TH, with threshold 0 and start V_R - V_TH.
-     - Open: step 4, src/gruel/model.py and its tests (``gruel:model``).
+     - src/gruel/model.py and tests/test_model.py (the paper's numbers, a Phi by hand, the loop
+       with Phi = 1 at the 9 inputs). The integrator study runs the loop this way at tt, ss and ff
+       (doc/ldx_integ.md, Predicted codes).
    * - R4
      - The extracted netlist renumbers devices, so @m[gds] and [id] give an error and void the run.
        An operating point with START high or the node at a rail gives an r_o 117 to 229 times too
@@ -48,7 +51,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - breaks a binding row
      - r_o, N, I_DAC and C are measured at the ports of the extracted ldx_integ and ldx_dac, with
        START low and the node held at V_TH. V_TH and V_R are labelled nets.
-     - Open: step 4 (ldx_integ) and step 6 (ldx_dac) (``gruel:model``, ``ldx_channel:*``).
+     - For ldx_integ: benches/integ.sp measures r_o, N and C at ports with OUT held at V_TH and START
+       low, and its rows hold on the schematic at all 9 points (``signoff run
+       signoff/ldx_channel.toml``). The extracted cell is open: step 4, second half
+       (``ldx_channel:spec:integrator_model``). ldx_dac and the labelled V_TH and V_R are open: step 6.
    * - R5
      - The placement report held no guard or shield and LVS sees a tap ring as a wire, so gruel
        check could not tell a removed ring or shield from one never asked for. On the tile the
@@ -76,7 +82,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - breaks a binding row
      - Each integrator mirror unit leaks at most 50 pA at ff, 1.3 V (L >= 4 um at W = 2 um), with a
        test. T1 replaces this limit per unit with one on the whole mirror.
-     - Open: step 4, through the row of T1 (``ldx_channel:*``).
+     - Replaced by the row of T1 (mirror_leakage), which holds the whole mirror. The units bench of
+       the integrator study compares five unit sizes (doc/ldx_integ.md, Sizes).
    * - R8
      - Nine flops count decisions but nothing counts the 256 cycles. One cycle late reads 201 for
        200, a shorted reset reads 257, and the code wraps at 512.
@@ -84,7 +91,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Port EN freezes the count. A sequencer times the 256 cycles and gives EOC (the bench for one
        channel, one shared ldx_seq in the tile). See also S1.
      - Open: step 5 (EN on ldx_count), step 7 (the channel benches) and step 9 (ldx_seq)
-       (``ldx_channel:*``, ``ldx_channel_x3:ldx_seq``).
+       (``ldx_channel:spec:linearity``, ``ldx_channel_x3:ldx_seq``).
    * - R9
      - In kit mismatch runs a 1:1 pfet_01v8_lvt mirror of w=40 l=10 at 10 nA has a sigma of 1.69%,
        more than the whole 1.18% budget of a channel. A bias per channel adds a term that does not
@@ -125,7 +132,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Targets of 15 CPU-s for a clean and 50 CPU-s for a rippled extracted conversion (65 CPU-min
        for a full ldx_channel sign-off, about 35 min wall on 2 cores). .ci/run stays within 60
        minutes on 2 cores.
-     - .ci/run prints nproc and the run times. The targets are open: step 5 (``ldx_channel:*``).
+     - .ci/run prints nproc and the run times. The targets are open: step 5 (the conv and ripple
+       rows in signoff/pending).
    * - T1
      - At 0 nA M1 carries only the photodiode's dark current (2.7 pA at ff), so every M2 unit leaks
        its off current. At ff 1.3 V with OUT at 0.6 V and w=2 l=4 units, I(OUT) was 24 pA with one
@@ -135,7 +143,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The row holds the whole mirror: I(OUT) at 0 nA with the photodiode at IIN, divided by N, is
        at most 50 pA at ff 1.3 V, measured at ports. Matching area comes from long units, not from
        many.
-     - Open: step 4, the mirror leakage of the integ bench (``ldx_channel:*``).
+     - The row mirror_leakage of signoff/ldx_channel.toml (integ.leak_pa, at most 50 pA). On the
+       schematic the worst is 17.3 pA at ff 1.3 V, with w=10 l=20 units, two a side. The extracted
+       cell is open: step 4, second half (``ldx_channel:spec:mirror_leakage``).
    * - T2
      - A 1:1 nfet_01v8_lvt mirror of w=40 l=10 from 25.6 nA, switched at its drain into OUT at
        0.6 V at tt, removed 270.5 fC for a 1 after a 1 and 382.6 fC for a 1 after a 0. The loop then
@@ -143,7 +153,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - breaks a binding row
      - The DAC steers I_DAC between OUT and a node held at V_TH (270.0 and 270.4 fC). Its bench
        prints both charges with a row on their difference, and the loop uses both.
-     - Open: step 6, the ldx_dac bench (``ldx_channel:*``).
+     - Open: step 6, the ldx_dac bench (``ldx_channel:spec:linearity``).
    * - T3
      - Faults run after all other checks, each on max(1, cores / faults) cores, so on 2 cores the
        linearity fault's 81 conversions run on one core after the main rows. At 15 and 50 CPU-s,
@@ -153,9 +163,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The tile gets its own configuration and locked limits (signoff/ldx_channel_x3.toml), and
        ``make test`` runs the configurations side by side. Step 4 times DRC, LVS and extraction of
        ldx_integ, and the speed study projects the whole of CI.
-     - Open: steps 4, 5 and 9 (``ldx_channel:*``, ``ldx_channel_x3:*``). The tile's locked limits are in
+     - Open: steps 4, 5 and 9 (``ldx_channel:spec:*`` rows, ``ldx_channel_x3:*``). The tile's locked limits are in
        place, but ``make test`` still runs the configurations one after another (about 17 s for
-       the three arrays); running them side by side comes with signoff/ldx_channel.toml in step 7.
+       the three arrays and the channel's schematic rows); running them side by side is open for
+       the speed study (step 5). The integ bench takes about 6.5 CPU-s for its 9 points.
    * - T4
      - Every bench starts from the operating point with START high, so OUT equals V_R however weak
        M3 is. A minimum M3 (w=0.42 l=0.15) on 1 pF at ss 1.1 V left a node at 0.95 V unmoved in one
@@ -165,7 +176,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - M3 is sized at ss 1.1 V (or made a transmission gate). A row of the project's own checks that
        one START period from OUT near either rail leaves OUT within 0.1 DAC step of V_R at every
        point.
-     - Open: step 4, the reset residue of the integ bench (``ldx_channel:*``).
+     - M3 is a transmission gate (nfet_01v8_lvt 1.68/0.15, pfet_01v8_lvt 2.52/0.5). The row reset
+       of signoff/ldx_channel.toml (integ.reset_steps, at most 0.1) starts OUT 50 mV inside either
+       rail with 20 nA in; on the schematic the worst is 0.0091 step at ss 1.2 V. The extracted cell
+       is open: step 4, second half (``ldx_channel:spec:reset``). See also L10.
    * - T5
      - The leak bends the ramp by about (mean v) / V_A of the swing. With C = 1 pF, a 0.256 V step
        and V_A = 10 V, a model with r_o halved was off by 1.9 to 2.3% and one with no r_o by 1.8 to
@@ -173,7 +187,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - misleads a user
      - The locked row stays. A row of the project's own compares the model's departure from a
        straight ramp with the transient's, and a test shows that a halved r_o fails it.
-     - Open: step 4, the integ bench and a test of the model (``gruel:model``, ``ldx_channel:*``).
+     - The row model_bend of signoff/ldx_channel.toml (integ.bend_ratio, 0.6 to 1.3; 0.734 to 0.938
+       on the schematic). tests/test_integ_bench.py shows on recorded runs that r_o halved or
+       doubled leaves the band while integrator_model still passes with no r_o. The extracted cell
+       is open: step 4, second half (``ldx_channel:spec:model_bend``).
    * - S1
      - An 8-bit sequencer has 256 states, and the 256 EN cycles fill them, so none is left for
        START or for holding the result. A free-running restart clears the code before it is read.
@@ -256,5 +273,23 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - breaks a binding row
      - No fix in the array: the pair is a matched layout and its bias is the bench's. The comparator
        that uses a pair must set its input common mode and tail for ss at 1.1 V.
-     - Open: step 6, the ldx_comp benches at ss 1.1 V and the comparator's crossings
-       (``ldx_channel:*``).
+     - Open: step 6, the ldx_comp benches at ss 1.1 V and the comparator's crossings.
+   * - L9
+     - In the integ bench's crossing ff at 85 C and 1.1 V the photodiode's dark current is 2.4 nA.
+       M2 mirrors it into OUT, so the 0 nA code would read about 24, and the ramp, at 4.9 nA
+       instead of 2.5 nA, leaves M2's saturation near 1 V: model_err_pct 50.98 %, bend_ratio 0.022.
+       The temperature is beyond the specification's 27 C.
+     - misleads a user
+     - No fix in the integrator: the dark current is the photodiode's, and the specification holds
+       at 27 C. A channel used hot needs a dark-current reference (a covered photodiode) or a
+       subtracted zero code.
+     - Listed in doc/ldx_integ.md, Crossings, with the command that made it.
+   * - L10
+     - In the integ bench's crossing ss at -40 C and 1.1 V, M3 as first drawn (nfet_01v8_lvt and
+       pfet_01v8_lvt, each 0.42/0.5) left OUT 46 mV above V_R after one START period, 0.20 DAC
+       step against the reset row's 0.1. At 1.1 V neither device conducts well at V_R.
+     - breaks a binding row
+     - M3 widened to nfet 1.68/0.15 and pfet 2.52/0.5: 0.061 step at the same crossing. A pMOS of
+       L = 0.35 um was not used, because it leaked at the top of the ramp at ff 1.1 V and took
+       bend_ratio to 0.49.
+     - The reset row at the 9 points, and doc/ldx_integ.md, Crossings (run outside CI).

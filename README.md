@@ -10,7 +10,7 @@ specification are in the project's architecture document; the locked limits are 
 Two commands do everything on a fresh machine, from the project's root:
 
     make            # the main job: makes the venv (.venv) and builds the example arrays in build/
-    make test       # the tests: pytest, the builds, `signoff run` of every design, then signoff/pending
+    make test       # the tests: pytest, the builds, `signoff run` of every design and of the channel, then signoff/pending
 
 `make` runs, exactly:
 
@@ -65,6 +65,20 @@ ends, for example
 | mir8 | doc/mir8.md | signoff/mir8.toml |
 | pair | doc/pair.md | signoff/pair.toml |
 | capbank | doc/capbank.md | signoff/capbank.toml |
+| ldx_integ (schematic) | doc/ldx_integ.md | signoff/ldx_channel.toml |
+
+## The channel
+
+The modulator's cells are written by hand in cells/ (ldx_integ so far) and signed off in
+signoff/ldx_channel.toml, which `make test` runs after the arrays. Until a cell's layout exists, each of
+its rows is judged on its schematic (the items ROW/schematic) and the row itself stays in
+signoff/pending, so the run ends `SIGNOFF OPEN`. src/gruel/model.py holds the paper's sampled integrator
+model and the behavioural loop; src/gruel/measure.py holds the benches' arithmetic. While designing:
+
+    signoff sim signoff/ldx_channel.toml integ --schematic          # the integ bench at the 9 points
+    signoff sim signoff/study/ldx_integ.toml study --schematic     # the integrator study (doc/ldx_integ.md)
+
+signoff/study/ and signoff/crossings/ hold configurations that are run by hand and never in CI.
 
 doc/design_review.rst holds the review table; doc/cells.md the rules carried for cells not built yet.
 
