@@ -74,8 +74,12 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - A code of 0 or 256 in either ripple run is no measurement and fails (printed as 256). The
        patch is proved on the schematic at all 9 points first, and a point it does not catch stays
        a listed miss with its figures.
-     - Open: step 4 (the minimum-L study on the schematic) and step 8 (the ripple row and
-       integrator_min_l) (``ldx_channel:*``).
+     - The minimum-L study on the schematic at all 9 points (doc/ldx_integ.md, signoff/study/minl.toml,
+       outside CI). With w=10 l=20 units the 10 nA code does not move under ripple (shift 0). At
+       L = 0.35 um N is 2.05 to 18.2 and both codes read 256 at 8 points, so the row fails there.
+       At ss 1.1 V the codes are 224 and 226, a shift of 2 at the limit, which passes: a listed miss
+       of integrator_min_l. The planted patch and the ripple row are open: step 8
+       (``ldx_channel:spec:ripple``, ``ldx_channel:faults``).
    * - R7
      - At ff, 1.3 V and 0 nA an output unit of W/L 2/1 um leaks 235 pA and zero_code reads 3. At
        2/2 um it reads 2, with no margin.
