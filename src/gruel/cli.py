@@ -16,11 +16,10 @@ import tempfile
 from decimal import Decimal
 from pathlib import Path
 
-from . import netlist, report
-from .devices import GeometryError, Shapes, write_gds
-from .pattern import DUMMY, INPUT, PatternError, check_centroid, check_equal_counts, check_ratio, parse, parse_ratio
+from . import arrays, report
+from .devices import GeometryError, write_gds
+from .pattern import PatternError, check_equal_counts, check_ratio, parse, parse_ratio
 from .sky130 import GRID, MODELS, Model
-from .tiler import ArraySpec, GroupNets, tile, tile_caps
 
 GUARDS = {"ptap": ("tap", "nmos"), "nwell": ("tap", "pmos")}
 
@@ -129,29 +128,12 @@ def _check_guard(guard: str, model: Model) -> None:
         raise InputError(f"--guard: {guard} does not suit an {model.kind} array; expected {want}")
 
 
-def _finish(command: str, folder: Path, name: str, spec: ArraySpec, ports: list[str],
-            devices: list[netlist.Device], header: list[str], roles: dict[str, str]) -> int:
-    """Tile, test the centroids, label the ports, and write the four files in one step."""
-    sh, pl = tile(spec)
-    units = {}
-    for p in pl.units:
-        if p["group"] != DUMMY:
-            units.setdefault(p["group"], []).append((p["x"] / 1000, p["y"] / 1000))
-    check_centroid(units, (pl.centre[0] / 1000, pl.centre[1] / 1000))
-    _labels(sh, pl, ports, rail=spec.rail)
-    spice = netlist.subckt(name, ports, devices, header)
-    groups = spec.grid.groups()
-    guards = [_ring_record(r, groups) for r in pl.rings]
-    unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
-    rep = report.build(name, command, unit, pl, roles, guards, [], ports)
-    return _write(folder, name, sh, spice, rep)
-
-
-def _write(folder: Path, name: str, sh: Shapes, spice: str, rep: dict) -> int:
+def _write(folder: Path, built: arrays.Built) -> int:
     """The four files of a build, in one step."""
-    write_atomic(folder, {f"{name}.spice": spice, f"{name}.placement.json": report.dump(rep),
-                          f"{name}.placement.txt": report.to_text(rep)},
-                 {f"{name}.gds": lambda p: write_gds(sh, name, p)})
+    name = built.name
+    write_atomic(folder, {f"{name}.spice": built.spice, f"{name}.placement.json": report.dump(built.report),
+                          f"{name}.placement.txt": report.to_text(built.report)},
+                 {f"{name}.gds": lambda p: write_gds(built.shapes, name, p)})
     return 0
 
 
@@ -168,28 +150,7 @@ def mirror(args: argparse.Namespace, argv: list[str]) -> int:
     terms = parse_ratio(args.ratio)
     grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=True)
     check_ratio(grid, terms)
-    groups = grid.groups()
-    outputs = [g for g in groups if g != INPUT]
-    out_net = {g: ("OUT" if len(outputs) == 1 else f"OUT{g}") for g in outputs}
-    nets = {INPUT: GroupNets(gate="IN", drain="IN", source="VSS")}
-    for g in outputs:
-        nets[g] = GroupNets(gate="IN", drain=out_net[g], source="VSS")
-    spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail="VSS", bottom=["VSS"],
-                     top=["IN"] + [out_net[g] for g in outputs], left=["IN"], right=[out_net[g] for g in outputs],
-                     guard=args.guard)
-    ports = ["IN"] + [out_net[g] for g in outputs] + ["VSS"]
-    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
-    devices = [netlist.Device("IN", ("IN", "IN", "VSS", "VSS"), model.spice, size, m=grid.count(INPUT))]
-    for g in outputs:
-        devices.append(netlist.Device(out_net[g], (out_net[g], "IN", "VSS", "VSS"), model.spice, size, m=grid.count(g)))
-    command = _command("mirror", argv)
-    ndum = sum(row.count(DUMMY) for row in grid.rows)
-    counts = ", ".join(f"{grid.count(g)} {'input' if g == INPUT else 'output ' + g}" for g in groups)
-    header = [f"{name}: {model.name} current mirror, ratio {args.ratio}, written by gruel's netlister from",
-              f"  {command}",
-              f"Units: {counts}; {ndum} dummies (gate, source and drain on VSS) are drawn and not listed."]
-    roles = {g: ("input" if g == INPUT else "output") for g in groups}
-    return _finish(command, folder, name, spec, ports, devices, header, roles)
+    return _write(folder, arrays.mirror(model, w, l, grid, args.ratio, args.guard, name, _command("mirror", argv)))
 
 
 def pair(args: argparse.Namespace, argv: list[str]) -> int:
@@ -200,26 +161,10 @@ def pair(args: argparse.Namespace, argv: list[str]) -> int:
     folder, name = out_dir(args.o, "pair")
     grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=False)
     check_equal_counts(grid)
-    a, b = grid.groups()
-    rail = "NW" if model.kind == "pmos" else "VSS"
-    nets = {a: GroupNets(gate=f"G{a}", drain=f"D{a}", source="S"), b: GroupNets(gate=f"G{b}", drain=f"D{b}", source="S")}
-    spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail=rail, bottom=["S", rail],
-                     top=[f"G{a}", f"G{b}", f"D{a}", f"D{b}"], left=["S", f"G{a}", f"G{b}"], right=[f"D{a}", f"D{b}"],
-                     guard=args.guard)
-    ports = [f"D{a}", f"D{b}", f"G{a}", f"G{b}", "S", rail]
-    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
-    devices = [netlist.Device(g, (f"D{g}", f"G{g}", "S", rail), model.spice, size, m=grid.count(g)) for g in (a, b)]
-    command = _command("pair", argv)
-    ndum = sum(row.count(DUMMY) for row in grid.rows)
-    header = [f"{name}: {model.name} differential pair, written by gruel's netlister from",
-              f"  {command}",
-              f"Units: {grid.count(a)} of {a}, {grid.count(b)} of {b}; {ndum} dummies (gate, source and drain on {rail}) "
-              f"are drawn and not listed."]
-    return _finish(command, folder, name, spec, ports, devices, header, {a: "pair", b: "pair"})
+    return _write(folder, arrays.pair(model, w, l, grid, args.guard, name, _command("pair", argv)))
 
 
 SHIELDS = ("met2",)
-SHIELD_MARGIN_NM = 1000  # the shield covers every capm with this margin (architecture: gruel check, rule 3)
 
 
 def capbank(args: argparse.Namespace, argv: list[str]) -> int:
@@ -231,62 +176,7 @@ def capbank(args: argparse.Namespace, argv: list[str]) -> int:
     if args.shield is not None and args.shield not in SHIELDS:
         raise InputError(f"--shield: unknown shield layer {args.shield!r}; expected {' or '.join(SHIELDS)}")
     folder, name = out_dir(args.o, "capbank")
-    sh, pl = tile_caps(w, l, args.count, args.shield)
-    tops = [f"T{i}" for i in range(args.count)]
-    ports = tops + ["B"] + (["SH"] if args.shield else [])
-    for net in tops:
-        p = next(u for u in pl.units if u["group"] == net)
-        x, y = int(p["x"]), int(p["y"])
-        sh.label("met4", net, x - x % GRID, y - y % GRID)
-    x0, y0, x1, y1 = pl.plates["B"]
-    sh.label("met3", "B", x0 + 500, y0 + 500)  # in the plate's margin, off every capm
-    shields = []
-    if args.shield:
-        s = pl.plates["SH"]
-        sh.label(args.shield, "SH", s[0] + 250, s[1] + 250)  # in the shield's margin, off the bottom plate
-        cov = min(min(u["x"] - w / 2 - s[0], s[2] - u["x"] - w / 2, u["y"] - l / 2 - s[1], s[3] - u["y"] - l / 2)
-                  for u in pl.units)
-        if cov < SHIELD_MARGIN_NM:
-            raise GeometryError(f"the shield covers the capm by {cov} nm, under {SHIELD_MARGIN_NM} nm")
-        shields.append({"kind": "plane", "layer": args.shield, "net": "SH", "covers": tops,
-                        "margin_um": SHIELD_MARGIN_NM / 1000, "box_um": [round(v / 1000, 4) for v in s]})
-    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
-    devices = [netlist.Device(f"C{i}", (f"T{i}", "B"), model.spice, size) for i in range(args.count)]
-    command = _command("capbank", argv)
-    header = [f"{name}: {args.count} {model.name} units, written by gruel's netlister from", f"  {command}",
-              "Each unit: top plate (capm, via3, met4) first, then the common met3 bottom plate B."
-              + (" SH is the met2 shield under the bank; no device joins it." if args.shield else "")]
-    spice = netlist.subckt(name, ports, devices, header)
-    unit = {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))}
-    rep = report.build(name, command, unit, pl, {t: "unit" for t in tops}, [], shields, ports, common_centroid=False)
-    return _write(folder, name, sh, spice, rep)
-
-
-def _ring_record(ring, groups) -> dict:
-    return {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": list(groups) + [DUMMY],
-            "inner_um": [round(v / 1000, 4) for v in ring.inner], "width_um": round(ring.width / 1000, 4)}
-
-
-def _labels(sh: Shapes, pl, ports: list[str], rail: str) -> None:
-    """Each port labelled on metal: the rail on its ring's met1, the others on their met2 verticals."""
-    for net in ports:
-        if net == rail and pl.rings:
-            x0, y0, x1, y1 = pl.rings[0].inner
-            wdt = pl.rings[0].width
-            x = (x0 + x1) // 2
-            x -= x % GRID
-            y = y0 - wdt // 2
-            y -= y % GRID
-            sh.label("met1", net, x, y)
-        elif net in pl.verticals:
-            x0, y0, x1, y1 = pl.verticals[net]
-            x = (x0 + x1) // 2
-            x -= x % GRID
-            y = (y0 + y1) // 2
-            y -= y % GRID
-            sh.label("met2", net, x, y)
-        else:
-            raise InputError(f"port {net} has no metal to label")
+    return _write(folder, arrays.capbank(model, w, l, args.count, args.shield, name, _command("capbank", argv)))
 
 
 def _array_options(sp: argparse.ArgumentParser, unit_example: str, pattern_help: str, command: str) -> None:
@@ -346,6 +236,6 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         return args.func(args, argv[1:])
-    except (InputError, PatternError, GeometryError) as e:
+    except (InputError, PatternError, GeometryError, arrays.PortError) as e:
         sys.stderr.write(f"gruel {args.command}: error: {e}\n")
         return 2
