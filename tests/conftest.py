@@ -51,6 +51,8 @@ GOOD_PAIR = ["pair", "--unit", "pfet_01v8_lvt:w=4,l=0.5", "--pattern", "ABBA/BAA
              "--guard", "nwell", "-o", "build/pair"]
 GOOD_CAPBANK = ["capbank", "--unit", "cap_mim_m3_1:w=5,l=5", "--count", "4", "--shield", "met2",
                 "-o", "build/capbank"]
+GOOD_PMIR = ["mirror", "--unit", "pfet_01v8_lvt:w=10,l=20", "--ratio", "1:1", "--pattern", "DADDAD",
+             "--guard", "nwell", "-o", "build/pmir"]
 
 
 def build_good(tmp_path_factory, argv: list[str]):
@@ -77,6 +79,12 @@ def pair(tmp_path_factory):
 def capbank(tmp_path_factory):
     """The good capbank build (GOOD_CAPBANK), once a module: (folder, placement report)."""
     return build_good(tmp_path_factory, GOOD_CAPBANK)
+
+
+@pytest.fixture(scope="module")
+def pmir(tmp_path_factory):
+    """The good pMOS mirror build (GOOD_PMIR), once a module: (folder, placement report)."""
+    return build_good(tmp_path_factory, GOOD_PMIR)
 
 
 def read_bad_cases(fname: str) -> list:

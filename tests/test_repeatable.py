@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import GOOD, GOOD_CAPBANK, GOOD_PAIR
+from conftest import GOOD, GOOD_CAPBANK, GOOD_PAIR, GOOD_PMIR
 
 SRC = Path(__file__).resolve().parents[1] / "src"
 
@@ -24,7 +24,7 @@ def build(argv: list[str], cwd: Path) -> Path:
     return cwd / argv[-1]
 
 
-@pytest.mark.parametrize("argv", [GOOD, GOOD_PAIR, GOOD_CAPBANK], ids=["mir8", "pair", "capbank"])
+@pytest.mark.parametrize("argv", [GOOD, GOOD_PAIR, GOOD_CAPBANK, GOOD_PMIR], ids=["mir8", "pair", "capbank", "pmir"])
 def test_same_bytes(argv, tmp_path):
     # the same relative -o in two folders, so that the recorded command is the same too
     first = build(argv, tmp_path / "first")

@@ -33,8 +33,11 @@ def mirror(model: Model, w: int, l: int, grid: Grid, ratio: str, guard: str, nam
     nets = {INPUT: GroupNets(gate="IN", drain="IN", source=rail)}
     for g in outputs:
         nets[g] = GroupNets(gate="IN", drain=out_net[g], source=rail)
+    # In a pMOS mirror (the integrator's) a rail trunk runs between IN and the outputs, because the
+    # two trunks side by side coupled 13.8 fF from OUT into IIN and bent the integrator's ramp.
+    shield = [rail] if model.kind == "pmos" else []
     spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail=rail, bottom=[rail],
-                     top=["IN"] + [out_net[g] for g in outputs], left=["IN"], right=[out_net[g] for g in outputs],
+                     top=["IN"] + shield + [out_net[g] for g in outputs], left=["IN"], right=[out_net[g] for g in outputs],
                      guard=guard)
     ports = ["IN"] + [out_net[g] for g in outputs] + [rail]
     size = (("w", netlist.um(w)), ("l", netlist.um(l)))

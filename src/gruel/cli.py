@@ -1,4 +1,4 @@
-"""The command line: gruel mirror, pair, capbank and check (tile comes in a later step).
+"""The command line: gruel mirror, pair, capbank, tile and check.
 
 Bad input gets one line on stderr naming the argument and what was expected, exit status 2, and no
 output folder is made or changed.
@@ -125,7 +125,8 @@ def _check_guard(guard: str, model: Model) -> None:
         raise InputError(f"--guard: unknown guard {guard!r}; expected ptap or nwell")
     if GUARDS[guard][1] != model.kind:
         want = "ptap" if model.kind == "nmos" else "nwell"
-        raise InputError(f"--guard: {guard} does not suit an {model.kind} array; expected {want}")
+        kind = "an nMOS" if model.kind == "nmos" else "a pMOS"
+        raise InputError(f"--guard: {guard} does not suit {kind} array; expected {want}")
 
 
 def _write(folder: Path, built: arrays.Built) -> int:
@@ -143,8 +144,8 @@ def _command(sub: str, argv: list[str]) -> str:
 
 def mirror(args: argparse.Namespace, argv: list[str]) -> int:
     model, w, l = parse_unit(args.unit)
-    if model.kind != "nmos":
-        raise InputError(f"--unit: {model.name}: gruel mirror draws nfet_01v8_lvt arrays in this release; expected nfet_01v8_lvt")
+    if model.kind not in ("nmos", "pmos"):
+        raise InputError(f"--unit: {model.name} is not a transistor; expected nfet_01v8_lvt or pfet_01v8_lvt")
     _check_guard(args.guard, model)
     folder, name = out_dir(args.o, "mirror")
     terms = parse_ratio(args.ratio)
@@ -193,7 +194,8 @@ def build_parser() -> argparse.ArgumentParser:
     ap = _Parser(prog="gruel", description="gruel: matched unit arrays for SKY130 (1.2 V), with guard rings and shields.")
     sub = ap.add_subparsers(dest="command", required=True, parser_class=_Parser)
     m = sub.add_parser("mirror", help="a current-mirror array", description="Draw a current-mirror array, write its SPICE and its placement report.")
-    _array_options(m, "nfet_01v8_lvt:w=2,l=1", "units by row, rows separated by '/'; D at a row's end is a dummy, D inside is the input", "mirror")
+    _array_options(m, "nfet_01v8_lvt:w=2,l=1 (sources on VSS) or pfet_01v8_lvt:w=10,l=20 (sources on VDD)",
+                   "units by row, rows separated by '/'; D at a row's end is a dummy, D inside is the input", "mirror")
     m.add_argument("--ratio", required=True, help="input:output, e.g. 1:8 (one term per output group, A to Z)")
     m.set_defaults(func=mirror)
     p = sub.add_parser("pair", help="a differential-pair array", description="Draw a matched pair array, write its SPICE and its placement report.")
@@ -205,12 +207,39 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--shield", help="shield layer under the bank: met2")
     c.add_argument("-o", help="output folder; its name is the cell name (default build/capbank)")
     c.set_defaults(func=capbank)
+    t = sub.add_parser("tile", help="a cell of the modulator from its recipe",
+                       description="Build a cell of the modulator from its recipe (src/gruel/blocks/CELL.py): "
+                                   "its arrays placed and routed, with SPICE, GDS and a placement report.")
+    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ")
+    t.add_argument("-o", help="output folder; its name is the cell name (default build/CELL)")
+    t.set_defaults(func=tile_block)
     k = sub.add_parser("check", help="gruel's own layout checks of a built folder",
                        description="Check DIR/NAME.gds against DIR/NAME.placement.json and DIR/NAME.spice: "
                                    "pattern, guard, shield, ports. Exit 0 PASS, 1 FAIL, 2 bad or disagreeing input.")
     k.add_argument("dir", metavar="DIR", help="a folder built by gruel; its name is the cell name")
     k.set_defaults(func=check)
     return ap
+
+
+def tile_block(args: argparse.Namespace, argv: list[str]) -> int:
+    from . import blocks
+    from .route import RouteError
+
+    if args.cell not in blocks.RECIPES:
+        raise InputError(f"CELL: no recipe for {args.cell!r}; expected one of {', '.join(blocks.RECIPES)}")
+    folder = Path(args.o) if args.o else Path("build") / args.cell
+    if folder.name != args.cell:
+        raise InputError(f"-o: folder name {folder.name!r}; the folder's name is the cell's, expected {args.cell}")
+    try:
+        block = blocks.recipe(args.cell).build(_command("tile", argv))
+    except RouteError as e:
+        raise InputError(str(e)) from None
+    rep = block.report()
+    name = block.name
+    write_atomic(folder, {f"{name}.spice": block.spice, f"{name}.placement.json": report.dump(rep),
+                          f"{name}.placement.txt": blocks.to_text(rep)},
+                 {f"{name}.gds": lambda p: write_gds(block.shapes, name, p)})
+    return 0
 
 
 def check(args: argparse.Namespace, argv: list[str]) -> int:

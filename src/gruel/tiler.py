@@ -71,6 +71,7 @@ class _Frame:
     row_hi: int
     nrows: int
     ncols: int
+    rail_above: tuple[int, ...] = ()
 
     @property
     def x0(self) -> int:
@@ -145,13 +146,17 @@ def _frame(spec: ArraySpec) -> _Frame:
     row_hi = max(top_c) + half
     pitch_y = _up(row_hi - row_lo + TRUNK_GAP)
 
-    trunk_y = dict(zip(spec.top, top_c))
+    # the rail may also run above the diffusion as a shield between two trunks; no unit joins it there
+    trunk_y = {net: c for net, c in zip(spec.top, top_c) if net != spec.rail}
+    rail_above = tuple(c for net, c in zip(spec.top, top_c) if net == spec.rail)
     for net, c in zip(spec.bottom, bot_c):
         if net in trunk_y:
             raise ValueError(f"net {net} has two trunks")
         trunk_y[net] = c
+    if rail_above and (spec.rail not in trunk_y or not spec.guard):
+        raise ValueError("a rail trunk above the diffusion needs the rail below it and a guard ring to join")
     return _Frame(unit=u, pitch_x=pitch_x, pitch_y=pitch_y, trunk_y=trunk_y, row_lo=row_lo, row_hi=row_hi,
-                  nrows=spec.grid.nrows, ncols=spec.grid.ncols)
+                  nrows=spec.grid.nrows, ncols=spec.grid.ncols, rail_above=rail_above)
 
 
 def _place_units(sh: Shapes, pl: Placement, spec: ArraySpec, frame: _Frame) -> None:
@@ -273,6 +278,8 @@ def _draw_trunks(sh: Shapes, spec: ArraySpec, frame: _Frame, channels: _Channels
                 if net in side:
                     xv = side[net]
                     sh.box("via", xv - via // 2, oy + yc - via // 2, xv - via // 2 + via, oy + yc - via // 2 + via)
+        for yc in frame.rail_above:
+            sh.box("met1", ring.inner[0], oy + yc - half, ring.inner[2], oy + yc + half)
 
 
 def _draw_verticals(sh: Shapes, pl: Placement, frame: _Frame, channels: _Channels) -> None:
