@@ -1,7 +1,7 @@
 # gruel: the exact commands that build the example arrays and run the sign-off.
-#   make            set-up (venv) and build the example arrays (the main job)
-#   make test       set-up, pytest, then for every design: build, gruel check, signoff run; the channel's
-#                   signoff run (SIGNOFF OPEN while cells are pending); then the pending list
+#   make            set-up (venv), build the example arrays and the integrator block ldx_integ (the main job)
+#   make test       set-up, pytest, then for every design: build, gruel check, signoff run; the same for the
+#                   channel's cells (SIGNOFF OPEN while cells are pending); then the pending list
 #   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml)
 
 SHELL := /bin/bash
@@ -16,10 +16,10 @@ export PDK ?= sky130A
 # gruel runs from ./src, so a copy of the project (as the sign-off's planted faults make) runs its own code
 export PYTHONPATH := src
 
-DESIGNS := mir8 pair capbank
+DESIGNS := mir8 pair capbank pmir
 
 .PHONY: all setup test pytest check-% clean
-all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds
+all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds build/pmir/pmir.gds build/ldx_integ/ldx_integ.gds
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -32,7 +32,7 @@ $(VENV)/.done: pyproject.toml
 	chmod +x $(VENV)/bin/gruel
 	touch $@
 
-SRC := $(wildcard src/gruel/*.py)
+SRC := $(wildcard src/gruel/*.py src/gruel/blocks/*.py)
 
 build/mir8/mir8.gds: $(VENV)/.done $(SRC)
 	gruel mirror --unit nfet_01v8_lvt:w=2,l=1 --ratio 1:8 --pattern DAAAADAAAAD --rows 2 --guard ptap -o build/mir8
@@ -42,6 +42,12 @@ build/pair/pair.gds: $(VENV)/.done $(SRC)
 
 build/capbank/capbank.gds: $(VENV)/.done $(SRC)
 	gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
+
+build/pmir/pmir.gds: $(VENV)/.done $(SRC)
+	gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell -o build/pmir
+
+build/ldx_integ/ldx_integ.gds: $(VENV)/.done $(SRC)
+	gruel tile ldx_integ
 
 pytest: $(VENV)/.done
 	python -m pytest -q
@@ -60,6 +66,8 @@ test: pytest
 	  /usr/bin/time -f "time: signoff run signoff/$$d.toml: %e s wall, %U s user + %S s sys CPU" \
 	    $(SIGNOFF) run signoff/$$d.toml || status=1; \
 	done; \
+	$(MAKE) --no-print-directory build/ldx_integ/ldx_integ.gds || status=1; \
+	gruel check build/ldx_integ || status=1; \
 	/usr/bin/time -f "time: signoff run signoff/ldx_channel.toml: %e s wall, %U s user + %S s sys CPU" \
 	  $(SIGNOFF) run signoff/ldx_channel.toml || status=1; \
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; \

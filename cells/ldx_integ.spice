@@ -18,7 +18,7 @@ XC3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * M3, a transmission gate to VR while START is high
 XM3n OUT START VR VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15
 XM3p OUT STARTB VR VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5
-XM4n STARTB START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XM4p STARTB START VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XM4n STARTB START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15
+XM4p STARTB START VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5
 
 .ends ldx_integ

@@ -52,9 +52,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - r_o, N, I_DAC and C are measured at the ports of the extracted ldx_integ and ldx_dac, with
        START low and the node held at V_TH. V_TH and V_R are labelled nets.
      - For ldx_integ: benches/integ.sp measures r_o, N and C at ports with OUT held at V_TH and START
-       low, and its rows hold on the schematic at all 9 points (``signoff run
-       signoff/ldx_channel.toml``). The extracted cell is open: step 4, second half
-       (``ldx_channel:spec:integrator_model``). ldx_dac and the labelled V_TH and V_R are open: step 6.
+       low, and its rows hold after extraction at all 9 points (``signoff run
+       signoff/ldx_channel.toml``). ldx_dac and the labelled V_TH and V_R are open: step 6.
    * - R5
      - The placement report held no guard or shield and LVS sees a tap ring as a wire, so gruel
        check could not tell a removed ring or shield from one never asked for. On the tile the
@@ -148,8 +147,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        at most 50 pA at ff 1.3 V, measured at ports. Matching area comes from long units, not from
        many.
      - The row mirror_leakage of signoff/ldx_channel.toml (integ.leak_pa, at most 50 pA). On the
-       schematic the worst is 17.3 pA at ff 1.3 V, with w=10 l=20 units, two a side. The extracted
-       cell is open: step 4, second half (``ldx_channel:spec:mirror_leakage``).
+       extracted cell the worst is 17.3 pA at ff 1.3 V, with w=10 l=20 units, two a side.
    * - T2
      - A 1:1 nfet_01v8_lvt mirror of w=40 l=10 from 25.6 nA, switched at its drain into OUT at
        0.6 V at tt, removed 270.5 fC for a 1 after a 1 and 382.6 fC for a 1 after a 0. The loop then
@@ -169,8 +167,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        ldx_integ, and the speed study projects the whole of CI.
      - Open: steps 4, 5 and 9 (``ldx_channel:spec:*`` rows, ``ldx_channel_x3:*``). The tile's locked limits are in
        place, but ``make test`` still runs the configurations one after another (about 17 s for
-       the three arrays and the channel's schematic rows); running them side by side is open for
-       the speed study (step 5). The integ bench takes about 6.5 CPU-s for its 9 points.
+       the four arrays and the channel); running them side by side is open for the speed study
+       (step 5). ldx_integ's drc took 4.0 + 0.9 CPU-s (KLayout, Magic), its extractions 0.35 ("c")
+       and 0.68 CPU-s ("rc"), lvs 0.01 to 0.03 CPU-s, and the extracted integ bench 15.6 CPU-s for
+       its 9 points (doc/ldx_integ.md, Layout).
    * - T4
      - Every bench starts from the operating point with START high, so OUT equals V_R however weak
        M3 is. A minimum M3 (w=0.42 l=0.15) on 1 pF at ss 1.1 V left a node at 0.95 V unmoved in one
@@ -182,8 +182,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        point.
      - M3 is a transmission gate (nfet_01v8_lvt 1.68/0.15, pfet_01v8_lvt 2.52/0.5). The row reset
        of signoff/ldx_channel.toml (integ.reset_steps, at most 0.1) starts OUT 50 mV inside either
-       rail with 20 nA in; on the schematic the worst is 0.0091 step at ss 1.2 V. The extracted cell
-       is open: step 4, second half (``ldx_channel:spec:reset``). See also L10.
+       rail with 20 nA in; after extraction the worst is 0.0099 step at ss 1.2 V. See also L10.
    * - T5
      - The leak bends the ramp by about (mean v) / V_A of the swing. With C = 1 pF, a 0.256 V step
        and V_A = 10 V, a model with r_o halved was off by 1.9 to 2.3% and one with no r_o by 1.8 to
@@ -191,10 +190,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - misleads a user
      - The locked row stays. A row of the project's own compares the model's departure from a
        straight ramp with the transient's, and a test shows that a halved r_o fails it.
-     - The row model_bend of signoff/ldx_channel.toml (integ.bend_ratio, 0.6 to 1.3; 0.734 to 0.938
-       on the schematic). tests/test_integ_bench.py shows on recorded runs that r_o halved or
-       doubled leaves the band while integrator_model still passes with no r_o. The extracted cell
-       is open: step 4, second half (``ldx_channel:spec:model_bend``).
+     - The row model_bend of signoff/ldx_channel.toml (integ.bend_ratio, 0.6 to 1.3; 0.747 to 0.887
+       after extraction). tests/test_integ_bench.py shows on recorded runs, schematic and extracted,
+       that r_o halved or doubled leaves the band while integrator_model still passes with no r_o.
+       See also L12.
    * - S1
      - An 8-bit sequencer has 256 states, and the 256 EN cycles fill them, so none is left for
        START or for holding the result. A free-running restart clears the code before it is read.
@@ -297,3 +296,19 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        L = 0.35 um was not used, because it leaked at the top of the ramp at ff 1.1 V and took
        bend_ratio to 0.49.
      - The reset row at the 9 points, and doc/ldx_integ.md, Crossings (run outside CI).
+   * - L11
+     - ldx_integ's bounding box is 5912 um2, 59 % of the channel's 10,000 um2. The mirror's 20 um long
+       units make it 127.8 um wide, and about 2700 um2 above the mirror holds nothing.
+     - breaks a binding row
+     - No fix in the block alone: its units are set by the leakage and mismatch rows. The empty
+       corner can take the comparator, the DAC or the counter when ldx_core is laid out.
+     - Open: step 7, the area row of ldx_channel (``ldx_channel:spec:area``).
+   * - L12
+     - After extraction the mirror's IN and OUT trunks, side by side along 125 um, coupled 13.8 fF
+       from OUT into IIN. The ramp's charge through it moved IIN, and bend_ratio fell to 0.55 to 0.61,
+       under model_bend's 0.6 at 6 of the 9 points.
+     - breaks a binding row
+     - A pMOS mirror draws a VDD trunk between IN and OUT. The coupling is 1.2 fF and bend_ratio
+       0.747 to 0.887 after extraction.
+     - The model_bend row after extraction in ``signoff run signoff/ldx_channel.toml``, and pmir's
+       datasheet (the IN to OUT capacitance of its extracted netlist).

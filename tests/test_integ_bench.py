@@ -30,6 +30,8 @@ def copy_run(tmp_path: Path, point: str, r_o_scale: float = 1.0) -> tuple[Path, 
 @pytest.mark.parametrize("point, err, bend, reset", [
     ("ff_vdd_1.1", 0.284723, 0.734114, 0.00135673),
     ("ss_vdd_1.3", 0.0694843, 0.9381, 0.00482504),
+    ("extracted_ff_vdd_1.1", 0.3057, 0.746822, 0.00154207),
+    ("extracted_ss_vdd_1.3", 0.130038, 0.887449, 0.00526637),
 ])
 def test_recorded(tmp_path, point, err, bend, reset):
     figures = integ_figures(*copy_run(tmp_path, point), I_DAC)
@@ -39,12 +41,15 @@ def test_recorded(tmp_path, point, err, bend, reset):
 
 
 # model_bend holds bend_ratio between 0.6 and 1.3
-@pytest.mark.parametrize("point", ["ff_vdd_1.1", "ss_vdd_1.3"])
+POINTS = ["ff_vdd_1.1", "ss_vdd_1.3", "extracted_ff_vdd_1.1", "extracted_ss_vdd_1.3"]
+
+
+@pytest.mark.parametrize("point", POINTS)
 def test_halved_r_o_fails_model_bend(tmp_path, point):
     assert integ_figures(*copy_run(tmp_path, point, 0.5), I_DAC)["bend_ratio"] > 1.3
 
 
-@pytest.mark.parametrize("point", ["ff_vdd_1.1", "ss_vdd_1.3"])
+@pytest.mark.parametrize("point", POINTS)
 def test_doubled_r_o_fails_model_bend(tmp_path, point):
     assert integ_figures(*copy_run(tmp_path, point, 2.0), I_DAC)["bend_ratio"] < 0.6
 

@@ -223,7 +223,13 @@ def _read_shield(s, w: str, groups: dict) -> Shield:
 
 
 def read_report(path: Path) -> Report:
-    rep = _load_json(path)
+    return parse_report(_load_json(path))
+
+
+def parse_report(rep: dict, nets: dict[str, str] | None = None) -> Report:
+    """The report's sections; `nets` renames the nets of its rings and shields (an array inside a block)."""
+    if not isinstance(rep, dict):
+        raise InputFault("report: not a table")
     for k in SECTIONS:  # every section the format writes, read here or not
         _key(rep, k, "the report")
     fmt = _key(rep, "format", "the report")
@@ -247,6 +253,9 @@ def read_report(path: Path) -> Report:
     guards = [_read_ring(r, f"guards[{i}]", known) for i, r in enumerate(_list(rep, "guards", "the report"))]
     shields = [_read_shield(s, f"shields[{i}]", groups) for i, s in enumerate(_list(rep, "shields", "the report"))]
     ports = _names(rep, "ports", "the report")
+    if nets:
+        guards = [Ring(r.kind, r.layer, nets.get(r.net, r.net), r.encloses, r.inner, r.width) for r in guards]
+        shields = [Shield(t.kind, t.layer, nets.get(t.net, t.net), t.covers, t.margin, t.box) for t in shields]
     return Report(cell, device, units, groups, (c[0], c[1]), common, guards, shields, ports)
 
 
@@ -325,6 +334,35 @@ class Gds:
         return self.kdb.Region(self.kdb.Box(*[int(round(v)) for v in b]))
 
 
+class GdsView:
+    """One array's part of a block's GDS, moved back into the array's own frame and cut to its box."""
+
+    def __init__(self, gds: Gds, origin: tuple[int, int], box: tuple[int, int, int, int]):
+        self.kdb = gds.kdb
+        self.gds = gds
+        self.origin = origin
+        self.box = box
+        self._cache: dict = {}
+
+    def region(self, layer: str):
+        if layer not in self._cache:
+            moved = self.gds.region(layer).moved(-self.origin[0], -self.origin[1])
+            self._cache[layer] = (moved & self.box_region(self.box)).merged()
+        return self._cache[layer]
+
+    def texts(self, layer: str) -> list[tuple[str, int, int]]:
+        x0, y0, x1, y1 = self.box
+        out = []
+        for t, x, y in self.gds.texts(layer):
+            x, y = x - self.origin[0], y - self.origin[1]
+            if x0 <= x <= x1 and y0 <= y <= y1:
+                out.append((t, x, y))
+        return out
+
+    def box_region(self, b):
+        return self.kdb.Region(self.kdb.Box(*[int(round(v)) for v in b]))
+
+
 def _centroid(poly) -> tuple[Fraction, Fraction]:
     """The area centroid of a polygon with holes, exact (nm)."""
     a2 = sx = sy = Fraction(0)
@@ -365,29 +403,40 @@ class Device:
     y: Fraction
 
 
+def _paths(folder: Path) -> tuple[str, dict[str, Path]]:
+    if not folder.is_dir():
+        raise InputFault(f"{folder}: no such folder; expected a folder built by gruel")
+    name = folder.resolve().name
+    paths = {k: folder / f"{name}{k}" for k in (".gds", ".placement.json", ".spice")}
+    for p in paths.values():
+        if not p.is_file():
+            raise InputFault(f"{p}: missing")
+    return name, paths
+
+
 class Check:
     """The folder's three files, read and matched: each recorded unit against its drawn device."""
 
-    def __init__(self, folder: Path):
-        if not folder.is_dir():
-            raise InputFault(f"{folder}: no such folder; expected a folder built by gruel")
-        self.name = folder.resolve().name
-        paths = {k: folder / f"{self.name}{k}" for k in (".gds", ".placement.json", ".spice")}
-        for p in paths.values():
-            if not p.is_file():
-                raise InputFault(f"{p}: missing")
-        self.rep = read_report(paths[".placement.json"])
-        if self.rep.cell != self.name:
-            raise InputFault(f"report: cell {self.rep.cell!r}; the folder and its files name {self.name!r}")
-        self.spice_ports = read_ports(paths[".spice"], self.name)
-        if self.spice_ports != self.rep.ports:
-            raise InputFault(f"{paths['.spice']}: ports {' '.join(self.spice_ports)}; the report lists "
-                             f"{' '.join(self.rep.ports)}")
-        self.gds = Gds(paths[".gds"], self.rep.cell)
+    def __init__(self, name: str, rep: Report, spice_ports: list[str], gds):
+        self.name = name
+        self.rep = rep
+        self.spice_ports = spice_ports
+        self.gds = gds
         self.mim = MODELS[self.rep.device].kind == "mim"
         self.what = "capm" if self.mim else "gate"
         self.devices = self._drawn_devices()
         self.match = [self._device_of(u) for u in self.rep.units]  # unit index -> device index
+
+    @classmethod
+    def of_folder(cls, folder: Path) -> "Check":
+        name, paths = _paths(folder)
+        rep = read_report(paths[".placement.json"])
+        if rep.cell != name:
+            raise InputFault(f"report: cell {rep.cell!r}; the folder and its files name {name!r}")
+        spice_ports = read_ports(paths[".spice"], name)
+        if spice_ports != rep.ports:
+            raise InputFault(f"{paths['.spice']}: ports {' '.join(spice_ports)}; the report lists {' '.join(rep.ports)}")
+        return cls(name, rep, spice_ports, Gds(paths[".gds"], rep.cell))
 
     def _drawn_devices(self) -> list[Device]:
         if self.mim:
@@ -764,16 +813,63 @@ def check_ports(chk: Check) -> list[tuple[bool, str]]:
     return [(True, f"PASS ports: {len(ports)} ports of .subckt {chk.name} labelled on metal: {', '.join(found)}")]
 
 
+def _block_checks(folder: Path) -> list[tuple[Check, str, list]]:
+    """A block: each array's pattern, rings and shields in its own frame, then the block's ports."""
+    name, paths = _paths(folder)
+    rep = _load_json(paths[".placement.json"])
+    for key in ("format", "cell", "command", "ports", "arrays"):
+        _key(rep, key, "the report")
+    if _str(rep, "cell", "the report") != name:
+        raise InputFault(f"report: cell {rep['cell']!r}; the folder and its files name {name!r}")
+    ports = _names(rep, "ports", "the report")
+    spice_ports = read_ports(paths[".spice"], name)
+    if spice_ports != ports:
+        raise InputFault(f"{paths['.spice']}: ports {' '.join(spice_ports)}; the report lists {' '.join(ports)}")
+    gds = Gds(paths[".gds"], name)
+    checks = []
+    for i, a in enumerate(_list(rep, "arrays", "the report")):
+        w = f"arrays[{i}]"
+        part = _str(a, "name", w)
+        origin = _coords(a, "origin_um", w, 2)
+        nets = _key(a, "nets", w)
+        if not isinstance(nets, dict) or not all(isinstance(v, str) for v in nets.values()):
+            raise InputFault(f"report: {w}.nets is not a table of net names")
+        array_rep = _key(a, "report", w)
+        box = _coords(array_rep, "bbox_um", f"{w}.report", 4)
+        view = GdsView(gds, (int(origin[0]), int(origin[1])), tuple(int(v) for v in box))
+        sub = Check(part, parse_report(array_rep, nets), [], view)
+        checks.append((sub, f"{part}: ", [check_pattern, check_guard, check_shield]))
+    block = Check.__new__(Check)
+    block.name, block.spice_ports, block.gds = name, spice_ports, gds
+    checks.append((block, "", [check_ports]))
+    return checks
+
+
+def _is_block(folder: Path) -> bool:
+    from .blocks import BLOCK_FORMAT
+
+    path = folder / f"{folder.resolve().name}.placement.json"
+    if not path.is_file():
+        return False
+    rep = _load_json(path)
+    return isinstance(rep, dict) and rep.get("format") == BLOCK_FORMAT
+
+
 def run(folder: str) -> int:
     """Print the checks' lines; return the exit status (0 PASS, 1 FAIL, 2 bad or disagreeing input)."""
     status = 0
     try:
-        chk = Check(Path(folder))
-        for part in (check_pattern, check_guard, check_shield, check_ports):
-            for ok, line in part(chk):
-                print(line, flush=True)
-                if not ok:
-                    status = 1
+        path = Path(folder)
+        if path.is_dir() and _is_block(path):
+            checks = _block_checks(path)
+        else:
+            checks = [(Check.of_folder(path), "", [check_pattern, check_guard, check_shield, check_ports])]
+        for chk, prefix, parts in checks:
+            for part in parts:
+                for ok, line in part(chk):
+                    print(_prefixed(line, prefix), flush=True)
+                    if not ok:
+                        status = 1
     except InputFault as e:
         sys.stderr.write(f"gruel check: error: {e}\n")
         return 2
@@ -781,3 +877,12 @@ def run(folder: str) -> int:
         sys.stderr.write(f"gruel check: error: the check stopped on {type(e).__name__}: {e}\n")
         return 2
     return status
+
+
+def _prefixed(line: str, prefix: str) -> str:
+    """'PASS guard: ...' in an array of a block reads 'PASS guard: mirror: ...'."""
+    if not prefix:
+        return line
+    verdict, _, rest = line.partition(" ")
+    check, _, text = rest.partition(": ")
+    return f"{verdict} {check}: {prefix}{text}"

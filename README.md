@@ -17,6 +17,8 @@ Two commands do everything on a fresh machine, from the project's root:
     gruel mirror --unit nfet_01v8_lvt:w=2,l=1 --ratio 1:8 --pattern DAAAADAAAAD --rows 2 --guard ptap -o build/mir8
     gruel pair --unit pfet_01v8_lvt:w=4,l=0.5 --pattern ABBA/BAAB --dummies 1 --guard nwell -o build/pair
     gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
+    gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell -o build/pmir
+    gruel tile ldx_integ
 
 Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
 NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
@@ -39,6 +41,10 @@ from the drawing does not show in RC extraction or LVS, which is why these check
 | guard | each recorded ring is one tap loop (one merged polygon with one hole) on its recorded place, under its implant (psdm for ptap, nsdm for nwell), outside (ptap) or inside (nwell) the n-well; contacts run along every side (below); a closed met1 loop lies over it; the gates of its groups lie in the hole; its met1 carries a label of its net |
 | shield | each recorded shield is one piece of its layer with no hole, covers every capm of its groups by the recorded margin on every side, and carries a label of its net on that layer (a shield whose label sits on a separate pad floats, and fails) |
 | ports | every port of `.subckt NAME` in NAME.spice has a text label lying on a shape of its metal |
+
+On a block built by `gruel tile`, the pattern, guard and shield checks run on each array in turn, in
+the array's own frame and with the net names the block gives it (the line names the array, as in
+`PASS guard: gate_n: ptap ring VSS: ...`), and the ports check runs on the block.
 
 A kind that the report does not record prints `PASS <check>: nothing recorded, nothing checked`. The
 exit status is 0 when every line passes and 1 on any FAIL. It is 2, with one line on stderr, when a
@@ -65,17 +71,20 @@ ends, for example
 | mir8 | doc/mir8.md | signoff/mir8.toml |
 | pair | doc/pair.md | signoff/pair.toml |
 | capbank | doc/capbank.md | signoff/capbank.toml |
-| ldx_integ (schematic) | doc/ldx_integ.md | signoff/ldx_channel.toml |
+| pmir | doc/pmir.md | signoff/pmir.toml |
+| ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
 
 ## The channel
 
 The modulator's cells are written by hand in cells/ (ldx_integ so far) and signed off in
-signoff/ldx_channel.toml, which `make test` runs after the arrays. Until a cell's layout exists, each of
-its rows is judged on its schematic (the items ROW/schematic) and the row itself stays in
-signoff/pending, so the run ends `SIGNOFF OPEN`. src/gruel/model.py holds the paper's sampled integrator
+signoff/ldx_channel.toml, which `make test` runs after the arrays. Each cell's layout is built by
+`gruel tile CELL` from a recipe in src/gruel/blocks/, which places gruel's own arrays and joins their
+ports with src/gruel/route.py; the hand-written cell is the schematic that LVS compares it with, and
+`gruel check build/CELL` checks each array of the block and the block's ports. While other cells are not
+built, the run ends `SIGNOFF OPEN`, with signoff/pending naming what is missing. src/gruel/model.py holds the paper's sampled integrator
 model and the behavioural loop; src/gruel/measure.py holds the benches' arithmetic. While designing:
 
-    signoff sim signoff/ldx_channel.toml integ --schematic          # the integ bench at the 9 points
+    signoff sim signoff/ldx_channel.toml integ                      # the integ bench at the 9 points, extracted
     signoff sim signoff/study/ldx_integ.toml study --schematic     # the integrator study (doc/ldx_integ.md)
 
 signoff/study/ and signoff/crossings/ hold configurations that are run by hand and never in CI.

@@ -5,8 +5,8 @@ pMOS at IIN. M2 mirrors it (N = 1) into the integration capacitor C at OUT, and 
 of OUT in every clock period in which the comparator decided 1. While START is high, a transmission gate
 (M3) holds OUT at V_R. This is the circuit of "Sigma-delta analog to digital converter for use in
 lab-on-a-chip devices for biochemical clinical analyses" (Minas and Rocha, section Design and simulations,
-figure 3), ported to 1.2 V. The schematic is cells/ldx_integ.spice, written by hand. Its layout follows
-in the next step.
+figure 3), ported to 1.2 V. The schematic is cells/ldx_integ.spice, written by hand, and the layout is
+built by `gruel tile ldx_integ` from gruel's own arrays (see Layout).
 
 | port | direction | use |
 |---|---|---|
@@ -24,7 +24,7 @@ in the next step.
 | M1, M2 | pfet_01v8_lvt w = 10 um, l = 20 um; 2 units each, repeated instances | the whole mirror leaks 17.3 pA at ff 1.3 V (the limit is 50 pA); 400 um2 of gate a side, the size of the kit mismatch table's 1.69 % point |
 | N | 1 | full scale is I_DAC / N = 25.6 nA, so the DAC runs at 25.6 nA and C stays at 1 pF |
 | C | 4 cap_mim_m3_1 of 11 x 11 um, in parallel, top plate on OUT | 0.999 pF at tt (0.875 pF with cap low, 1.133 pF with cap high); a DAC step of 0.256 V at tt |
-| M3 | nfet_01v8_lvt w = 1.68 l = 0.15 with pfet_01v8_lvt w = 2.52 l = 0.5; START inverted by nfet_01v8_lvt 0.42/0.15 and pfet_01v8_lvt 0.84/0.35 | at 1.1 V neither device alone conducts well at V_R; sized at ss, -40 C, 1.1 V (see Crossings) |
+| M3 | nfet_01v8_lvt w = 1.68 l = 0.15 with pfet_01v8_lvt w = 2.52 l = 0.5; START inverted by devices of the same two sizes (M4n, M4p) | at 1.1 V neither device alone conducts well at V_R; sized at ss, -40 C, 1.1 V (see Crossings) |
 | V_TH | 0.5 V (bench level); ldx_bias must keep it within 0.45 to 0.65 V | the node's swing keeps at least 70 mV of headroom at both ends over this window |
 | V_R | V_TH + 0.128 V = 0.628 V | half a DAC step (25.6 nA x 10 us / 1 pF) |
 | I_DAC | 25.6 nA at tt; at least 22 nA at every corner point | 20 nA then never clips; the sink must hold I_DAC to 1 % down to 0.2 V on the node |
@@ -192,8 +192,8 @@ Run: `signoff sim signoff/ldx_channel.toml integ --schematic -j 3 --out /tmp/sim
 | limit | | <= 3 % | 0.6 to 1.3 | <= 50 pA | <= 0.1 step |
 
 integrator_model is the locked row. mirror_leakage, reset and model_bend are rows of the project's own in
-signoff/ldx_channel.toml, and all four hold on the schematic at every point. They stay in signoff/pending
-until the layout exists.
+signoff/ldx_channel.toml, and all four hold on the schematic at every point. The figures after extraction
+are in the Layout section.
 
 The locked row alone cannot see r_o (design review, T5). In tests/test_integ_bench.py the recorded run at
 ff 1.1 V gives model_err_pct 0.28 % as measured and stays under 3 % when r_o is made a million times
@@ -202,24 +202,109 @@ above 1.3 at both recorded points, and with r_o doubled it is below 0.6. The tra
 the model (ratio below 1). We read this as r_o falling as OUT rises towards VDD, since the ratio is
 lowest at 1.1 V, where the top of the ramp is closest to the supply.
 
+## Layout
+
+`gruel tile ldx_integ` runs the recipe src/gruel/blocks/ldx_integ.py and writes build/ldx_integ with the
+same four files as the arrays. The placement report records each array with its origin, its own report
+and the names its nets take in the block. The recipe places four gruel arrays:
+
+| array | built as | nets in the block |
+|---|---|---|
+| mirror | `gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell`, n-tap ring | IN is IIN, OUT, VDD |
+| bank | `gruel capbank --unit cap_mim_m3_1:w=11,l=11 --count 4 --shield met2` | T0 to T3 are OUT, B and SH are VSS |
+| gate_n | M3n and M4n (T and I), one row in a ptap ring | OUT, START, STARTB, VR, VSS |
+| gate_p | M3p and M4p (T and I), one row in an n-tap ring | OUT, START, STARTB, VR, VDD |
+
+The mirror lies along the bottom. Above it runs a channel of six met3 tracks (VDD, VSS, STARTB, START,
+VR and OUT, 0.7 um apart), and above that the two reset arrays and the bank sit in one row. Every pin of
+an array is a short met2 vertical, and each drops straight down (or up, for the mirror) on met2 at its
+own x to its net's track, with a via2 there. The bank's four top plates are one met4 plate. OUT leaves
+it 1.5 um right of the shield, comes down a via stack to met2 and runs straight down to the mirror's OUT
+vertical, crossing the channel on the way. The bottom plate is tied to the shield by via2 in its margin.
+src/gruel/route.py draws every route and refuses one that would cross, touch or come closer than the
+layer's spacing to metal of another net, or to array metal the recipe has not named.
+
+The first drawing had the mirror's IN and OUT trunks side by side along the 125 um array. Extraction gave
+13.8 fF from OUT to IIN, and the ramp's charge through it moved IIN, so the extracted ramp bent more than
+the model and bend_ratio fell to 0.55 to 0.61 (6 of the 9 points under model_bend's 0.6). A pMOS mirror
+now draws a VDD trunk between IN and OUT. The coupling fell to 1.2 fF, and bend_ratio came back to 0.75
+to 0.89. The change is in gruel mirror itself, so pmir carries it too.
+
+| figure | value |
+|---|---|
+| area | 5912 um2 (signoff figure ldx_integ.area_um2), 59 % of the channel's 10,000 um2 |
+| bounding box | 127.8 x 46.3 um; about 2700 um2 of it, above the mirror and left of the reset gates, holds nothing |
+| wiring | 374 fF in all (pex figure ldx_integ.wiring_fF); C at OUT is 97 fF more than on the schematic |
+| parasitics | "rc", as the channel's configuration asks, so that rail resistance is in every run |
+
+The parasitics setting is "rc" because the channel's rows must see the counter's current through the
+same rail resistance as the analog cells. For ldx_integ alone the extraction gives no resistor, since
+every net carries nA. C after extraction is 1.096 pF at tt (0.971 pF at ff, 1.231 pF at ss), so one
+DAC step at 25.6 nA is 0.234 V at tt and V_R - V_TH = 0.128 V is 0.55 of a step, inside the 0.3 to 0.7
+that ldx_bias must hold.
+
+The area is the block's bounding box, and the mirror's 20 um long units set its width. The empty corner
+above the mirror can take other cells only when ldx_core is laid out (step 7), so the area row of the
+channel is at risk. This is listed in the design review (L11).
+
+Sign-off run of the layout: `signoff run signoff/ldx_channel.toml` on 2026-12-23 gave drc, lvs and pex
+PASS (SIGNOFF OPEN for the cells not built). The tools' own commands, rerun under /usr/bin/time from the
+scripts the run left in build/signoff/ldx_channel:
+
+| step | wall | CPU |
+|---|---|---|
+| drc, KLayout deck | 4.38 s | 4.00 s user + 0.37 s sys |
+| drc, Magic full rules | 1.03 s | 0.92 s user + 0.11 s sys |
+| extraction for lvs and "c" (Magic) | 0.43 s | 0.35 s user + 0.07 s sys |
+| lvs (Netgen) | 0.04 s | 0.01 s user + 0.02 s sys |
+| extraction "rc" (Magic) | 0.76 s | 0.68 s user + 0.08 s sys |
+| lvs of the "rc" netlist (Netgen) | 0.04 s | 0.03 s user + 0.01 s sys |
+
+The whole `signoff run signoff/ldx_channel.toml` took 4.72 s wall and 15.34 s user + 1.74 s sys CPU,
+with the 9 points of the integ bench on 3 of the 8 cores.
+
+### Rows after extraction
+
+Run: `signoff sim signoff/ldx_channel.toml integ -j 3 --out /tmp/ext9` (2026-12-23), beside the schematic
+run `signoff sim signoff/ldx_channel.toml integ --schematic -j 3 --out /tmp/sch9` of the same cell. Each
+extracted point's ngspice run took 1.23 to 2.04 s user CPU (ngspice -b on the deck it wrote), 15.6 s for
+the 9 points.
+
+| corner | vdd | model_err_pct, schematic | extracted | bend_ratio, schematic | extracted | leak, extracted | reset, extracted |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1 V | 0.183 % | 0.234 % | 0.820 | 0.795 | 5.02 pA | 0.0031 step |
+| tt | 1.2 V | 0.111 % | 0.173 % | 0.900 | 0.856 | 5.39 pA | 0.0031 step |
+| tt | 1.3 V | 0.083 % | 0.148 % | 0.931 | 0.881 | 5.76 pA | 0.0015 step |
+| ss | 1.1 V | 0.143 % | 0.197 % | 0.850 | 0.815 | 4.16 pA | 0.0087 step |
+| ss | 1.2 V | 0.091 % | 0.150 % | 0.913 | 0.865 | 4.54 pA | 0.0099 step |
+| ss | 1.3 V | 0.069 % | 0.130 % | 0.938 | 0.887 | 4.92 pA | 0.0053 step |
+| ff | 1.1 V | 0.285 % | 0.306 % | 0.734 | 0.747 | 16.6 pA | 0.0015 step |
+| ff | 1.2 V | 0.142 % | 0.209 % | 0.879 | 0.841 | 17.0 pA | 0.0013 step |
+| ff | 1.3 V | 0.102 % | 0.175 % | 0.921 | 0.871 | 17.3 pA | 0.0005 step |
+
+The worst model_err_pct after extraction is 0.306 % at ff 1.1 V, against 0.285 % on the schematic. The
+leakage and the reset residue moved by under 1 pA and under 0.001 step. No figure moved by more than
+the study's margins (3 % for the model, 50 pA, 0.1 step and the band of model_bend).
+
 ## Crossings (outside CI)
 
-The integ bench was run once at the crossings that the specification's ranges allow, on the schematic
-(the layout is drawn in the next step), with the configuration signoff/crossings/ldx_integ.toml:
+The integ bench was run once at the crossings that the specification's ranges allow, with the
+configuration signoff/crossings/ldx_integ.toml, on the extracted netlist and on the schematic:
 
-    signoff sim signoff/crossings/ldx_integ.toml integ --schematic --corner ss_1v3_rclow --at vdd=1.3 -j 1 --out /tmp/crossings/integ_ss_1v3_rclow
-    signoff sim signoff/crossings/ldx_integ.toml integ --schematic --corner ff_1v1_rchigh --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ff_1v1_rchigh
-    signoff sim signoff/crossings/ldx_integ.toml integ --schematic --corner ss_cold --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ss_cold
-    signoff sim signoff/crossings/ldx_integ.toml integ --schematic --corner ff_hot --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ff_hot
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ss_1v3_rclow --at vdd=1.3 -j 1 --out /tmp/crossings/integ_ext_ss_1v3_rclow
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ff_1v1_rchigh --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ext_ff_1v1_rchigh
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ss_cold --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ext_ss_cold
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ff_hot --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ext_ff_hot
 
-Each took 1.6 to 1.8 s wall and 1.9 to 2.1 s user CPU for the whole command.
+and the same four with `--schematic`. Each extracted command took 3.8 to 4.9 s wall and 4.0 to 5.0 s
+user CPU (extraction included), each schematic one 1.1 to 1.5 s wall and 1.6 to 2.0 s user CPU.
 
-| crossing | process | res/cap | vdd | temp | model_err_pct | bend_ratio | leak | reset | status |
+| crossing | process | res/cap | vdd | temp | model_err_pct, schematic / extracted | bend_ratio | leak | reset | status |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1v3_rclow | ss | low | 1.3 V | 27 C | 0.103 % | 0.922 | 4.93 pA | 0.0037 step | met |
-| ff_1v1_rchigh | ff | high | 1.1 V | 27 C | 0.151 % | 0.836 | 16.6 pA | 0.0018 step | met |
-| ss_cold | ss | high | 1.1 V | -40 C | 0.133 % | 0.887 | 1.67 pA | 0.061 step | information, met |
-| ff_hot | ff | low | 1.1 V | 85 C | 50.98 % | 0.022 | 2478 pA | 0.0011 step | information, missed |
+| ss_1v3_rclow | ss | low | 1.3 V | 27 C | 0.103 % / 0.176 % | 0.922 / 0.873 | 4.93 / 4.92 pA | 0.0037 / 0.0042 step | met |
+| ff_1v1_rchigh | ff | high | 1.1 V | 27 C | 0.151 % / 0.202 % | 0.836 / 0.807 | 16.6 / 16.6 pA | 0.0018 / 0.0020 step | met |
+| ss_cold | ss | high | 1.1 V | -40 C | 0.133 % / 0.186 % | 0.887 / 0.856 | 1.67 / 1.66 pA | 0.061 / 0.067 step | information, met |
+| ff_hot | ff | low | 1.1 V | 85 C | 50.98 % / 36.21 % | 0.022 / 0.024 | 2478 / 2478 pA | 0.0011 / 0.0013 step | information, missed |
 
 The first try of ss_cold, with M3 at nfet 0.42/0.5 and pfet 0.42/0.5, left OUT 46 mV above V_R after
 one START period, 0.20 DAC step. We then widened M3 to its present size: the pMOS carries the reset near
