@@ -1,7 +1,7 @@
 # gruel: the exact commands that build the example arrays and run the sign-off.
-#   make            set-up (venv), build the example arrays and the integrator block ldx_integ (the main job)
-#   make test       set-up, pytest, then for every design: build, gruel check, signoff run; the same for the
-#                   channel's cells (SIGNOFF OPEN while cells are pending); then the pending list
+#   make            set-up (venv), build the example arrays and the channel's cells ldx_integ and ldx_count (the main job)
+#   make test       set-up, pytest, then the sign-off configurations side by side (one make job each, up to
+#                   nproc), each with its builds and gruel check; their outputs in turn; then the pending list
 #   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml)
 
 SHELL := /bin/bash
@@ -17,9 +17,13 @@ export PDK ?= sky130A
 export PYTHONPATH := src
 
 DESIGNS := mir8 pair capbank pmir
+CHANNEL_CELLS := ldx_integ ldx_count
+RUNS := $(DESIGNS) ldx_channel
+NPROC := $(shell nproc)
 
-.PHONY: all setup test pytest check-% clean
-all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds build/pmir/pmir.gds build/ldx_integ/ldx_integ.gds
+.PHONY: all setup test pytest clean
+all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds build/pmir/pmir.gds build/ldx_integ/ldx_integ.gds \
+     build/ldx_count/ldx_count.gds
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -49,6 +53,9 @@ build/pmir/pmir.gds: $(VENV)/.done $(SRC)
 build/ldx_integ/ldx_integ.gds: $(VENV)/.done $(SRC)
 	gruel tile ldx_integ
 
+build/ldx_count/ldx_count.gds: $(VENV)/.done $(SRC)
+	gruel tile ldx_count
+
 pytest: $(VENV)/.done
 	python -m pytest -q
 
@@ -58,18 +65,24 @@ check-%: build/$$*/$$*.gds
 	gruel check build/$*
 	$(SIGNOFF) run signoff/$*.toml
 
+# One make job a sign-off configuration, so that they run side by side; each writes build/runs/NAME.out.
+run-ldx_channel: $(foreach c,$(CHANNEL_CELLS),build/$(c)/$(c).gds)
+	@mkdir -p build/runs
+	@set -o pipefail; { for c in $(CHANNEL_CELLS); do gruel check build/$$c || exit 1; done; \
+	  /usr/bin/time -f "time: signoff run signoff/ldx_channel.toml: %e s wall, %U s user + %S s sys CPU" \
+	    $(SIGNOFF) run signoff/ldx_channel.toml; } > build/runs/ldx_channel.out 2>&1
+
+run-%: build/$$*/$$*.gds
+	@mkdir -p build/runs
+	@set -o pipefail; { gruel check build/$* && \
+	  /usr/bin/time -f "time: signoff run signoff/$*.toml: %e s wall, %U s user + %S s sys CPU" \
+	    $(SIGNOFF) run signoff/$*.toml; } > build/runs/$*.out 2>&1
+
 test: pytest
-	@set -o pipefail; status=0; \
-	for d in $(DESIGNS); do \
-	  $(MAKE) --no-print-directory build/$$d/$$d.gds || status=1; \
-	  gruel check build/$$d || status=1; \
-	  /usr/bin/time -f "time: signoff run signoff/$$d.toml: %e s wall, %U s user + %S s sys CPU" \
-	    $(SIGNOFF) run signoff/$$d.toml || status=1; \
-	done; \
-	$(MAKE) --no-print-directory build/ldx_integ/ldx_integ.gds || status=1; \
-	gruel check build/ldx_integ || status=1; \
-	/usr/bin/time -f "time: signoff run signoff/ldx_channel.toml: %e s wall, %U s user + %S s sys CPU" \
-	  $(SIGNOFF) run signoff/ldx_channel.toml || status=1; \
+	@status=0; rm -rf build/runs; \
+	/usr/bin/time -f "time: the sign-off runs side by side: %e s wall, %U s user + %S s sys CPU" \
+	  $(MAKE) --no-print-directory -k -j$(NPROC) $(addprefix run-,$(RUNS)) || status=1; \
+	for d in $(RUNS); do echo "== $$d"; cat build/runs/$$d.out 2>/dev/null || { echo "no output: its build failed"; status=1; }; done; \
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; \
 	exit $$status
 

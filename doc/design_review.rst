@@ -93,7 +93,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - breaks a binding row
      - Port EN freezes the count. A sequencer times the 256 cycles and gives EOC (the bench for one
        channel, one shared ldx_seq in the tile). See also S1.
-     - Open: step 5 (EN on ldx_count), step 7 (the channel benches) and step 9 (ldx_seq)
+     - ldx_count has EN (cells/ldx_count.spice), and its count bench checks that EN low freezes the
+       code and that 256 of 256 reads 256 (doc/ldx_count.md); that row is open (L13,
+       ``ldx_channel:spec:count_errors``). Open: step 7 (the channel benches) and step 9 (ldx_seq)
        (``ldx_channel:spec:linearity``, ``ldx_channel_x3:ldx_seq``).
    * - R9
      - In kit mismatch runs a 1:1 pfet_01v8_lvt mirror of w=40 l=10 at 10 nA has a sigma of 1.69%,
@@ -312,3 +314,13 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        0.747 to 0.887 after extraction.
      - The model_bend row after extraction in ``signoff run signoff/ldx_channel.toml``, and pmir's
        datasheet (the IN to OUT capacitance of its extracted netlist).
+   * - L13
+     - The count bench on the extracted counter miscounts at 3 of the 9 points (count_errors 252 at
+       tt 1.1 V, 32 at tt 1.2 V, 384 at ss 1.2 V), with the options that count right on the
+       schematic. Three other option sets tried at tt 1.2 V move the misses but none removes them. With 20 ns CLK edges, or
+       decisions that change at the falling CLK edge, every option set miscounted on the schematic too.
+     - breaks a binding row
+     - The benches drive CLK with 1 ns edges and change BS and EN a quarter period after the rising
+       edge. The options for the extracted counter are still being searched (doc/speed.md). The
+       count bench costs 72 to 78 CPU-s a point with parasitics "c", and over 7.5 CPU-min with "rc".
+     - Open: ``ldx_channel:spec:count_errors``; doc/ldx_count.md.

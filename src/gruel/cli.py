@@ -210,7 +210,7 @@ def build_parser() -> argparse.ArgumentParser:
     t = sub.add_parser("tile", help="a cell of the modulator from its recipe",
                        description="Build a cell of the modulator from its recipe (src/gruel/blocks/CELL.py): "
                                    "its arrays placed and routed, with SPICE, GDS and a placement report.")
-    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ")
+    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ or ldx_count")
     t.add_argument("-o", help="output folder; its name is the cell name (default build/CELL)")
     t.set_defaults(func=tile_block)
     k = sub.add_parser("check", help="gruel's own layout checks of a built folder",
@@ -230,15 +230,17 @@ def tile_block(args: argparse.Namespace, argv: list[str]) -> int:
     folder = Path(args.o) if args.o else Path("build") / args.cell
     if folder.name != args.cell:
         raise InputError(f"-o: folder name {folder.name!r}; the folder's name is the cell's, expected {args.cell}")
+    from .kit import KitError
+
     try:
         block = blocks.recipe(args.cell).build(_command("tile", argv))
-    except RouteError as e:
+    except (RouteError, KitError) as e:
         raise InputError(str(e)) from None
     rep = block.report()
     name = block.name
     write_atomic(folder, {f"{name}.spice": block.spice, f"{name}.placement.json": report.dump(rep),
                           f"{name}.placement.txt": blocks.to_text(rep)},
-                 {f"{name}.gds": lambda p: write_gds(block.shapes, name, p)})
+                 {f"{name}.gds": lambda p: write_gds(block.shapes, name, p, block.instances)})
     return 0
 
 

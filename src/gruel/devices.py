@@ -190,8 +190,8 @@ def draw_ring(sh: Shapes, ring: Ring) -> None:
                 sh.box(layer, xb, yc, xb + cut, yc + cut)
 
 
-def write_gds(sh: Shapes, cell_name: str, path) -> None:
-    """Write the shapes as one top cell with klayout.db (1 nm database unit)."""
+def write_gds(sh: Shapes, cell_name: str, path, instances=()) -> None:
+    """Write the shapes as one top cell with klayout.db (1 nm database unit), with any kit cells as instances."""
     import klayout.db as kdb
 
     from .sky130 import LABELS
@@ -199,6 +199,17 @@ def write_gds(sh: Shapes, cell_name: str, path) -> None:
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(cell_name)
+    if instances:
+        from . import kit
+
+        library = kit.read_cells({i.cell for i in instances})
+        copied = {}
+        for inst in instances:
+            if inst.cell not in copied:
+                cell = ly.create_cell(inst.cell)
+                cell.copy_tree(library.cell(inst.cell))
+                copied[inst.cell] = cell.cell_index()
+            top.insert(kdb.CellInstArray(copied[inst.cell], kdb.Trans(inst.x, inst.y)))
     for name, boxes in sh.boxes.items():
         spec = LAYERS[name]
         li = ly.layer(spec.layer, spec.datatype)

@@ -48,13 +48,20 @@ class Router:
     def __init__(self, shapes: Shapes):
         self.shapes = shapes
         self.nets: dict[tuple[str, tuple[int, int, int, int]], str] = {}
+        self.obstacles: dict[str, list[tuple[int, int, int, int]]] = {}
+
+    def block(self, layer: str, box: tuple[int, int, int, int], net: str | None = None) -> None:
+        """Metal that is not drawn here (inside a placed cell) but that a route must keep clear of."""
+        self.obstacles.setdefault(layer, []).append(tuple(box))
+        if net:
+            self.own(layer, box, net)
 
     def own(self, layer: str, box: tuple[int, int, int, int], net: str) -> None:
         self.nets[(layer, tuple(box))] = net
 
     def _clear(self, layer: str, box: tuple[int, int, int, int], net: str) -> None:
         space = SPACE.get(layer, 0)
-        for other in self.shapes.boxes.get(layer, []):
+        for other in self.shapes.boxes.get(layer, []) + self.obstacles.get(layer, []):
             gap_x = max(box[0] - other[2], other[0] - box[2])
             gap_y = max(box[1] - other[3], other[1] - box[3])
             if gap_x < space and gap_y < space:

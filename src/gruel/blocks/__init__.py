@@ -9,7 +9,7 @@ from ..devices import Shapes, _ring_boxes
 from ..tiler import Placement
 
 BLOCK_FORMAT = "gruel-block-1"
-RECIPES = ("ldx_integ",)
+RECIPES = ("ldx_integ", "ldx_count")
 
 
 @dataclass
@@ -40,6 +40,7 @@ class Block:
     spice: str = ""
     track_points: dict[str, list[int]] = field(default_factory=dict)
     track_span: dict[str, tuple[int, int]] = field(default_factory=dict)
+    instances: list = field(default_factory=list)  # kit cells placed as instances (kit.Instance)
 
     def __post_init__(self):
         for part in self.parts:
@@ -82,6 +83,7 @@ class Block:
     def report(self) -> dict:
         """The placement report: every part's own report, moved into the block and with the block's net names."""
         return {"format": BLOCK_FORMAT, "cell": self.name, "command": self.command, "ports": list(self.ports),
+                "cells": [{"name": i.name, "cell": i.cell, "origin_um": [i.x / 1000, i.y / 1000]} for i in self.instances],
                 "arrays": [{"name": p.name, "origin_um": [p.at[0] / 1000, p.at[1] / 1000],
                             "nets": {k: p.net(k) for k in sorted(_nets_of(p.report))}, "report": p.report}
                            for p in self.parts]}
@@ -104,6 +106,10 @@ def to_text(rep: dict) -> str:
 
     out = [f"placement of {rep['cell']} ({rep['format']})", f"command: {rep['command']}",
            f"ports: {' '.join(rep['ports'])}", ""]
+    for c in rep.get("cells", []):
+        out.append(f"cell {c['name']}: {c['cell']} at ({c['origin_um'][0]:.3f}, {c['origin_um'][1]:.3f}) um")
+    if rep.get("cells"):
+        out.append("")
     for a in rep["arrays"]:
         nets = ", ".join(f"{k} -> {v}" for k, v in a["nets"].items() if k != v)
         out.append(f"array {a['name']} at ({a['origin_um'][0]:.3f}, {a['origin_um'][1]:.3f}) um"

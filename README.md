@@ -10,7 +10,7 @@ specification are in the project's architecture document; the locked limits are 
 Two commands do everything on a fresh machine, from the project's root:
 
     make            # the main job: makes the venv (.venv) and builds the example arrays in build/
-    make test       # the tests: pytest, the builds, `signoff run` of every design and of the channel, then signoff/pending
+    make test       # the tests: pytest, then `signoff run` of every design and of the channel side by side, then signoff/pending
 
 `make` runs, exactly:
 
@@ -19,6 +19,7 @@ Two commands do everything on a fresh machine, from the project's root:
     gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
     gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell -o build/pmir
     gruel tile ldx_integ
+    gruel tile ldx_count
 
 Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
 NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
@@ -73,14 +74,17 @@ ends, for example
 | capbank | doc/capbank.md | signoff/capbank.toml |
 | pmir | doc/pmir.md | signoff/pmir.toml |
 | ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
+| ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
 
 ## The channel
 
-The modulator's cells are written by hand in cells/ (ldx_integ so far) and signed off in
-signoff/ldx_channel.toml, which `make test` runs after the arrays. Each cell's layout is built by
+The modulator's cells are written by hand in cells/ (ldx_integ and ldx_count so far) and signed off in
+signoff/ldx_channel.toml, which `make test` runs beside the arrays. Each cell's layout is built by
 `gruel tile CELL` from a recipe in src/gruel/blocks/, which places gruel's own arrays and joins their
 ports with src/gruel/route.py; the hand-written cell is the schematic that LVS compares it with, and
-`gruel check build/CELL` checks each array of the block and the block's ports. While other cells are not
+`gruel check build/CELL` checks each array of the block and the block's ports. The counter's kit cells
+(sky130_fd_sc_hd) are read from $PDK_ROOT at build time and placed as instances; nothing of the kit is
+copied into the repository. While other cells are not
 built, the run ends `SIGNOFF OPEN`, with signoff/pending naming what is missing. src/gruel/model.py holds the paper's sampled integrator
 model and the behavioural loop; src/gruel/measure.py holds the benches' arithmetic. While designing:
 
