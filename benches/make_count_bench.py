@@ -52,7 +52,7 @@ def main() -> None:
 
     lines = [
         "count: ldx_count over a fixed decision sequence, with the code read after each phase",
-        f"* Written by benches/make_count_bench.py; phases: " + "; ".join(p[4] for p in PHASES) + ".",
+        "* Written by benches/make_count_bench.py; phases: " + "; ".join(p[4] for p in PHASES) + ".",
         "* Every conversion bench runs with these options; this bench is what proves that they count right.",
         ".options method=gear reltol=1e-3 bypass=1",
         "Vsup vdd 0 {vdd}",

@@ -4,7 +4,6 @@
 """
 
 import os
-import re
 import stat
 
 import klayout.db as kdb

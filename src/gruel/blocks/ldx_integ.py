@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from .. import arrays, netlist, report
-from ..pattern import DUMMY, Grid, parse
+from ..pattern import Grid, parse
 from ..route import Router
 from ..sky130 import MODELS
 from ..tiler import ArraySpec, GroupNets, tile
@@ -178,5 +178,3 @@ def _spice(command: str) -> str:
               f"Mirror units {MIRROR_PATTERN} (2 dummies drawn and not listed), {CAP_COUNT} MIM units, the reset gate."]
     return netlist.subckt(NAME, PORTS, devices, header)
 
-
-__all__ = ["build", "DUMMY"]
