@@ -321,6 +321,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        decisions that change at the falling CLK edge, every option set miscounted on the schematic too.
      - breaks a binding row
      - The benches drive CLK with 1 ns edges and change BS and EN a quarter period after the rising
-       edge. The options for the extracted counter are still being searched (doc/speed.md). The
-       count bench costs 72 to 78 CPU-s a point with parasitics "c", and over 7.5 CPU-min with "rc".
+       edge. A 200 ns maximum step makes tt 1.2 V and ss 1.2 V count right (152 and 201 CPU-s), but tt
+       1.1 V then reads 293 in the first phase, more than its 256 edges allow. The count bench costs 72
+       to 78 CPU-s a point with parasitics "c", and over 7.5 CPU-min with "rc".
      - Open: ``ldx_channel:spec:count_errors``; doc/ldx_count.md.

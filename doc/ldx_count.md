@@ -96,7 +96,18 @@ The row is missed at three points. The same bench on the schematic at tt 1.2 V r
 misses for the simulator's and not the circuit's. On the extracted tt 1.2 V deck the overload phase
 read 272 with these options, 0 with method=gear alone or with bypass=0, and 312 with reltol=1e-4
 (plain `ngspice -b` runs of 150 to 287 CPU-s). A wave dump of the same deck counted 1 to 20 correctly
-at the start of that phase. Each miss changes with the options, which a wrong
-netlist would not do. No option set we tried at tt 1.2 V counts right there, so count_errors stays in
-signoff/pending. It is listed in the design review (L13), and doc/speed.md carries on the search. The
+at the start of that phase. A maximum time step does help at two of the points. These are plain
+`ngspice -b` runs of the decks in /tmp/count9 with `tran 1u STOP 0 TMAX` and the bench's options:
+
+| point | TMAX | user CPU | codes | count_errors |
+|---|---|---|---|---|
+| tt 1.2 V | 50 ns | 313.0 s | 200, 256, 256, 0 | 0 |
+| tt 1.2 V | 200 ns | 151.6 s | 200, 256, 256, 0 | 0 |
+| tt 1.2 V | 500 ns | 175.4 s | 200, 256, 256, 0 | 0 |
+| ss 1.2 V | 200 ns | 200.7 s | 200, 256, 256, 0 | 0 |
+| tt 1.1 V | 200 ns | 209.1 s | 293, 5, 5, 0 | 595 |
+
+At tt 1.1 V the first phase reads more than its 256 edges could count, so a stage is clocked twice on
+some edges. We have not found whether that is the simulator or the extracted circuit at 1.1 V, so
+count_errors stays in signoff/pending. It is listed in the design review (L13), and doc/speed.md carries on the search. The
 crossings of the count bench were not run, because the row does not hold at the locked points yet.
