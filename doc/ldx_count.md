@@ -106,8 +106,12 @@ at the start of that phase. A maximum time step does help at two of the points. 
 | tt 1.2 V | 500 ns | 175.4 s | 200, 256, 256, 0 | 0 |
 | ss 1.2 V | 200 ns | 200.7 s | 200, 256, 256, 0 | 0 |
 | tt 1.1 V | 200 ns | 209.1 s | 293, 5, 5, 0 | 595 |
+| tt 1.1 V | 50 ns | 359.0 s | 199, 448, 448, 0 | 385 |
+| tt 1.1 V | 100 ns, method=gear alone | 217.4 s | 251, 370, 370, 0 | 279 |
 
-At tt 1.1 V the first phase reads more than its 256 edges could count, so a stage is clocked twice on
-some edges. We have not found whether that is the simulator or the extracted circuit at 1.1 V, so
+At tt 1.1 V the extracted counter reads more than 256 edges could count, so some stage is clocked twice
+on some edges, and the figure changes with every option set. The schematic at the same point reads 0
+(`signoff sim signoff/ldx_channel.toml count --schematic --corner tt --at vdd=1.1`, 53.7 s user CPU).
+We have not found whether the simulator or the extracted circuit is at fault at 1.1 V, so
 count_errors stays in signoff/pending. It is listed in the design review (L13), and doc/speed.md carries on the search. The
 crossings of the count bench were not run, because the row does not hold at the locked points yet.
