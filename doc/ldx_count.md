@@ -112,6 +112,8 @@ at the start of that phase. A maximum time step does help at two of the points. 
 At tt 1.1 V the extracted counter reads more than 256 edges could count, so some stage is clocked twice
 on some edges, and the figure changes with every option set. The schematic at the same point reads 0
 (`signoff sim signoff/ldx_channel.toml count --schematic --corner tt --at vdd=1.1`, 53.7 s user CPU).
-We have not found whether the simulator or the extracted circuit is at fault at 1.1 V, so
-count_errors stays in signoff/pending. It is listed in the design review (L13), and doc/speed.md carries on the search. The
+With `klu` added to the bench's options, `signoff sim signoff/ldx_channel.toml count -j 4 --out
+/tmp/count9k` (228.3 s wall, 701.7 s user CPU for the 9 points) counted right at 7 points and missed at
+ss 1.2 V (384) and tt 1.1 V (324), so we kept the options as they were. We have not found whether the
+simulator or the extracted circuit is at fault at 1.1 V, so count_errors stays in signoff/pending. It is listed in the design review (L13), and doc/speed.md carries on the search. The
 crossings of the count bench were not run, because the row does not hold at the locked points yet.
