@@ -28,7 +28,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Targets of 30 CPU-s for a clean and 100 CPU-s for a rippled extracted conversion, since
        tightened by R13. .ci/run prints nproc, CPU and wall time.
      - .ci/run prints nproc and the time of ``make test``, which prints the wall and CPU time of
-       each ``signoff run``. The speed targets are open: step 5 (the conv and ripple rows in
+       each ``signoff run``. The speed targets are missed: doc/speed.md measures 38.9 CPU-s clean and
+       150.1 CPU-s rippled at best (counter on its schematic, KLU), and 792 CPU-s clean with the
+       counter extracted "rc", and projects the channel's sign-off (the conv and ripple rows in
        signoff/pending).
    * - R2
      - Each fault re-runs its row in a copy with cores / faults cores and a 60-minute time-out. The
@@ -137,8 +139,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Targets of 15 CPU-s for a clean and 50 CPU-s for a rippled extracted conversion (65 CPU-min
        for a full ldx_channel sign-off, about 35 min wall on 2 cores). .ci/run stays within 60
        minutes on 2 cores.
-     - .ci/run prints nproc and the run times. The targets are open: step 5 (the conv and ripple
-       rows in signoff/pending).
+     - .ci/run prints nproc and the run times. The targets are missed (doc/speed.md, Verdict); only
+       reading conv and zero from the decisions brings the projection near 60 minutes on 2 cores.
    * - T1
      - At 0 nA M1 carries only the photodiode's dark current (2.7 pA at ff), so every M2 unit leaks
        its off current. At ff 1.3 V with OUT at 0.6 V and w=2 l=4 units, I(OUT) was 24 pA with one

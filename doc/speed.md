@@ -1,0 +1,336 @@
+# Conversion speed
+
+One conversion at transistor level is the unit of cost of the channel's sign-off, and `signoff run
+signoff/ldx_channel.toml` will simulate 216 of them. The speed study converts 10 nA once at tt 1.2 V,
+with ldx_integ and ldx_count at transistor level and stand-ins for the cells that are not built yet, and
+measures the CPU time. The benches are benches/study/conv_speed.sp (clean VDD) and
+benches/study/conv_speed_ripple.sp (the specification's ripple on VDD), run by hand outside CI.
+
+## The bench
+
+| part | in the bench | stand-in |
+|---|---|---|
+| ldx_integ | extracted from build/ldx_integ/ldx_integ.gds, "rc" or "c" | no |
+| ldx_count | cells/ldx_count.spice, or extracted from build/ldx_count/ldx_count.gds, "rc" or "c" | no |
+| photodiode | sky130_fd_pr__photodiode of 200 x 200 um beside a 10 nA source at IIN, as in every bench | no |
+| ldx_comp | an XSPICE adc_bridge at V_TH on OUT into a d_dff clocked by the rising CLK, so b = (V(OUT) > V_TH), held for the period | yes |
+| ldx_dac | 25.6 nA x b sunk from OUT, and 25.6 nA x (1 - b) sunk from the V_TH node | yes |
+| ldx_bias | ideal sources, V_TH = 0.5 V and V_R = 0.628 V | yes |
+| BS | a second d_dff with a 2.5 us clock-to-output delay, then b x V(VDD) with 1 ns edges | yes (the comparator's output) |
+
+The DAC follows b from the rising CLK edge, as the behavioural loop in src/gruel/model.py does. The
+counter sees the same decision a quarter period later, at the time the count bench uses, so BS and EN
+never change near a CLK edge.
+
+| signal | waveform |
+|---|---|
+| CLK | 0 to VDD at 100 kHz with 1 ns edges, rising at k x 10 us |
+| START | high at the operating point, falls in the 1 ns before 10 us |
+| b | decided at every rising CLK edge from 10 us on |
+| BS | b from 2.5 us after the edge that decided it |
+| EN | high from 12.5 us to 2572.5 us (256 periods) |
+| code | Q0 to Q8 read at 2571.25 us, after the last counting edge at 2570 us |
+
+The deck prints the counter's code and code_b, the number of decisions of 1 in the 256 periods from 10 us
+to 2570 us (the integral of b over one period). count_errors is |code - code_b|, so it is 0 when the
+counter counted what the loop decided. At tt 1.2 V the clean conversion reads 103, the code that the
+behavioural loop predicts in doc/ldx_integ.md (Predicted codes). From ngspice's `rusage all` it prints
+cpu_s (the line "Total analysis time"), timepoints and rejected. Note that in this ngspice 45, built with
+OpenMP, that line is the wall time of the analysis. In a run that used two threads it read 95.6 s against
+98.4 s of wall time and 135 s of user CPU. With one thread and a free core it equals the CPU time, and
+every table below also gives the user CPU from /usr/bin/time.
+
+The rippled deck adds a 50 mV peak-to-peak, 1.03 MHz square with 20 ns edges, centred on vdd, to the one
+VDD of both ldx_integ and ldx_count (BS, being b x V(VDD), follows it). The square starts mid-edge at t =
+0, as in benches/study/minl_chosen.sp, so both decks start from the same operating point. CLK, START and
+EN keep clean levels.
+
+The configurations differ only in their netlists:
+
+| configuration | ldx_integ | ldx_count |
+|---|---|---|
+| signoff/study/speed.toml | extracted, "rc" | schematic |
+| signoff/study/speed_c.toml | extracted, "c" | schematic |
+| signoff/study/speed_ext.toml | extracted, "rc" | extracted, "rc" |
+| signoff/study/speed_ext_c.toml | extracted, "c" | extracted, "c" (this one also holds the count bench) |
+
+signoff accepts a cell without a layout in an extracted run and simulates its schematic (it prints
+"Schematic of ldx_count"), so speed.toml and speed_c.toml run without --schematic. The counter's layout
+appeared during the study (build/ldx_count/ldx_count.gds of 07:48:32, md5
+f4ee08bca93c32117a161cb031aa3cce), and every run of the speed_ext configurations extracted that file.
+
+## Commands
+
+Every signoff run is one point and one thread, timed with /usr/bin/time:
+
+    signoff sim signoff/study/speed.toml conv_speed --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/rc_clean
+    signoff sim signoff/study/speed.toml conv_speed_ripple --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/rc_ripple
+    signoff sim signoff/study/speed_c.toml conv_speed --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/c_clean
+    signoff sim signoff/study/speed_c.toml conv_speed_ripple --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/c_ripple
+    signoff sim signoff/study/speed_ext.toml conv_speed --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/ext_rc_clean
+    signoff sim signoff/study/speed_ext.toml conv_speed_ripple --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/ext_rc_ripple
+    signoff sim signoff/study/speed_ext_c.toml conv_speed --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/ext_c_clean
+    signoff sim signoff/study/speed_ext_c.toml conv_speed_ripple --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/ext_c_ripple
+    signoff sim signoff/study/speed_ext_c.toml count --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/count_extc
+    signoff sim signoff/ldx_channel.toml count --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/count_ext
+    signoff sim signoff/ldx_channel.toml count --schematic --corner tt --at vdd=1.2 -j 1 --out /tmp/speed/count_sch
+
+At the time of the two count runs of signoff/ldx_channel.toml, that configuration gave ldx_count "rc", so
+the first ran on the "rc" extraction. The counter's work has since set it to "c". The option tries are
+plain `ngspice -b run.sp` on a copy of one of these run folders, with the `.options` or `tran` line
+changed, in signoff's own environment (SPICE_USERINIT_DIR pointing at the .spiceinit that signoff wrote,
+which sets num_threads=1 and ngbehavior=hsa, and OMP_NUM_THREADS=1):
+
+    cd /tmp/speed/try/NAME && SPICE_USERINIT_DIR=/tmp/speed/rc_clean/spice OMP_NUM_THREADS=1 PDK=sky130A /usr/bin/time ngspice -b run.sp
+
+Our first three tries ran ngspice without that .spiceinit. They used two threads (135 s of user CPU in 98
+s) and lacked ngbehavior=hsa, so we discarded them.
+
+## Timing
+
+The machine has 8 cores (AMD EPYC) and was shared with another worker's ngspice runs, up to four at a
+time, and with up to three of ours. The load is the 1-minute load average from `uptime` before and after
+each run. Repeats of one deck at different loads differed by up to 20 % (49.7, 50.8 and 60.6 s for the
+clean conversion, 193 and 216 s for the rippled one), so only differences well above that are findings.
+
+Runs through signoff (user CPU of the whole command, so extraction included):
+
+| configuration | bench | code | code_b | cpu_s | user CPU | timepoints | load |
+|---|---|---|---|---|---|---|---|
+| speed | conv_speed | 103 | 103 | 60.6 s | 65.2 s | 20,255 | 3.3 / 5.6 |
+| speed | conv_speed_ripple | 104 | 104 | 193.4 s | 197.0 s | 104,440 | 3.3 / 5.1 |
+| speed_c | conv_speed | 103 | 103 | 52.7 s | 54.8 s | 20,258 | 3.3 / 5.5 |
+| speed_c | conv_speed_ripple | 105 | 105 | 149.6 s | 151.6 s | 98,912 | 1.3 / 2.9 |
+| speed_ext | conv_speed | 103 | 103 | 792.1 s | 797.2 s | 20,569 | 4.3 / 2.2 |
+| speed_ext | conv_speed_ripple | none | none | none | 1805 s | none | 3.5 / 3.0 |
+| speed_ext_c | conv_speed | 103 | 103 | 58.3 s | 60.3 s | 21,389 | 4.3 / 5.5 |
+| speed_ext_c | conv_speed_ripple | 105 | 105 | 176.6 s | 179.4 s | 99,897 | 1.3 / 2.7 |
+
+The same clean conversion of speed.toml at the other two corners, run the same way (`--corner ss --at
+vdd=1.1` and `--corner ff --at vdd=1.3`, side by side at a load of 1.3 / 2.3), read 102 at ss 1.1 V in
+46.2 s (49.7 s user) and 104 at ff 1.3 V in 59.9 s (62.9 s user). We therefore take the tt 1.2 V figures
+for all 9 points in the projection.
+
+The rippled conversion with the counter extracted "rc" hit signoff's time-out of 30 minutes (the study
+configurations keep patience = 1). Its full time comes from plain ngspice in the option table (try e07).
+
+Count bench (5.26 ms, 526 CLK cycles), user CPU of the command:
+
+| run | ldx_count | user CPU | count_errors | load |
+|---|---|---|---|---|
+| `signoff sim signoff/ldx_channel.toml count --schematic ...` | schematic | 52.5 s | 0 | 3.5 / 3.6 |
+| `signoff sim signoff/ldx_channel.toml count ...` | extracted, "rc" | 1151.6 s | 0 | 4.3 / 9.7 |
+| `signoff sim signoff/study/speed_ext_c.toml count ...` | extracted, "c" | 85.8 s | 32 | 1.9 / 2.0 |
+
+These runs used benches/count.sp as it stood then, with `.options method=gear reltol=1e-3 bypass=1`
+(the deck has since added klu). The "c" extraction miscounts in the count bench with those options: code_1 reads 272 after the
+256 of 256 phase (and keeps it after EN falls). The same deck with KLU counts right (try k05). Before
+these runs, this study had measured the count bench on the schematic with plain `ngspice -b` on a deck
+that `signoff sim signoff/ldx_channel.toml count --schematic --corner tt --at vdd=1.2` wrote. The ripple
+counter took 114.5 s with method=gear and 95.6 s with gear, reltol=1e-3 and bypass=1, both counting
+right. A synchronous counter of nine dfrtp_1 took 206 s and 155 s with the same options, and 214 s with
+120 errors under trap. Our own schematic runs of the deck took 52.5 s (signoff) and 63.5 s (try k00). Our
+own first tries, run without signoff's .spiceinit, used two threads and inflated the user CPU in the same
+way, which may explain the difference, but we did not check it.
+
+### Option tries
+
+Every try is one changed line against the deck named in its group, whose options are `method=gear
+reltol=1e-3 bypass=1` and whose command is `tran 1u ...`. The code is correct when it equals code_b, and
+code_b is unchanged when it matches the baseline's.
+
+Clean conversion, ldx_integ "rc" and ldx_count's schematic (run folder /tmp/speed/rc_clean):
+
+| try | change | code | code_b | cpu_s | user CPU | timepoints | rejected | load |
+|---|---|---|---|---|---|---|---|---|
+| c01 | none | 103 | 103 | 49.7 s | 50.1 s | 20,255 | 3,162 | 7.4 / 6.7 |
+| d02 | none, again | 103 | 103 | 50.8 s | 51.2 s | 20,255 | 3,162 | 1.5 / 1.6 |
+| c02 | no `save` line (every vector kept) | 103 | 103 | 52.1 s | 52.1 s | 20,255 | 3,162 | 7.4 / 6.7 |
+| c03 | bypass=0 | 103 | 103 | 65.4 s | 65.8 s | 20,386 | 3,225 | 7.4 / 5.7 |
+| c04 | trtol=20 | 103 | 103 | 47.1 s | 47.5 s | 20,255 | 3,162 | 5.7 / 4.4 |
+| c08 | itl4=30 | 103 | 103 | 47.9 s | 48.3 s | 20,255 | 3,162 | 3.2 / 2.9 |
+| c09 | sparse | 103 | 103 | 48.7 s | 49.2 s | 20,255 | 3,162 | 3.2 / 2.9 |
+| c10 | klu | 103 | 103 | 38.9 s | 39.3 s | 20,255 | 3,162 | 1.5 / 1.7 |
+| c16 | klu vntol=1e-4 | 103 | 103 | 37.7 s | 38.1 s | 20,162 | 3,157 | 4.3 / 3.7 |
+| c05 | reltol=2e-3 | 103 | 103 | 35.6 s | 36.0 s | 16,990 | 1,901 | 5.7 / 4.9 |
+| c07 | reltol=5e-3 | 103 | 103 | 32.5 s | 33.0 s | 15,065 | 1,076 | 3.2 / 3.1 |
+| c11 | klu reltol=2e-3 | 103 | 103 | 28.3 s | 28.8 s | 16,990 | 1,901 | 3.9 / 6.0 |
+| c12 | klu reltol=5e-3 | 103 | 103 | 24.3 s | 24.7 s | 15,057 | 1,074 | 6.0 / 7.0 |
+| c13 | klu reltol=1e-2 | 103 | 103 | 22.4 s | 23.0 s | 13,899 | 389 | 7.0 / 7.6 |
+| c14 | method=trap, klu | 103 | 103 | 33.8 s | 34.3 s | 17,950 | 1,789 | 7.6 / 6.4 |
+| c15 | `tran 2u` (2 us maximum step) | 103 | 103 | 51.9 s | 52.4 s | 19,593 | 3,116 | 6.4 / 4.3 |
+| c06 | `tran 5u` (5 us maximum step) | 87 | 103 | 46.1 s | 46.5 s | 19,443 | 3,097 | 5.7 / 4.6 |
+| v01 | synchronous counter (9 dfrtp_1, xor2 and and2 a bit) | 103 | 103 | 76.9 s | 77.5 s | 20,337 | 3,422 | 5.3 / 3.5 |
+| v02 | ripple counter whose first stage is clocked by CLK low and BS and EN (and3_1) | 103 | 103 | 52.8 s | 53.2 s | 20,757 | 4,121 | 5.3 / 4.0 |
+| d01 | no counter (code_b only) | | 103 | 1.57 s | 1.74 s | 12,673 | 5 | 1.5 / 1.5 |
+
+Rippled conversion, same netlists (/tmp/speed/rc_ripple):
+
+| try | change | code | code_b | cpu_s | user CPU | timepoints | rejected | load |
+|---|---|---|---|---|---|---|---|---|
+| r03 | none | 104 | 104 | 216.0 s | 216.1 s | 104,441 | 3,554 | 3.2 / 3.1 |
+| r01 | klu | 104 | 104 | 150.1 s | 150.2 s | 104,439 | 3,553 | 2.3 / 6.3 |
+| r04 | klu reltol=2e-3 | 109 | 105 | 134.0 s | 134.4 s | 97,972 | 1,920 | 2.9 / 2.6 |
+| r02 | klu reltol=5e-3 | 110 | 110 | 123.2 s | 123.5 s | 93,308 | 920 | 6.3 / 4.0 |
+| d03 | no counter (code_b only) | | 105 | 11.6 s | 11.7 s | 96,383 | 43 | 1.8 / 1.8 |
+
+Count bench (/tmp/speed/count_sch for the schematic, /tmp/speed/count_ext for "rc", /tmp/speed/count_extc
+for "c"):
+
+| try | ldx_count | change | count_errors | user CPU | load |
+|---|---|---|---|---|---|
+| k00 | schematic | none | 0 | 63.5 s | 4.0 / 3.3 |
+| k02 | schematic | klu | 0 | 50.1 s | 3.0 / 3.0 |
+| k03 | schematic | klu reltol=2e-3 | 428 | 41.9 s | 3.0 / 2.9 |
+| k01 | schematic | klu reltol=5e-3 | 24 | 41.2 s | 3.3 / 3.2 |
+| k04 | "rc" | klu rshunt=1e12 | 0 | 312.8 s | 2.1 / 2.6 |
+| k05 | "c" | klu | 0 | 58.7 s | 2.0 / 2.0 |
+
+Conversions with the counter extracted (/tmp/speed/ext_rc_clean, ext_rc_ripple, ext_c_clean,
+ext_c_ripple):
+
+| try | netlists | change | code | code_b | cpu_s | user CPU | timepoints | load |
+|---|---|---|---|---|---|---|---|---|
+| e01 | "rc", clean | klu | none | none | 129.8 s | 130.5 s | 825 | 1.3 / 3.0 |
+| e02 | "rc", clean | klu reltol=5e-3 | none | none | none | 2029 s | none | 1.3 / 3.0 |
+| e03 | "rc", clean | klu rshunt=1e12 | 103 | 103 | 212.5 s | 213.3 s | 20,407 | 3.0 / 3.0 |
+| e08 | "rc", clean | rshunt=1e12 | 103 | 103 | 1070.3 s | 1070.9 s | 20,407 | 2.1 / 5.2 |
+| e07 | "rc", rippled | none | 444 | 104 | 3268.2 s | 3267.7 s | 104,539 | 2.1 / 1.0 |
+| e04 | "rc", rippled | klu rshunt=1e12 | 104 | 104 | 730.2 s | 730.5 s | 104,578 | 2.5 / 2.0 |
+| e05 | "c", clean | klu | 103 | 103 | 45.0 s | 45.5 s | 21,391 | 2.6 / 2.3 |
+| e06 | "c", rippled | klu | 105 | 105 | 158.8 s | 159.1 s | 99,897 | 2.3 / 2.8 |
+
+e01 stopped with "Timestep too small" at 0.23 us, on a node inside the first flop's "rc" network. We
+stopped e02 ourselves after 2029 s without a result. rshunt=1e12 puts 1 TOhm from every node to ground,
+which lets KLU solve the "rc" netlist. The shunt alone (e08) makes the run slower, so the gain is KLU's.
+It adds about 0.5 pA at OUT and 0.7 pA at IIN, 0.005 count over a conversion, but it is a change to the
+circuit and a sign-off deck would have to say so.
+
+### What the tries show
+
+The counter is the cost. Without it the clean conversion takes 1.57 s and the rippled one 11.6 s, so the
+counter is 97 % and 95 % of them. The time goes in timepoints and in the matrix:
+
+- Timepoints. The clean conversion takes 79 a clock period, 29 in the 10 ns after each rising CLK edge
+  and 18 after each falling one, because every breakpoint restarts the step small. trtol and itl4 leave
+  them unchanged. The ripple's 5,300 edges raise them to 104,000.
+- Matrix. With the schematic counter the circuit has 1,748 equations. The "rc" extraction of the counter
+  holds 2,655 resistors (1,673 of them on VDD and VSS) and gives 3,143 equations, and the matrix factor
+  time grows from 12.3 s to 512 s of the 792 s.
+
+Only KLU keeps both the codes and the counting, and it saves 23 % clean and 30 % rippled on the schematic
+counter, 23 % clean and 10 % rippled with "c", and 73 % clean, 78 % rippled and 73 % in the count bench
+with "rc" (with rshunt). On "rc" it also counts right where the bench's options do not: the rippled
+conversion read 444 for 104 decisions with them (e07) and 104 with KLU (e04). A looser reltol speeds up
+every run but breaks what the runs prove. At 2e-3 and 5e-3 the count bench miscounts (428 and 24 errors),
+and the rippled conversion counts wrong at 2e-3 (109 for 105 decisions) and decides differently at 5e-3
+(110 against 104, a ripple shift of 7 counts instead of 1). The clean conversion's code did not move,
+which shows that one code at one input is a weak check of an option. The rippled code also moves by one
+count with the time steps alone. Without the counter (d03) it reads 105, against 104 with the counter's
+schematic (r03), although that schematic hangs on an ideal VDD and cannot change what the integrator
+sees. A 5 us maximum step miscounts too (87 for 103).
+
+The counter's form changes little. The synchronous counter takes 55 % longer. A ripple counter whose
+first stage is clocked only in periods with a decision of 1 switches far fewer transistors but takes the
+same time, because ngspice evaluates every device at every timepoint of the whole circuit, and the CLK
+edges set the timepoints whether the counter switches or not.
+
+## Projection of `signoff run signoff/ldx_channel.toml`
+
+The run holds conv (81 conversions, 9 inputs at 9 points), zero (9), ripple (9 clean and 9 rippled), the
+three planted faults (81, 9, and 9 + 9), the count bench (9 points), the integ bench (15.6 CPU-s for its
+9 points) and drc, lvs and extraction of seven cells. For the cells we take ldx_integ's figures in
+doc/ldx_integ.md (6.65 CPU-s a cell, 47 s in all). Our own rerun of the counter's extraction and lvs from
+the scripts that signoff left (Magic and Netgen, "c" and "rc") took 1.3 s, so that assumption is on the
+safe side. Every point is taken at the tt 1.2 V figure.
+
+The conversions run on ldx_channel, which is extracted "rc" as a whole, so they will carry the counter's
+"rc" network even though the counter's own row now runs on "c" (signoff/ldx_channel.toml was changed to
+"c" for ldx_count after our count bench run with "rc"). Case A is therefore the sign-off as it is set up
+today. We assume that the conv bench runs its 9 conversions in series in one deck at each point, as its
+table row (9 conversions, one per input) implies, so a conv run is 9 conversions long.
+
+The main checks share all cores, longest run first. Faults run after them, side by side, each with max(1,
+cores / 3) cores, in the order of their entries (linearity, zero_code, ripple). On 2 cores that is 1 core
+each, so the linearity fault and the zero_code fault start, the ripple fault follows the zero_code fault
+on the second core, and that core then idles until the 81 conversions of the linearity fault end. On 8
+cores each fault has 2 cores, 2 cores idle from the start, and the linearity fault's 9 runs take 5
+rounds.
+
+| case | conversion in conv and zero | clean / rippled in ripple | count bench a point | CPU | wall, 2 cores | idle on 2 cores | wall, 8 cores |
+|---|---|---|---|---|---|---|---|
+| targets | 15 s | 15 / 50 s | 50.1 s | 73 min | 20 + 20 = 41 min | 8 min | 5 + 11 = 16 min |
+| A: conversions on the "rc" counter, count bench on "c", bench options | 792.1 s | 792.1 / 3267.7 s | 85.8 s | 3608 min | 906 + 1069 = 1975 min | 342 min | 254 + 594 = 848 min |
+| B: as A, with klu (and rshunt=1e12 for "rc") | 212.5 s | 212.5 / 730.2 s | 58.7 s | 930 min | 235 + 287 = 522 min | 114 min | 64 + 159 = 223 min |
+| C: everything on the "c" counter, klu | 45.0 s | 45.0 / 158.8 s | 58.7 s | 206 min | 54 + 61 = 115 min | 23 min | 14 + 34 = 48 min |
+| D: the counter's schematic, klu (not a sign-off) | 38.9 s | 38.9 / 150.1 s | 50.1 s | 182 min | 48 + 53 = 100 min | 18 min | 12 + 29 = 41 min |
+| E: B, with conv and zero read from the decisions | 1.57 s | 212.5 / 730.2 s | 58.7 s | 297 min | 79 + 142 = 221 min | 140 min | 32 + 79 = 110 min |
+| F: C, with conv and zero read from the decisions | 1.57 s | 45.0 / 158.8 s | 58.7 s | 76 min | 21 + 31 = 52 min | 29 min | 7 + 17 = 24 min |
+
+The wall columns give the main checks plus the faults. Idle is 2 cores times the fault phase less the
+faults' CPU. For the target row we took the count bench at its fastest correct time (k02). Cases E and F
+use the conversion without the counter (d01, bench options) for conv and zero, and A takes the count
+bench's signoff time (extraction included).
+
+Case A also breaks signoff's time-out. ldx_channel.toml sets patience = 2, so a run may take 60 minutes,
+and one conv run of 9 conversions at 792 s is 119 minutes. A ripple run (792 s clean and 3268 s rippled)
+is 68 minutes. Case A also counts wrong: the rippled conversion on the "rc" counter read 444 for 104
+decisions (e07), and the count bench on "c" with the bench's options misses at tt 1.2 V.
+
+## Verdict
+
+Neither target is met. The fastest clean conversion that still counts right and keeps the count bench
+correct is 38.9 CPU-s on the counter's schematic and 45.0 CPU-s with the counter extracted "c", against
+15 CPU-s. The fastest rippled one is 150.1 CPU-s and 158.8 CPU-s, against 50 CPU-s. With the counter
+extracted "rc", as ldx_channel's own "rc" extraction will have it, a clean conversion takes 792 CPU-s
+with the bench's options and 212.5 CPU-s with KLU and rshunt.
+
+As set up today (case A), the channel's sign-off would take 3608 CPU-minutes, or 33 hours on 2 cores and
+14 hours on 8, and its long runs would hit the time-out. With KLU (case B) it takes 930 CPU-minutes, 8.7
+hours on 2 cores and 3.7 hours on 8, against 60 minutes for all of CI, which also holds the other
+configurations, the tests and the builds. Even case D, with no extraction of the counter, takes 100
+minutes on 2 cores, and half of that is the linearity fault on one core.
+
+## What would close the gap
+
+No simulator option we found closes it. KLU is worth keeping (for "rc" only with a shunt, which has to be
+justified), and the count bench must then prove the options on the netlist that the conversions use,
+since the "c" extraction miscounts with the options that pass on the schematic and on "rc".
+
+The gap is the counter's devices and its "rc" rails, so the changes that help are these:
+
+1. Read the code of conv and zero from the decisions (code_b), and prove the counter once in the count
+   bench at the 9 points. This takes the counter out of 180 of the 216 conversions, the linearity fault
+   drops from 81 x 45 s (61 minutes in case C) to about 2 minutes, and case F fits 60 minutes on 2 cores
+   at 52 minutes for this configuration alone. The ripple row keeps the counter at transistor level,
+   since it must count during the ripple. supply_current is then short of the counter's current in conv,
+   and would need it from the count bench or from the ripple bench's clean conversion. This changes how
+   rows are measured, and the specification's owner has to agree to it.
+2. Extract the counter "c", or keep "rc" for the shared rails of ldx_core only. The "rc" counter costs
+   13.6 times "c" in a clean conversion, and 22 times the schematic in the count bench (1151.6 s against
+   52.5 s). signoff offers "c" or "rc" for a whole cell, so keeping only the rails' resistance would need
+   a cell boundary (or a coarser extraction) that gruel and the channel's layout do not have yet.
+3. Split the channel's configuration, for example the ripple row and its fault apart from conv, zero and
+   theirs, so that `make test` runs the parts side by side. This shortens the wall time where cores are
+   free but not the CPU. On 2 cores the run already keeps both cores busy except for the idle core of the
+   fault phase (8 to 140 minutes in the table), so a split gains at most that.
+
+A counter of fewer or slower-switching transistors helps only in proportion to its devices. We read
+from d01 and v02 that the cost is the counter's device count times the timepoints, and the timepoints
+come from the CLK edges, which must stay at 1 ns. Switching less (v02) gave nothing.
+
+A conversion cannot be shortened without changing the specification (256 cycles), and the CLK edges and
+the stimulus timing were kept, since every form of them that we or the count bench tried away from 1 ns
+edges and quarter-period changes counted wrong.
+
+## Findings for other files
+
+- With the counter extracted "rc", the count bench took 1151.6 CPU-s at tt 1.2 V and counted right, and
+  with KLU and rshunt=1e12 it took 312.8 s, also right. signoff/ldx_channel.toml now runs the counter's
+  row on "c", but the conversions on ldx_channel will carry the "rc" counter (case A).
+- On "c" at tt 1.2 V the count bench miscounts with the bench's options (272 for 256, as doc/ldx_count.md
+  also found) and counts right with KLU (k05). We did not run the other failing points (tt 1.1 V and ss
+  1.2 V). With klu at all 9 points, doc/ldx_count.md records two misses (ss 1.2 V and tt 1.1 V), so
+  benches/count.sp keeps its options without klu.
+- The count bench proves options only for the netlist it runs on, and reltol of 2e-3 or 5e-3 breaks it
+  even on the schematic. The conversion benches must not loosen reltol.
