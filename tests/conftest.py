@@ -164,3 +164,14 @@ def off_grid_points(ly, grid_nm: int = 5) -> list:
                 n += len(pts)
                 bad += [(str(ly.get_info(li)), p.x, p.y) for p in pts if p.x % grid_nm or p.y % grid_nm]
     return bad, n
+
+
+def gruel_process(argv: list[str], cwd: Path, **env: str):
+    """python -m gruel in its own process, with only the project's src on PYTHONPATH."""
+    import subprocess
+    import sys
+
+    root = Path(__file__).resolve().parents[1]
+    env = {"PYTHONPATH": str(root / "src"), "PATH": "/usr/bin:/bin", "PDK_ROOT": "/opt/pdk", **env}
+    return subprocess.run([sys.executable, "-m", "gruel", *argv], cwd=cwd, capture_output=True, text=True,
+                          timeout=120, env=env)

@@ -4,20 +4,18 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from conftest import gruel_process
 
 ROOT = Path(__file__).resolve().parents[1]
 FILES = ["ldx_integ.gds", "ldx_integ.placement.json", "ldx_integ.placement.txt", "ldx_integ.spice"]
 
 
-def gruel(argv: list[str], cwd: Path) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "gruel", *argv], cwd=cwd, capture_output=True, text=True, timeout=120,
-                          env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin"})
+def gruel(argv: list[str], cwd: Path):
+    return gruel_process(argv, cwd)
 
 
 @pytest.fixture(scope="module")

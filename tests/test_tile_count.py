@@ -3,12 +3,11 @@
 from __future__ import annotations
 
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from conftest import gruel_process
 
 from gruel.blocks import ldx_count
 from gruel.devices import Shapes
@@ -18,9 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 FILES = ["ldx_count.gds", "ldx_count.placement.json", "ldx_count.placement.txt", "ldx_count.spice"]
 
 
-def gruel(argv: list[str], cwd: Path) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "gruel", *argv], cwd=cwd, capture_output=True, text=True, timeout=120,
-                          env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin", "PDK_ROOT": "/opt/pdk"})
+def gruel(argv: list[str], cwd: Path):
+    return gruel_process(argv, cwd)
 
 
 @pytest.fixture(scope="module")
@@ -82,9 +80,7 @@ def test_a_pad_on_a_cells_metal_is_refused():
 
 
 def test_missing_kit_fails(tmp_path):
-    env = {"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path / "nokit")}
-    result = subprocess.run([sys.executable, "-m", "gruel", "tile", "ldx_count"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60, env=env)
+    result = gruel_process(["tile", "ldx_count"], tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1 and "nokit" in result.stderr
     assert not (tmp_path / "build").exists()

@@ -813,10 +813,18 @@ def check_ports(chk: Check) -> list[tuple[bool, str]]:
     return [(True, f"PASS ports: {len(ports)} ports of .subckt {chk.name} labelled on metal: {', '.join(found)}")]
 
 
-def _block_checks(folder: Path) -> list[tuple[Check, str, list]]:
+@dataclass
+class _Ports:
+    """What the ports check reads: the cell's name, its netlist's ports and its GDS."""
+
+    name: str
+    spice_ports: list[str]
+    gds: object
+
+
+def _block_checks(folder: Path, rep: dict) -> list[tuple[object, str, list]]:
     """A block: each array's pattern, rings and shields in its own frame, then the block's ports."""
     name, paths = _paths(folder)
-    rep = _load_json(paths[".placement.json"])
     for key in ("format", "cell", "command", "ports", "arrays"):
         _key(rep, key, "the report")
     if _str(rep, "cell", "the report") != name:
@@ -839,20 +847,19 @@ def _block_checks(folder: Path) -> list[tuple[Check, str, list]]:
         view = GdsView(gds, (int(origin[0]), int(origin[1])), tuple(int(v) for v in box))
         sub = Check(part, parse_report(array_rep, nets), [], view)
         checks.append((sub, f"{part}: ", [check_pattern, check_guard, check_shield]))
-    block = Check.__new__(Check)
-    block.name, block.spice_ports, block.gds = name, spice_ports, gds
-    checks.append((block, "", [check_ports]))
+    checks.append((_Ports(name, spice_ports, gds), "", [check_ports]))
     return checks
 
 
-def _is_block(folder: Path) -> bool:
+def _block_report(folder: Path) -> dict | None:
+    """The folder's report if it is a block's (gruel tile), else None."""
     from .blocks import BLOCK_FORMAT
 
     path = folder / f"{folder.resolve().name}.placement.json"
     if not path.is_file():
-        return False
+        return None
     rep = _load_json(path)
-    return isinstance(rep, dict) and rep.get("format") == BLOCK_FORMAT
+    return rep if isinstance(rep, dict) and rep.get("format") == BLOCK_FORMAT else None
 
 
 def run(folder: str) -> int:
@@ -860,8 +867,9 @@ def run(folder: str) -> int:
     status = 0
     try:
         path = Path(folder)
-        if path.is_dir() and _is_block(path):
-            checks = _block_checks(path)
+        block = _block_report(path) if path.is_dir() else None
+        if block is not None:
+            checks = _block_checks(path, block)
         else:
             checks = [(Check.of_folder(path), "", [check_pattern, check_guard, check_shield, check_ports])]
         for chk, prefix, parts in checks:

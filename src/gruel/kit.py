@@ -8,7 +8,6 @@ from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
 ROW_HEIGHT = 2720
-SITE = 460
 
 
 class KitError(ValueError):
@@ -61,11 +60,11 @@ def read_cells(cells: set[str]):
 
 
 def boxes(layout, cell: str, layer: tuple[int, int]) -> list[tuple[int, int, int, int]]:
-    """The bounding box of every shape of one layer in a kit cell, in nm (the database unit is 1 nm)."""
+    """The bounding box of every shape of one layer in a kit cell, in nm."""
     index = layout.find_layer(*layer)
     if index is None:
         return []
-    scale = round(layout.dbu * 1000 * 1000) / 1000  # nm per database unit
+    scale = layout.dbu * 1000  # nm per database unit
     out = []
     iterator = layout.cell(cell).begin_shapes_rec(index)
     while not iterator.at_end():

@@ -15,7 +15,7 @@ WIDTH = {"met1": 300, "met2": 300, "met3": 400, "met4": 400}
 # direction of the route it sits on and `along` the other way, so that it never widens a 300 nm met2 path
 VIA = {
     "via": (rule("via_size"), 320, 320),
-    "via2": (200, 300, 370),
+    "via2": (rule("via2_size"), 300, 370),
     "via3": (rule("via3_size"), 500, 500),  # m3.6: a met3 pad of its own needs 0.24 um2
 }
 

@@ -138,6 +138,7 @@ RULES = {
     # via2, met3, via3, met4 and the MIM capacitor (capm on met3, via3 to a met4 top plate)
     "m3_width": _r("m3.1", 300, "min. m3 width", "klayout"),
     "m3_space": _r("m3.2", 300, "min. m3 spacing", "klayout"),
+    "via2_size": _r("via2.1a_a", 200, "width of via2 (via2.1a_b: also its maximum)", "klayout"),
     "via3_size": _r("via3.1_a", 200, "width of via3 (via3.1_b: also its maximum)", "klayout"),
     "via3_space": _r("via3.2", 200, "min. via3 spacing", "klayout"),
     "m3_enc_via3": _r("via3.4", 60, "min. m3 enclosure of via3", "klayout"),
