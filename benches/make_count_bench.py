@@ -1,6 +1,8 @@
-"""Writes benches/count.sp, the count bench, from the decision sequence below (python3 benches/make_count_bench.py)."""
+"""Writes benches/count.sp, the count bench, from the decision sequence below (PYTHONPATH=src python3 benches/make_count_bench.py)."""
 
 from pathlib import Path
+
+from gruel import stimulus
 
 PERIOD = 10e-6
 EDGE = 1e-9
@@ -14,18 +16,6 @@ PHASES = [
     (10, 0, lambda k: k % 2, 256, "EN low, the decisions toggle, the code holds"),
     (1, 0, lambda k: 0, 0, "START clears the code"),
 ]
-
-
-def pwl(points: list[tuple[float, float]]) -> str:
-    words = [f"{t:.9g} {v}" for t, v in points]
-    lines, line = [], "+"
-    for w in words:
-        if len(line) + len(w) > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + w
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def main() -> None:
@@ -47,16 +37,16 @@ def main() -> None:
     stop = (cycle + 1) * PERIOD
 
     def source(name: str, node: str, wave) -> str:
-        points = [(t, f"{{vdd * {v}}}" if v else 0) for t, v in wave]
-        return f"{name} {node} 0 pwl(\n{pwl(points)})"
+        return stimulus.pwl(name, f"{node} 0", [(t, "{vdd}" if v else "0") for t, v in wave])
 
     lines = [
         "count: ldx_count over a fixed decision sequence, with the code read after each phase",
         "* Written by benches/make_count_bench.py; phases: " + "; ".join(p[4] for p in PHASES) + ".",
         "* Every conversion bench runs with these options; this bench is what proves that they count right.",
-        ".options method=gear reltol=1e-3 bypass=1",
+        "* CLK is a pwl with every corner written out, since ngspice's periodic pulse skips some edges.",
+        ".options method=gear reltol=1e-3 bypass=1 klu",
         "Vsup vdd 0 {vdd}",
-        "Vclk clk 0 pulse(0 {vdd} 0 1n 1n 4.999u 10u)",
+        stimulus.pwl("Vclk", "clk 0", stimulus.clock(PERIOD, EDGE, stop, "{vdd}")),
         source("Vbs", "bs", decision),
         source("Ven", "en", enable),
         source("Vstart", "start", start),

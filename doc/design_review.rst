@@ -317,13 +317,24 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The model_bend row after extraction in ``signoff run signoff/ldx_channel.toml``, and pmir's
        datasheet (the IN to OUT capacitance of its extracted netlist).
    * - L13
-     - The count bench on the extracted counter miscounts at 3 of the 9 points (count_errors 252 at
-       tt 1.1 V, 32 at tt 1.2 V, 384 at ss 1.2 V), with the options that count right on the
-       schematic. Three other option sets tried at tt 1.2 V move the misses but none removes them. With 20 ns CLK edges, or
-       decisions that change at the falling CLK edge, every option set miscounted on the schematic too.
+     - The count bench on the extracted counter miscounted at 3 of the 9 points (count_errors 252 at
+       tt 1.1 V, 32 at tt 1.2 V, 384 at ss 1.2 V), and every option set tried moved the misses. The
+       cause was the bench's CLK, a periodic pulse source. ngspice 45 loses the breakpoint at the end
+       of 91 of its 526 rising edges through rounding, steps about 15 ns past the 1 ns ramp, and
+       solves the flops as if CLK had switched between two time points.
      - breaks a binding row
-     - The benches drive CLK with 1 ns edges and change BS and EN a quarter period after the rising
-       edge. A 200 ns maximum step makes tt 1.2 V and ss 1.2 V count right (152 and 201 CPU-s), but tt
-       1.1 V then reads 293 in the first phase, more than its 256 edges allow. The count bench costs 72
-       to 78 CPU-s a point with parasitics "c", and over 7.5 CPU-min with "rc".
-     - Open: ``ldx_channel:spec:count_errors``; doc/ldx_count.md.
+     - CLK is a pwl with both corners of every edge written out (src/gruel/stimulus.py). The count
+       bench then reads 0 at the 9 points with ``method=gear reltol=1e-3 bypass=1 klu``, 61.5 to
+       67.4 CPU-s a point with parasitics "c". A looser reltol still miscounts (2e-3 at 3 points,
+       5e-3 at 8), so it stays at 1e-3.
+     - count_errors in ``signoff run signoff/ldx_channel.toml`` (doc/ldx_count.md, The count
+       bench), and the crossings run once outside CI (doc/ldx_count.md, Crossings).
+   * - L14
+     - The study benches (conv_speed, conv_speed_ripple, minl_chosen, minl_035) drove CLK with the
+       same pulse source and the supply ripple with a pwl repeated by r=0, which loses breakpoints
+       the same way. Their codes and times rested on steps that jumped some edges.
+     - misleads a user
+     - Every periodic source of the benches is written out by ``python -m gruel.stimulus`` between
+       marker lines, and the studies were run again (doc/speed.md, doc/ldx_integ.md).
+     - tests/test_stimulus.py refuses a bench with a pulse source or a repeated pwl and a deck whose
+       written sources are out of date.

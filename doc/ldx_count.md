@@ -71,49 +71,69 @@ periods with the decisions 1 in 25 of every 32 (200 ones), START, 256 periods of
 periods with EN low and the decisions toggling (the code holds at 256), then START (the code clears).
 The code is read after each phase, and count_errors is the sum of its distances from 200, 256, 256 and
 0. The row count_errors in signoff/ldx_channel.toml holds it to 0 at the 9 points. The bench runs with
-`.options method=gear reltol=1e-3 bypass=1`, the options of every conversion bench.
+`.options method=gear reltol=1e-3 bypass=1 klu`, the options of every conversion bench.
 
-With "rc" parasitics one point of the count bench had used over 7.5 CPU-min when we stopped it, so the
-counter's own row runs on "c" (72 to 78 CPU-s a point). The channel's rows will see the rail resistance
-on ldx_channel itself.
+CLK is a pwl source with both corners of every edge written out (src/gruel/stimulus.py), and never
+ngspice's periodic pulse. ngspice 45 loses the breakpoint at the end of some rising edges of a pulse
+source, through rounding of the time within its period. After such an edge the next step is about 15
+ns, so the simulator jumps the whole 1 ns ramp and solves the nine flops as if CLK had switched between
+two time points. A pulse of 10 us alone, driving 10 kOhm and 10 fF, had no time point inside the ramp at
+91 of its 526 rising edges (the 27th, 31st, 109th, 125th and so on), and a pwl with r=0 at 98. The
+explicit pwl had none. Each lost edge is a coin toss for the counter. At tt 1.1 V extracted, the 217th
+edge took the code from 173 to 209. The lost edges were the same at every point, since they depend only on
+the source's times, and the misses then depended on the options and the netlist. That is what the
+earlier count bench showed (252, 32 and 384 errors at three points, and other numbers with every option
+set). With the pwl clock the same decks count right at those three points.
 
-Run: `signoff sim signoff/ldx_channel.toml count -j 3 --out /tmp/count9` (2026-12-23, extracted, "c"),
-241.9 s wall and 701.6 s user CPU for the 9 points.
+Run: `signoff sim signoff/ldx_channel.toml count -j 5 --out /tmp/count11` (2026-12-23, extracted,
+"c", nproc 8, no other load), 134.8 s wall and 592.1 s user CPU for the 9 points.
 
 | corner | vdd | codes after the four phases | count_errors |
 |---|---|---|---|
-| tt | 1.1 V | 282, 171, 171, 0 | 252 |
-| tt | 1.2 V | 200, 272, 272, 0 | 32 |
+| tt | 1.1 V | 200, 256, 256, 0 | 0 |
+| tt | 1.2 V | 200, 256, 256, 0 | 0 |
 | tt | 1.3 V | 200, 256, 256, 0 | 0 |
 | ss | 1.1 V | 200, 256, 256, 0 | 0 |
-| ss | 1.2 V | 200, 448, 448, 0 | 384 |
+| ss | 1.2 V | 200, 256, 256, 0 | 0 |
 | ss | 1.3 V | 200, 256, 256, 0 | 0 |
 | ff | 1.1 V | 200, 256, 256, 0 | 0 |
 | ff | 1.2 V | 200, 256, 256, 0 | 0 |
 | ff | 1.3 V | 200, 256, 256, 0 | 0 |
 
-The row is missed at three points. The same bench on the schematic at tt 1.2 V reads 0. We take the
-misses for the simulator's and not the circuit's. On the extracted tt 1.2 V deck the overload phase
-read 272 with these options, 0 with method=gear alone or with bypass=0, and 312 with reltol=1e-4
-(plain `ngspice -b` runs of 150 to 287 CPU-s). A wave dump of the same deck counted 1 to 20 correctly
-at the start of that phase. A maximum time step does help at two of the points. These are plain
-`ngspice -b` runs of the decks in /tmp/count9 with `tran 1u STOP 0 TMAX` and the bench's options:
+With "rc" parasitics one point of the count bench had used over 7.5 CPU-min when we stopped it, so the
+counter's own row runs on "c". The channel's rows will see the rail resistance on ldx_channel itself.
 
-| point | TMAX | user CPU | codes | count_errors |
-|---|---|---|---|---|
-| tt 1.2 V | 50 ns | 313.0 s | 200, 256, 256, 0 | 0 |
-| tt 1.2 V | 200 ns | 151.6 s | 200, 256, 256, 0 | 0 |
-| tt 1.2 V | 500 ns | 175.4 s | 200, 256, 256, 0 | 0 |
-| ss 1.2 V | 200 ns | 200.7 s | 200, 256, 256, 0 | 0 |
-| tt 1.1 V | 200 ns | 209.1 s | 293, 5, 5, 0 | 595 |
-| tt 1.1 V | 50 ns | 359.0 s | 199, 448, 448, 0 | 385 |
-| tt 1.1 V | 100 ns, method=gear alone | 217.4 s | 251, 370, 370, 0 | 279 |
+### Options
 
-At tt 1.1 V the extracted counter reads more than 256 edges could count, so some stage is clocked twice
-on some edges, and the figure changes with every option set. The schematic at the same point reads 0
-(`signoff sim signoff/ldx_channel.toml count --schematic --corner tt --at vdd=1.1`, 53.7 s user CPU).
-With `klu` added to the bench's options, `signoff sim signoff/ldx_channel.toml count -j 4 --out
-/tmp/count9k` (228.3 s wall, 701.7 s user CPU for the 9 points) counted right at 7 points and missed at
-ss 1.2 V (384) and tt 1.1 V (324), so we kept the options as they were. We have not found whether the
-simulator or the extracted circuit is at fault at 1.1 V, so count_errors stays in signoff/pending. It is listed in the design review (L13), and doc/speed.md carries on the search. The
-crossings of the count bench were not run, because the row does not hold at the locked points yet.
+The options were chosen on the pwl bench at all 9 points, with plain `ngspice -b` on copies of the run
+folders of `signoff sim signoff/ldx_channel.toml count -j 8 --out /tmp/count10` (that run used the
+options without klu and also read 0 at every point, 708.7 s user CPU). Each run had one thread and
+signoff's .spiceinit, eight at a time on 8 cores.
+
+| options | count_errors at the 9 points | user CPU a point |
+|---|---|---|
+| method=gear reltol=1e-3 bypass=1 | 0 at every point | 78.7 s on average (708.7 s for /tmp/count10, extraction included) |
+| method=gear reltol=1e-3 bypass=1 klu | 0 at every point | 61.5 to 67.4 s |
+| method=gear reltol=2e-3 bypass=1 klu | 516 at ff 1.1 V, 524 at tt 1.1 V, 592 at tt 1.2 V, 0 elsewhere | 52.6 to 60.0 s |
+| method=gear reltol=5e-3 bypass=1 klu | 160 to 742 at 8 points, 0 at tt 1.3 V | 44.7 to 58.2 s |
+
+So klu stays and reltol stays at 1e-3. A looser reltol miscounts even with every edge resolved, and the
+conversion benches must not loosen it.
+
+## Crossings
+
+The count bench was run once outside CI at the crossings of signoff/crossings/ldx_count.toml, on the "c"
+extraction that the row uses (the counter holds no kit resistor or capacitor, so the res and cap
+corners leave it unchanged). `signoff sim signoff/crossings/ldx_count.toml count -j 4 --out
+/tmp/xcount` (2026-12-23, nproc 8, alongside four single-thread speed runs) took 146.1 s wall and
+449.6 s user CPU for 7 points. It also ran the configuration's tt, ss and ff at their default supplies.
+
+| point | codes after the four phases | count_errors |
+|---|---|---|
+| ss, 1.3 V, 27 C, res and cap high | 200, 256, 256, 0 | 0 |
+| ff, 1.1 V, 27 C, res and cap high | 200, 256, 256, 0 | 0 |
+| ss, 1.1 V, -40 C, res and cap high | 200, 256, 256, 0 | 0 |
+| ff, 1.1 V, 85 C, res and cap low | 200, 256, 256, 0 | 0 |
+| tt 1.2 V, ss 1.1 V, ff 1.3 V | 200, 256, 256, 0 | 0 |
+
+Nothing broke at the crossings, so no row was added.

@@ -385,6 +385,12 @@ CPU is cpu_s of each run, the analysis of both conversions. The 18 runs took 269
 | ff | 1.2 V | 103 | 103 | 0 | 256 | 256 | 256 | 16.4 s | 18.8 s |
 | ff | 1.3 V | 104 | 104 | 0 | 256 | 256 | 256 | 14.0 s | 15.7 s |
 
+The table was made with a pulse source for CLK and a pwl repeated by r=0 for the ripple, which lose
+some breakpoints (design review, L14). Both decks now write every corner out, and the two commands
+above were run again on 2026-12-23 (outputs in /tmp/minl2, side by side with three speed runs, 129.4 s
+and 133.7 s wall, 127.4 s and 131.8 s user CPU). Every code and shift of the table came out the same at
+all 18 points.
+
 At tt 1.2 V the clean code of the chosen length is 103. The mean output current over that conversion is
 10.236 nA, and 256 x 10.236 nA / 25.6 nA = 102.4, so the code is within one count of the ideal.
 
@@ -439,4 +445,4 @@ We also ran every point with the square starting at its low level (a pulse sourc
 This was plain `ngspice -b` on each run.sp that the commands above wrote, with only the Vripple line
 changed, 18 runs and 289.0 CPU-s. The minimum-length codes were the same as in the table. The chosen
 length shifted by 1 count at tt 1.3 V (103 to 104) and at ss 1.2 V (102 to 103) and by 0 elsewhere, so
-it meets the row with either start.
+it meets the row with either start. That check was not repeated with the written-out sources.
