@@ -28,10 +28,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Targets of 30 CPU-s for a clean and 100 CPU-s for a rippled extracted conversion, since
        tightened by R13. .ci/run prints nproc, CPU and wall time.
      - .ci/run prints nproc and the time of ``make test``, which prints the wall and CPU time of
-       each ``signoff run``. The speed targets are missed: doc/speed.md measures 38.9 CPU-s clean and
-       150.1 CPU-s rippled at best (counter on its schematic, KLU), and 792 CPU-s clean with the
-       counter extracted "rc", and projects the channel's sign-off (the conv and ripple rows in
-       signoff/pending).
+       each ``signoff run``. The speed targets are missed: doc/speed.md measures 42.2 CPU-s clean and
+       122.5 CPU-s rippled with the counter extracted "c" (34.3 and 112.3 CPU-s on its schematic), and
+       138.0 CPU-s clean with the counter extracted "rc", and projects the channel's sign-off (the
+       conv and ripple rows in signoff/pending).
    * - R2
      - Each fault re-runs its row in a copy with cores / faults cores and a 60-minute time-out. The
        linearity row is 81 conversions, 63 to 69 min on one core, so its fault times out.
@@ -140,7 +140,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        for a full ldx_channel sign-off, about 35 min wall on 2 cores). .ci/run stays within 60
        minutes on 2 cores.
      - .ci/run prints nproc and the run times. The targets are missed (doc/speed.md, Verdict); only
-       reading conv and zero from the decisions brings the projection near 60 minutes on 2 cores.
+       reading conv and zero from the decisions brings the projection within 60 minutes on 2 cores
+       (43 minutes, 61 CPU-min), and that needs the specification owner's agreement.
    * - T1
      - At 0 nA M1 carries only the photodiode's dark current (2.7 pA at ff), so every M2 unit leaks
        its off current. At ff 1.3 V with OUT at 0.6 V and w=2 l=4 units, I(OUT) was 24 pA with one
@@ -169,10 +170,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The tile gets its own configuration and locked limits (signoff/ldx_channel_x3.toml), and
        ``make test`` runs the configurations side by side. Step 4 times DRC, LVS and extraction of
        ldx_integ, and the speed study projects the whole of CI.
-     - Open: steps 4, 5 and 9 (``ldx_channel:spec:*`` rows, ``ldx_channel_x3:*``). The tile's locked limits are in
-       place, but ``make test`` still runs the configurations one after another (about 17 s for
-       the four arrays and the channel); running them side by side is open for the speed study
-       (step 5). ldx_integ's drc took 4.0 + 0.9 CPU-s (KLayout, Magic), its extractions 0.35 ("c")
+     - Open: steps 7 and 9 (``ldx_channel:spec:*`` rows, ``ldx_channel_x3:*``). The tile's locked
+       limits are in place, and ``make test`` runs the configurations side by side, one make job
+       each, up to nproc. doc/speed.md projects the channel's sign-off. ldx_integ's drc took 4.0 + 0.9 CPU-s (KLayout, Magic), its extractions 0.35 ("c")
        and 0.68 CPU-s ("rc"), lvs 0.01 to 0.03 CPU-s, and the extracted integ bench 15.6 CPU-s for
        its 9 points (doc/ldx_integ.md, Layout).
    * - T4
@@ -338,3 +338,11 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        marker lines, and the studies were run again (doc/speed.md, doc/ldx_integ.md).
      - tests/test_stimulus.py refuses a bench with a pulse source or a repeated pwl and a deck whose
        written sources are out of date.
+   * - L15
+     - In the speed study's rippled conversion, the integrator's "c" extraction reads 105 against
+       103 clean, with the counter and without it, a shift of 2 counts at the ripple row's limit.
+       Its "rc" extraction reads 103 in both.
+     - breaks a binding row
+     - None yet. The ripple row runs on ldx_channel's "rc" extraction, and step 8 has to find where
+       the two extractions of the integrator differ under ripple.
+     - Open: ``ldx_channel:spec:ripple`` (step 8); doc/speed.md, Findings for other files.

@@ -93,6 +93,14 @@ model and the behavioural loop; src/gruel/measure.py holds the benches' arithmet
 
 signoff/study/ and signoff/crossings/ hold configurations that are run by hand and never in CI.
 
+Clocks and other periodic sources in the benches are pwl lists with every corner written out, because
+ngspice's periodic pulse (and pwl with r=) loses the breakpoint after some edges and then miscounts the
+counter. A deck names each such source on a marker line, and the lines up to `* end of sources` are
+written by
+
+    PYTHONPATH=src .venv/bin/python -m gruel.stimulus benches/study/conv_speed.sp   # and every deck with a marker
+    PYTHONPATH=src .venv/bin/python benches/make_count_bench.py                       # benches/count.sp
+
 doc/design_review.rst holds the review table; doc/cells.md the rules carried for cells not built yet.
 
 ## Required tools

@@ -24,7 +24,7 @@ never change near a CLK edge.
 
 | signal | waveform |
 |---|---|
-| CLK | 0 to VDD at 100 kHz with 1 ns edges, rising at k x 10 us |
+| CLK | 0 to VDD at 100 kHz with 1 ns edges, rising at k x 10 us, a pwl with every corner written out |
 | START | high at the operating point, falls in the 1 ns before 10 us |
 | b | decided at every rising CLK edge from 10 us on |
 | BS | b from 2.5 us after the edge that decided it |
@@ -44,6 +44,13 @@ The rippled deck adds a 50 mV peak-to-peak, 1.03 MHz square with 20 ns edges, ce
 VDD of both ldx_integ and ldx_count (BS, being b x V(VDD), follows it). The square starts mid-edge at t =
 0, as in benches/study/minl_chosen.sp, so both decks start from the same operating point. CLK, START and
 EN keep clean levels.
+
+CLK and the square are written out corner by corner by `PYTHONPATH=src python -m gruel.stimulus
+benches/study/conv_speed.sp benches/study/conv_speed_ripple.sp`, between the decks' marker lines. The
+first round of this study drove CLK with a periodic pulse source and the square with a pwl repeated by
+r=0. ngspice 45 loses the breakpoint at the end of some of their edges (doc/ldx_count.md, The count
+bench), so those runs stepped over some edges. Their figures are kept below as the first round, and
+the second round repeats the runs that the projection rests on.
 
 The configurations differ only in their netlists:
 
@@ -86,7 +93,55 @@ which sets num_threads=1 and ngbehavior=hsa, and OMP_NUM_THREADS=1):
 Our first three tries ran ngspice without that .spiceinit. They used two threads (135 s of user CPU in 98
 s) and lacked ngbehavior=hsa, so we discarded them.
 
-## Timing
+## Second round, written-out sources
+
+These runs use the decks as committed, with `.options method=gear reltol=1e-3 bypass=1 klu`, the
+options that the count bench proves at the 9 points (doc/ldx_count.md, Options). They ran on
+2026-12-23 with the same commands, their outputs in /tmp/speed2 in place of /tmp/speed. The machine
+(nproc 8) had no other user, and four or fewer of our runs shared it. The load column is the
+1-minute load average before and after.
+
+| configuration | bench | code | code_b | cpu_s | user CPU | timepoints | load |
+|---|---|---|---|---|---|---|---|
+| speed | conv_speed | 103 | 103 | 34.3 s | 36.7 s | 20,533 | 0.0 / 2.2 |
+| speed | conv_speed_ripple | 103 | 103 | 112.3 s | 114.7 s | 91,263 | 0.0 / 3.2 |
+| speed_c | conv_speed | 103 | 103 | 32.8 s | 34.2 s | 20,536 | 0.0 / 3.5 |
+| speed_c | conv_speed_ripple | 105 | 105 | 99.8 s | 101.1 s | 85,889 | 0.0 / 4.8 |
+| speed_ext | conv_speed | none | none | 81.2 s | 85.2 s | 825 | 0.0 / 3.3 |
+| speed_ext_c | conv_speed | 103 | 103 | 42.2 s | 44.1 s | 21,690 | 0.0 / 4.1 |
+| speed_ext_c | conv_speed_ripple | 105 | 105 | 122.5 s | 124.4 s | 86,945 | 0.0 / 4.4 |
+
+The run of speed_ext (the counter extracted "rc") stopped at 0.23 us with "Timestep too small" on a
+node of the first flop's "rc" network, as KLU did in the first round (e01). Four tries on copies of run
+folders complete the table, plain `ngspice -b` as in the first round with the .spiceinit of
+/tmp/speed2/ext_rc_clean. e13 is the deck of /tmp/speed2/ext_rc_clean and e14 the deck of
+/tmp/speed2/rc_ripple with the netlist of ext_rc_clean, both with rshunt=1e12 added to the options. d11
+and d13 are the decks of c_clean and c_ripple without the counter's instance and its measures.
+
+| try | netlists | change | code | code_b | cpu_s | user CPU | timepoints | load |
+|---|---|---|---|---|---|---|---|---|
+| e13 | ldx_integ and ldx_count "rc", clean | rshunt=1e12 | 103 | 103 | 138.0 s | 138.7 s | 20,545 | 0.0 / 1.8 |
+| e14 | ldx_integ and ldx_count "rc", rippled | rshunt=1e12 | 103 | 103 | 406.1 s | 406.5 s | 91,575 | 0.0 / 1.1 |
+| d11 | "c" integrator, no counter, clean | counter removed | | 103 | 0.42 s | 0.60 s | 12,808 | 0.0 / 0.3 |
+| d13 | "c" integrator, no counter, rippled | counter removed | | 105 | 3.50 s | 3.59 s | 78,197 | 0.0 / 0.3 |
+
+The count bench costs 61.5 to 67.4 CPU-s a point on "c" with these options, 64.3 s on average
+(doc/ldx_count.md, Options).
+
+Every conversion counted what the loop decided. Against the first round's tries with klu (c10, r01, e05,
+e06 and e03 below) the clean conversions took 6 to 35 % less CPU and the rippled ones 23 to 25 % less.
+Resolving every CLK edge adds timepoints (20,536 against 20,258 clean for speed_c), but the ripple
+written out needs fewer than the repeated pwl (85,889 against 98,912), and the runs shared the machine
+less. The counter is still the cost. A
+conversion without it takes 0.42 s clean and 3.5 s rippled, so the counter is 99 % of the clean and 97 %
+of the rippled conversion on "c".
+
+## First round, periodic sources
+
+The tables of this section were made before the sources were written out. Their codes rest on runs
+that stepped over some CLK edges, and their times on fewer breakpoints than the decks now have.
+
+### Timing
 
 The machine has 8 cores (AMD EPYC) and was shared with another worker's ngspice runs, up to four at a
 time, and with up to three of ours. The load is the 1-minute load average from `uptime` before and after
@@ -242,13 +297,15 @@ three planted faults (81, 9, and 9 + 9), the count bench (9 points), the integ b
 9 points) and drc, lvs and extraction of seven cells. For the cells we take ldx_integ's figures in
 doc/ldx_integ.md (6.65 CPU-s a cell, 47 s in all). Our own rerun of the counter's extraction and lvs from
 the scripts that signoff left (Magic and Netgen, "c" and "rc") took 1.3 s, so that assumption is on the
-safe side. Every point is taken at the tt 1.2 V figure.
+safe side. Every point is taken at the tt 1.2 V figure of the second round, and the count bench at 64.3
+CPU-s a point.
 
 The conversions run on ldx_channel, which is extracted "rc" as a whole, so they will carry the counter's
-"rc" network even though the counter's own row now runs on "c" (signoff/ldx_channel.toml was changed to
-"c" for ldx_count after our count bench run with "rc"). Case A is therefore the sign-off as it is set up
-today. We assume that the conv bench runs its 9 conversions in series in one deck at each point, as its
-table row (9 conversions, one per input) implies, so a conv run is 9 conversions long.
+"rc" network although the counter's own row runs on "c". With klu, which the count bench now proves,
+that network stops the run unless a shunt is added (the speed_ext run above). Case A is therefore the sign-off as it is
+set up today, with rshunt=1e12 added. We assume that the conv bench runs its 9 conversions in series in
+one deck at each point, as its table row (9 conversions, one per input) implies, so a conv run is 9
+conversions long.
 
 The main checks share all cores, longest run first. Faults run after them, side by side, each with max(1,
 cores / 3) cores, in the order of their entries (linearity, zero_code, ripple). On 2 cores that is 1 core
@@ -257,80 +314,78 @@ on the second core, and that core then idles until the 81 conversions of the lin
 cores each fault has 2 cores, 2 cores idle from the start, and the linearity fault's 9 runs take 5
 rounds.
 
-| case | conversion in conv and zero | clean / rippled in ripple | count bench a point | CPU | wall, 2 cores | idle on 2 cores | wall, 8 cores |
-|---|---|---|---|---|---|---|---|
-| targets | 15 s | 15 / 50 s | 50.1 s | 73 min | 20 + 20 = 41 min | 8 min | 5 + 11 = 16 min |
-| A: conversions on the "rc" counter, count bench on "c", bench options | 792.1 s | 792.1 / 3267.7 s | 85.8 s | 3608 min | 906 + 1069 = 1975 min | 342 min | 254 + 594 = 848 min |
-| B: as A, with klu (and rshunt=1e12 for "rc") | 212.5 s | 212.5 / 730.2 s | 58.7 s | 930 min | 235 + 287 = 522 min | 114 min | 64 + 159 = 223 min |
-| C: everything on the "c" counter, klu | 45.0 s | 45.0 / 158.8 s | 58.7 s | 206 min | 54 + 61 = 115 min | 23 min | 14 + 34 = 48 min |
-| D: the counter's schematic, klu (not a sign-off) | 38.9 s | 38.9 / 150.1 s | 50.1 s | 182 min | 48 + 53 = 100 min | 18 min | 12 + 29 = 41 min |
-| E: B, with conv and zero read from the decisions | 1.57 s | 212.5 / 730.2 s | 58.7 s | 297 min | 79 + 142 = 221 min | 140 min | 32 + 79 = 110 min |
-| F: C, with conv and zero read from the decisions | 1.57 s | 45.0 / 158.8 s | 58.7 s | 76 min | 21 + 31 = 52 min | 29 min | 7 + 17 = 24 min |
+| case | conversion in conv and zero | clean / rippled in ripple | CPU | wall, 2 cores | idle on 2 cores | wall, 8 cores |
+|---|---|---|---|---|---|---|
+| targets | 15 s | 15 / 50 s | 75 min | 21 + 20 = 42 min | 8 min | 5 + 11 = 17 min |
+| A: conversions on the "rc" counter with klu and rshunt=1e12, count bench on "c" | 138.0 s | 138.0 / 406.1 s | 588 min | 150 + 186 = 336 min | 84 min | 41 + 104 = 145 min |
+| C: everything on the "c" counter, klu | 42.2 s | 42.2 / 122.5 s | 187 min | 49 + 57 = 106 min | 26 min | 13 + 32 = 44 min |
+| D: the counter's schematic, klu (not a sign-off) | 34.3 s | 34.3 / 112.3 s | 158 min | 42 + 46 = 88 min | 19 min | 11 + 26 = 36 min |
+| E: A, with conv and zero read from the decisions | 0.42 s | 138.0 / 406.1 s | 175 min | 46 + 82 = 128 min | 81 min | 18 + 45 = 63 min |
+| F: C, with conv and zero read from the decisions | 0.42 s | 42.2 / 122.5 s | 61 min | 18 + 25 = 43 min | 24 min | 5 + 14 = 19 min |
 
 The wall columns give the main checks plus the faults. Idle is 2 cores times the fault phase less the
-faults' CPU. For the target row we took the count bench at its fastest correct time (k02). Cases E and F
-use the conversion without the counter (d01, bench options) for conv and zero, and A takes the count
-bench's signoff time (extraction included).
+faults' CPU. Cases E and F take the conversion without the counter (d11) for conv and zero.
 
 Case A also breaks signoff's time-out. ldx_channel.toml sets patience = 2, so a run may take 60 minutes,
-and one conv run of 9 conversions at 792 s is 119 minutes. A ripple run (792 s clean and 3268 s rippled)
-is 68 minutes. Case A also counts wrong: the rippled conversion on the "rc" counter read 444 for 104
-decisions (e07), and the count bench on "c" with the bench's options misses at tt 1.2 V.
+and one conv run of 9 conversions at 138 s is 21 minutes, which fits. A ripple run (138.0 s clean and 406.1 s rippled) is 9 minutes.
 
 ## Verdict
 
-Neither target is met. The fastest clean conversion that still counts right and keeps the count bench
-correct is 38.9 CPU-s on the counter's schematic and 45.0 CPU-s with the counter extracted "c", against
-15 CPU-s. The fastest rippled one is 150.1 CPU-s and 158.8 CPU-s, against 50 CPU-s. With the counter
-extracted "rc", as ldx_channel's own "rc" extraction will have it, a clean conversion takes 792 CPU-s
-with the bench's options and 212.5 CPU-s with KLU and rshunt.
+Neither target is met. The fastest clean conversion that counts right, with options that the count
+bench proves at the 9 points, is 42.2 CPU-s with the counter extracted "c" (34.3 CPU-s on the counter's
+schematic), against 15 CPU-s. The fastest rippled one is 122.5 CPU-s (112.3 CPU-s), against 50 CPU-s.
+With the counter extracted "rc", as ldx_channel's own "rc" extraction will have it, a clean conversion
+takes 138.0 CPU-s and needs a shunt on every node to run at all.
 
-As set up today (case A), the channel's sign-off would take 3608 CPU-minutes, or 33 hours on 2 cores and
-14 hours on 8, and its long runs would hit the time-out. With KLU (case B) it takes 930 CPU-minutes, 8.7
-hours on 2 cores and 3.7 hours on 8, against 60 minutes for all of CI, which also holds the other
-configurations, the tests and the builds. Even case D, with no extraction of the counter, takes 100
-minutes on 2 cores, and half of that is the linearity fault on one core.
+As set up today (case A), the channel's sign-off would take 588 CPU-minutes, 5.6 hours on 2 cores and
+2.4 hours on 8, against 60 minutes for all of CI, which also holds the other configurations, the tests
+and the builds. With the counter on "c" (case C) it takes 187 CPU-minutes, 106 minutes on 2 cores. Even
+case D, with no extraction of the counter, takes 88 minutes on 2 cores, and half of that is the
+linearity fault on one core. Only case F fits, at 43 minutes on 2 cores.
 
 ## What would close the gap
 
-No simulator option we found closes it. KLU is worth keeping (for "rc" only with a shunt, which has to be
-justified), and the count bench must then prove the options on the netlist that the conversions use,
-since the "c" extraction miscounts with the options that pass on the schematic and on "rc".
+No simulator option we found closes it. klu is in every bench now. A looser reltol miscounts in the count
+bench even with every edge resolved (doc/ldx_count.md, Options), so it is no way out. The counter is 99 %
+of a clean conversion and 97 % of a rippled one, and its cost is its device count times the timepoints.
+The timepoints come from the breakpoints of the CLK edges (about 80 a period) and of the ripple, which
+the specification fixes.
 
-The gap is the counter's devices and its "rc" rails, so the changes that help are these:
+The changes that help are these:
 
 1. Read the code of conv and zero from the decisions (code_b), and prove the counter once in the count
-   bench at the 9 points. This takes the counter out of 180 of the 216 conversions, the linearity fault
-   drops from 81 x 45 s (61 minutes in case C) to about 2 minutes, and case F fits 60 minutes on 2 cores
-   at 52 minutes for this configuration alone. The ripple row keeps the counter at transistor level,
-   since it must count during the ripple. supply_current is then short of the counter's current in conv,
-   and would need it from the count bench or from the ripple bench's clean conversion. This changes how
-   rows are measured, and the specification's owner has to agree to it.
+   bench at the 9 points. This takes the counter out of 180 of the 216 conversions. The linearity fault
+   drops from 81 conversions of 42.2 s (57 minutes in case C) to under a minute, and case F fits 60
+   minutes on 2 cores at 43 minutes for this configuration alone, with 61 CPU-min against the 70 of the
+   budget. The ripple row keeps the counter at transistor level, since it must count during the ripple.
+   supply_current is then short of the counter's current in conv, and would need it from the count bench
+   or from the ripple bench's clean conversion. This changes how rows are measured, and the
+   specification's owner has to agree to it.
 2. Extract the counter "c", or keep "rc" for the shared rails of ldx_core only. The "rc" counter costs
-   13.6 times "c" in a clean conversion, and 22 times the schematic in the count bench (1151.6 s against
-   52.5 s). signoff offers "c" or "rc" for a whole cell, so keeping only the rails' resistance would need
-   a cell boundary (or a coarser extraction) that gruel and the channel's layout do not have yet.
+   3.3 times "c" in a clean conversion (138.0 s against 42.2 s) and needs the shunt. signoff offers "c"
+   or "rc" for a whole cell, so keeping only the rails' resistance would need a cell boundary (or a
+   coarser extraction) that gruel and the channel's layout do not have yet.
 3. Split the channel's configuration, for example the ripple row and its fault apart from conv, zero and
    theirs, so that `make test` runs the parts side by side. This shortens the wall time where cores are
    free but not the CPU. On 2 cores the run already keeps both cores busy except for the idle core of the
-   fault phase (8 to 140 minutes in the table), so a split gains at most that.
+   fault phase, so a split gains at most that.
 
-A counter of fewer or slower-switching transistors helps only in proportion to its devices. We read
-from d01 and v02 that the cost is the counter's device count times the timepoints, and the timepoints
-come from the CLK edges, which must stay at 1 ns. Switching less (v02) gave nothing.
+A counter of fewer or slower-switching transistors helps only in proportion to its devices. The first
+round's v01 and v02 showed that a synchronous counter costs 55 % more and that switching less gives
+nothing, because ngspice evaluates every device at every timepoint of the whole circuit.
 
-A conversion cannot be shortened without changing the specification (256 cycles), and the CLK edges and
-the stimulus timing were kept, since every form of them that we or the count bench tried away from 1 ns
-edges and quarter-period changes counted wrong.
+A conversion cannot be shortened without changing the specification (256 cycles). The first round's
+tries with 20 ns CLK edges, or with decisions changing at the falling CLK edge, counted wrong, but they
+ran on the pulse source and were not repeated with the written-out one.
 
 ## Findings for other files
 
-- With the counter extracted "rc", the count bench took 1151.6 CPU-s at tt 1.2 V and counted right, and
-  with KLU and rshunt=1e12 it took 312.8 s, also right. signoff/ldx_channel.toml now runs the counter's
-  row on "c", but the conversions on ldx_channel will carry the "rc" counter (case A).
-- On "c" at tt 1.2 V the count bench miscounts with the bench's options (272 for 256, as doc/ldx_count.md
-  also found) and counts right with KLU (k05). We did not run the other failing points (tt 1.1 V and ss
-  1.2 V). With klu at all 9 points, doc/ldx_count.md records two misses (ss 1.2 V and tt 1.1 V), so
-  benches/count.sp keeps its options without klu.
-- The count bench proves options only for the netlist it runs on, and reltol of 2e-3 or 5e-3 breaks it
-  even on the schematic. The conversion benches must not loosen reltol.
+- ldx_channel's "rc" extraction will not run with klu without a shunt (e13). The channel's benches
+  must either add rshunt=1e12, whose 1 TOhm from every node adds about 0.5 pA at OUT and 0.7 pA at IIN
+  (0.005 count over a conversion) and has to be stated in them, or run the counter on "c".
+- Every periodic source of a bench must be written out by gruel.stimulus. tests/test_stimulus.py
+  refuses a pulse source or a repeated pwl in any deck under benches/.
+- The rippled conversion on the integrator's "c" extraction reads 105 against 103 clean, with the
+  counter (speed_c, speed_ext_c) and without it (d13). That is a shift of 2 counts, at the ripple row's
+  limit. On the integrator's "rc" extraction it reads 103 rippled and clean (speed, e14). The ripple row
+  runs on ldx_channel's "rc" extraction, and step 8 has to find where the two extractions differ.
