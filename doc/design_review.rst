@@ -96,8 +96,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Port EN freezes the count. A sequencer times the 256 cycles and gives EOC (the bench for one
        channel, one shared ldx_seq in the tile). See also S1.
      - ldx_count has EN (cells/ldx_count.spice), and its count bench checks that EN low freezes the
-       code and that 256 of 256 reads 256 (doc/ldx_count.md); that row is open (L13,
-       ``ldx_channel:spec:count_errors``). Open: step 7 (the channel benches) and step 9 (ldx_seq)
+       code and that 256 of 256 reads 256, count_errors 0 at the 9 points and at the crossings
+       (doc/ldx_count.md, L13). Open: step 7 (the channel benches) and step 9 (ldx_seq)
        (``ldx_channel:spec:linearity``, ``ldx_channel_x3:ldx_seq``).
    * - R9
      - In kit mismatch runs a 1:1 pfet_01v8_lvt mirror of w=40 l=10 at 10 nA has a sigma of 1.69%,
