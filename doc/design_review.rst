@@ -346,3 +346,19 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - None yet. The ripple row runs on ldx_channel's "rc" extraction, and step 8 has to find where
        the two extractions of the integrator differ under ripple.
      - Open: ``ldx_channel:spec:ripple`` (step 8); doc/speed.md, Findings for other files.
+   * - L16
+     - A 1 mV decision as the first one after the operating point read wrong at tt and ff 1.3 V
+       (+1 mV read 0), while the same input after any earlier cycle read right.
+     - breaks a binding row
+     - None yet. The decision bench starts with a 100 mV cycle, and the case is kept here until it is
+       understood. In the channel the first cycle after START decides with OUT at V_R, about 128 mV
+       above V_TH.
+     - Open: ``ldx_channel:spec:decision_errors``; doc/ldx_comp.md.
+   * - L17
+     - The input pair's gate charge lifts INP, on the integrator's 1 pF, by up to 78 mV while CLK is
+       high (ff 1.3 V). The net charge a cycle is -0.03 fC at worst, and the decision sees about 2 to 3
+       mV of it.
+     - misleads a user
+     - None yet. The offset bench includes the kick, and the channel's benches (step 7) will show
+       whether the excursion moves a code. A smaller pair trades it against offset.
+     - Open: ``ldx_channel:spec:kickback_above``; doc/ldx_comp.md.

@@ -56,6 +56,27 @@ def test_loop_clips_past_full_scale():
     assert loop_code(model, 1, 30e-9, I_DAC, I_DAC * H / C_LOOP / 2) == 256
 
 
+@pytest.mark.parametrize("v0, threshold, first", [(0.010, 0.0099, 1), (0.010, 0.0101, 0),
+                                                  (-0.010, -0.0101, 1), (-0.010, -0.0099, 0)])
+def test_loop_threshold_moves_the_decision(v0, threshold, first):
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    assert loop_code(model, 1, 0.0, I_DAC, v0, cycles=1, threshold=threshold) == first
+
+
+def test_loop_threshold_shifts_the_zero_code():
+    # V_R half a step above V_TH reads 1 at 0 nA; an offset past half a step reads 0
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    half = I_DAC * H / C_LOOP / 2
+    assert loop_code(model, 1, 0.0, I_DAC, half, threshold=0.99 * half) == 1
+    assert loop_code(model, 1, 0.0, I_DAC, half, threshold=1.01 * half) == 0
+
+
+def test_loop_threshold_refused_when_not_a_number():
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    with pytest.raises(ModelError, match="threshold"):
+        loop(model, 1, 1e-9, I_DAC, 0.1, threshold=math.nan)
+
+
 def good_params():
     return {"r_o": 1.7e9, "c": 1e-12, "h": H}
 

@@ -136,10 +136,11 @@ def test_sources_are_up_to_date(deck):
     assert stimulus.rewrite(text) == text
 
 
-def test_count_bench_is_up_to_date(tmp_path):
-    script = tmp_path / "make_count_bench.py"
-    script.write_text((ROOT / "benches" / "make_count_bench.py").read_text())
+@pytest.mark.parametrize("bench", ["count", "comp", "kick"])
+def test_written_bench_is_up_to_date(tmp_path, bench):
+    script = tmp_path / f"make_{bench}_bench.py"
+    script.write_text((ROOT / "benches" / script.name).read_text())
     result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=60,
                             env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "count.sp").read_text() == (ROOT / "benches" / "count.sp").read_text()
+    assert (tmp_path / f"{bench}.sp").read_text() == (ROOT / "benches" / f"{bench}.sp").read_text()

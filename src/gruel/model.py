@@ -100,7 +100,8 @@ def ramp(model: Integrator, n: float, i_in: float, v0: float, samples: int) -> l
 
 
 def loop(model: Integrator, n: float, i_in: float, i_dac: float, v0: float,
-         cycles: int = 256) -> tuple[int, list[float]]:
+         cycles: int = 256, threshold: float = 0.0) -> tuple[int, list[float]]:
+    """Codes of the first-order loop; threshold is the comparator's offset, in volts above V_TH."""
     n = _positive("n", n)
     i_in = _real("i_in", i_in)
     if i_in < 0:
@@ -108,16 +109,18 @@ def loop(model: Integrator, n: float, i_in: float, i_dac: float, v0: float,
     i_dac = _positive("i_dac", i_dac)
     v = _real("v0", v0)
     cycles = _count("cycles", cycles)
+    threshold = _real("threshold", threshold)
 
     code = 0
     trace = [v]
     for _ in range(cycles):
-        bit = 1 if v > 0 else 0
+        bit = 1 if v > threshold else 0
         code += bit
         v = model.phi * v + model.gamma * (n * i_in - i_dac * bit)
         trace.append(v)
     return code, trace
 
 
-def loop_code(model: Integrator, n: float, i_in: float, i_dac: float, v0: float, cycles: int = 256) -> int:
-    return loop(model, n, i_in, i_dac, v0, cycles)[0]
+def loop_code(model: Integrator, n: float, i_in: float, i_dac: float, v0: float, cycles: int = 256,
+              threshold: float = 0.0) -> int:
+    return loop(model, n, i_in, i_dac, v0, cycles, threshold)[0]

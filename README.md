@@ -75,6 +75,7 @@ ends, for example
 | pmir | doc/pmir.md | signoff/pmir.toml |
 | ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
 | ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
+| ldx_comp (schematic only) | doc/ldx_comp.md | signoff/ldx_channel.toml |
 
 ## The channel
 
