@@ -1,7 +1,7 @@
 count: ldx_count over a fixed decision sequence, with the code read after each phase
 * Written by benches/make_count_bench.py; phases: START clears; 200 ones in 256 cycles; START clears; overload, 256 of 256; EN low, the decisions toggle, the code holds; START clears the code.
 * Every conversion bench runs with these options; this bench is what proves that they count right.
-* CLK is a pwl with every corner written out, since ngspice's periodic pulse skips some edges.
+* CLK is a pwl with every corner written out, since ngspice 45 loses the breakpoint after some edges of a periodic pulse.
 .options method=gear reltol=1e-3 bypass=1 klu
 Vsup vdd 0 {vdd}
 Vclk clk 0 pwl(

@@ -1,7 +1,6 @@
 """The decision bench's arithmetic, run by ngspice on a behavioural comparator with a known offset and delay."""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,8 +8,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCE = [100, 1, -1, 1, -1, -100, 1, 100, -1, -100, 1, 100, -1, 1, 1, -1, -1, 100, 1, -100, -1]
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed by .ci/run")
 
 # stand-in: decides v(INP) - v(INN) - offset at the rising CLK edge, outputs after the flop's delay
 STAND_IN = """.subckt ldx_comp VDD VSS CLK INP INN OUTP OUTN

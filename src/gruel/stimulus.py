@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import re
+import sys
 from pathlib import Path
 
 # ngspice 45 loses the breakpoint at the end of some rising edges of a periodic pulse source, and of a
@@ -141,8 +142,6 @@ def rewrite(text: str) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    import sys
-
     paths = sys.argv[1:] if argv is None else argv
     if not paths:
         print("usage: python -m gruel.stimulus DECK ...", file=sys.stderr)
