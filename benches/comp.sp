@@ -1,5 +1,5 @@
 comp: ldx_comp deciding a fixed sequence of inputs near V_TH, with the memory cases
-* Written by benches/make_comp_bench.py; INP less V_TH in mV, one cycle each: 100 1 -1 1 -1 -100 1 100 -1 -100 1 100 -1 1 1 -1 -1 100 1 -100 -1.
+* Written by benches/make_comp_bench.py; INP less V_TH in mV, one cycle each: 1 1 -1 1 -1 -100 1 100 -1 -100 1 100 -1 1 1 -1 -1 100 1 -100 -1.
 * The latch races in a few ns, so the bench keeps reltol at 1e-4; at 1e-3 a 1 mV input decides at random.
 .param vth=0.5
 .options method=gear reltol=1e-4
@@ -19,7 +19,7 @@ Vclk clk 0 pwl(
 + 0.000190001 {vdd} 0.000195 {vdd} 0.000195001 0 0.0002 0 0.000200001 {vdd} 0.000205 {vdd}
 + 0.000205001 0 0.00021 0 0.000210001 {vdd} 0.000215 {vdd} 0.000215001 0)
 Vinp inp 0 pwl(
-+ 0 {vth + 100m} 6e-06 {vth + 100m} 6.001e-06 {vth + 1m} 1.6e-05 {vth + 1m} 1.6001e-05 {vth - 1m}
++ 0 {vth + 1m} 6e-06 {vth + 1m} 6.001e-06 {vth + 1m} 1.6e-05 {vth + 1m} 1.6001e-05 {vth - 1m}
 + 2.6e-05 {vth - 1m} 2.6001e-05 {vth + 1m} 3.6e-05 {vth + 1m} 3.6001e-05 {vth - 1m}
 + 4.6e-05 {vth - 1m} 4.6001e-05 {vth - 100m} 5.6e-05 {vth - 100m} 5.6001e-05 {vth + 1m}
 + 6.6e-05 {vth + 1m} 6.6001e-05 {vth + 100m} 7.6e-05 {vth + 100m} 7.6001e-05 {vth - 1m}

@@ -8,9 +8,9 @@ PERIOD = 10e-6
 EDGE = 1e-9
 
 # INP less V_TH, in mV, decided at the rising CLK edge of each cycle; the +-100 mV cycles set up the
-# memory cases, a 1 mV cycle against the decision before it. The first cycle is 100 mV because a 1 mV
-# first decision after the operating point came out wrong at 1.3 V (design review, L16).
-SEQUENCE = [100, 1, -1, 1, -1, -100, 1, 100, -1, -100, 1, 100, -1, 1, 1, -1, -1, 100, 1, -100, -1]
+# memory cases, a 1 mV cycle against the decision before it. The first cycle, 1 mV straight after the
+# operating point, is the case of design review L16 (it read wrong on the schematic at 1.3 V).
+SEQUENCE = [1, 1, -1, 1, -1, -100, 1, 100, -1, -100, 1, 100, -1, 1, 1, -1, -1, 100, 1, -100, -1]
 
 
 def level(mv: float) -> str:

@@ -279,8 +279,11 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        27 C.
      - breaks a binding row
      - No fix in the array: the pair is a matched layout and its bias is the bench's. The comparator
-       that uses a pair must set its input common mode and tail for ss at 1.1 V.
-     - Open: step 6, the ldx_comp benches at ss 1.1 V and the comparator's crossings.
+       that uses a pair must set its input common mode and tail for ss at 1.1 V. ldx_comp's tail is a
+       long pMOS switched from VDD, and its rows hold at ss 1.1 V after extraction; at ss, -40 C and
+       1.1 V it decides, but slowly (L18).
+     - The ldx_comp rows at the 9 points in ``signoff run signoff/ldx_channel.toml``, and
+       doc/ldx_comp.md, Crossings (run outside CI).
    * - L9
      - In the integ bench's crossing ff at 85 C and 1.1 V the photodiode's dark current is 2.4 nA.
        M2 mirrors it into OUT, so the 0 nA code would read about 24, and the ramp, at 4.9 nA
@@ -348,17 +351,46 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Open: ``ldx_channel:spec:ripple`` (step 8); doc/speed.md, Findings for other files.
    * - L16
      - A 1 mV decision as the first one after the operating point read wrong at tt and ff 1.3 V
-       (+1 mV read 0), while the same input after any earlier cycle read right.
+       (+1 mV read 0) on the schematic, while the same input after any earlier cycle read right.
      - breaks a binding row
-     - None yet. The decision bench starts with a 100 mV cycle, and the case is kept here until it is
-       understood. In the channel the first cycle after START decides with OUT at V_R, about 128 mV
-       above V_TH.
-     - Open: ``ldx_channel:spec:decision_errors``; doc/ldx_comp.md.
+     - No fix was needed in the layout: on the extracted netlist a first cycle of +1 mV and of -1 mV
+       read right at all 9 points. Why the schematic differs was not found. The decision bench now
+       starts with that case.
+     - decision_errors in ``signoff run signoff/ldx_channel.toml``, whose first cycle is 1 mV straight
+       after the operating point (doc/ldx_comp.md).
    * - L17
-     - The input pair's gate charge lifts INP, on the integrator's 1 pF, by up to 78 mV while CLK is
-       high (ff 1.3 V). The net charge a cycle is -0.03 fC at worst, and the decision sees about 2 to 3
-       mV of it.
+     - The input pair's gate charge lifts INP, on the integrator's 1 pF, by up to 78.9 mV while CLK is
+       high (ff 1.3 V, extracted). The net charge a cycle is -0.022 fC at worst, and the offset bench
+       with no mismatch reads about -2 to -4 mV of it at the decision.
      - misleads a user
      - None yet. The offset bench includes the kick, and the channel's benches (step 7) will show
        whether the excursion moves a code. A smaller pair trades it against offset.
      - Open: ``ldx_channel:spec:kickback_above``; doc/ldx_comp.md.
+   * - L18
+     - At ss, -40 C and 1.1 V the extracted comparator takes 3307 ns to decide at 1 mV, over
+       decision_time's 2500 ns, and at -14.8 mV it has not decided 3 us after the edge, so the offset
+       bench stops with no decision. The temperature is beyond the specification's 27 C.
+     - misleads a user
+     - None: a shorter tail device (l=4 or l=2) decides in 2527 or 1801 ns there, but comp_offset
+       then misses at tt 1.3 V (-10.96 or -13.58 mV). The decision still comes 1.7 us before the reset,
+       and all 21 decisions are right.
+     - doc/ldx_comp.md, Crossings (run once outside CI).
+   * - L19
+     - The latch decides on 1 mV, so a few fF of wiring more on one of X1, X2, LN or LP, or a clock net
+       beside one of them, moves its offset by mV. The first placement of ldx_comp read -3.14 mV with
+       no mismatch and no kickback, and decision_errors failed at all 9 points (7 wrong).
+     - breaks a binding row
+     - The channel's tracks keep a fixed order, each pair between VSS tracks and the switching nets
+       at the ends, both tracks of a pair span alike, and CLKB stands apart in the reset arrays
+       (doc/ldx_comp.md, Layout). The latch's own offset is -0.17 to -0.34 mV after extraction.
+     - decision_errors in ``signoff run signoff/ldx_channel.toml``; tests/test_tile_comp.py holds the
+       track order and the equal spans.
+   * - L20
+     - comp_offset's worst, -9.48 mV at tt 1.3 V, is 0.52 mV inside its limit, and 30 samples fix sigma
+       only to about 13 %. The extracted netlist lists its devices in its own order, so a change of
+       layout redraws the mismatch: an earlier placement read -8.30 mV.
+     - breaks a binding row
+     - None yet. The mean (-3.18 mV) is the pair's kick on INP against an ideal INN. Whether a V_TH
+       node with a capacitor of its own takes an equal kick is for ldx_bias to show (step 6). A larger
+       pair lowers sigma but raises the kick.
+     - comp_offset in ``signoff run signoff/ldx_channel.toml``; doc/ldx_comp.md.

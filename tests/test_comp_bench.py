@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SEQUENCE = [100, 1, -1, 1, -1, -100, 1, 100, -1, -100, 1, 100, -1, 1, 1, -1, -1, 100, 1, -100, -1]
+SEQUENCE = [1, 1, -1, 1, -1, -100, 1, 100, -1, -100, 1, 100, -1, 1, 1, -1, -1, 100, 1, -100, -1]
 
 # stand-in: decides v(INP) - v(INN) - offset at the rising CLK edge, outputs after the flop's delay
 STAND_IN = """.subckt ldx_comp VDD VSS CLK INP INN OUTP OUTN

@@ -99,7 +99,7 @@ def test_a_ring_taken_out_of_the_block_fails(block, tmp_path):
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["tile", "ldx_comp"], "no recipe for 'ldx_comp'"),
+    (["tile", "ldx_nocell"], "no recipe for 'ldx_nocell'"),
     (["tile", "ldx_integ", "-o", "build/other"], "folder name 'other'"),
 ])
 def test_bad_input(tmp_path, argv, message):

@@ -538,8 +538,10 @@ def check_pattern(chk: Check) -> list[tuple[bool, str]]:
         return [(False, f"FAIL pattern: {_join(bad)}")]
     gs = ", ".join(rep.groups)
     ndum = sum(1 for u in rep.units if u.group == DUMMY)
-    what = "gates (poly and diff)" if not chk.mim else "capm"
-    head = f"PASS pattern: {n} units ({ndum} dummies) on {len(chk.devices)} drawn {what}, each within {float(worst):.1f} nm of its record"
+    nd = len(chk.devices)
+    what = (f"gate{'' if nd == 1 else 's'} (poly and diff)") if not chk.mim else "capm"
+    head = (f"PASS pattern: {n} unit{'' if n == 1 else 's'} ({ndum} dumm{'y' if ndum == 1 else 'ies'}) on {nd} drawn {what}, "
+            f"each within {float(worst):.1f} nm of its record")
     if rep.common:
         tail = f"centroids of {gs} at {_pt(cx, cy)}, the array centre, to 1 nm"
     else:

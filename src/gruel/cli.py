@@ -145,7 +145,7 @@ def _command(sub: str, argv: list[str]) -> str:
 def mirror(args: argparse.Namespace, argv: list[str]) -> int:
     model, w, l = parse_unit(args.unit)
     if model.kind not in ("nmos", "pmos"):
-        raise InputError(f"--unit: {model.name} is not a transistor; expected nfet_01v8_lvt or pfet_01v8_lvt")
+        raise InputError(f"--unit: {model.name} is not a transistor; expected nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 or pfet_01v8")
     _check_guard(args.guard, model)
     folder, name = out_dir(args.o, "mirror")
     terms = parse_ratio(args.ratio)
@@ -157,7 +157,7 @@ def mirror(args: argparse.Namespace, argv: list[str]) -> int:
 def pair(args: argparse.Namespace, argv: list[str]) -> int:
     model, w, l = parse_unit(args.unit)
     if model.kind not in ("nmos", "pmos"):
-        raise InputError(f"--unit: {model.name} is not a transistor; expected pfet_01v8_lvt or nfet_01v8_lvt")
+        raise InputError(f"--unit: {model.name} is not a transistor; expected pfet_01v8_lvt, nfet_01v8_lvt, pfet_01v8 or nfet_01v8")
     _check_guard(args.guard, model)
     folder, name = out_dir(args.o, "pair")
     grid = parse(args.pattern, rows=args.rows, dummies=args.dummies, inner_d=False)
@@ -210,7 +210,7 @@ def build_parser() -> argparse.ArgumentParser:
     t = sub.add_parser("tile", help="a cell of the modulator from its recipe",
                        description="Build a cell of the modulator from its recipe (src/gruel/blocks/CELL.py): "
                                    "its arrays placed and routed, with SPICE, GDS and a placement report.")
-    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ or ldx_count")
+    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ, ldx_count or ldx_comp")
     t.add_argument("-o", help="output folder; its name is the cell name (default build/CELL)")
     t.set_defaults(func=tile_block)
     k = sub.add_parser("check", help="gruel's own layout checks of a built folder",

@@ -173,13 +173,16 @@ class Model:
     w_max: float
     l_min: float
     l_max: float
+    lvtn: bool = False  # a low-Vt device: the tiler draws lvtn over its gates
 
 
 # MOS size ranges read from the lmin/lmax/wmin/wmax of the model bins in
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
 MODELS = {
-    "nfet_01v8_lvt": Model("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 0.42, 1000.0, 0.15, 20.0),
-    "pfet_01v8_lvt": Model("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 0.42, 1000.0, 0.35, 20.0),
+    "nfet_01v8_lvt": Model("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "nmos", 0.42, 1000.0, 0.15, 20.0, lvtn=True),
+    "pfet_01v8_lvt": Model("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "pmos", 0.42, 1000.0, 0.35, 20.0, lvtn=True),
+    "nfet_01v8": Model("nfet_01v8", "sky130_fd_pr__nfet_01v8", "nmos", 0.42, 1000.0, 0.15, 20.0),
+    "pfet_01v8": Model("pfet_01v8", "sky130_fd_pr__pfet_01v8", "pmos", 0.42, 1000.0, 0.15, 20.0),
     # the MIM capacitor: w and l of the capm plate, from 2 to 30 um as the kit's device generator
     # ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults) allows
     "cap_mim_m3_1": Model("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "mim", 2.0, 30.0, 2.0, 30.0),

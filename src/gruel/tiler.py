@@ -211,13 +211,15 @@ def _wire_unit(sh: Shapes, spec: ArraySpec, frame: _Frame, group: str, ox: int, 
 
 
 def _implants(sh: Shapes, spec: ArraySpec, frame: _Frame) -> None:
-    # one implant box and one lvtn box over each row's units
+    # one implant box over each row's units, and one lvtn box for a low-Vt device
     u = frame.unit
     enc = rule("sdm_enc_diff")
     implant = "nsdm" if spec.model.kind == "nmos" else "psdm"
     for r in range(frame.nrows):
         oy = r * frame.pitch_y
         sh.box(implant, -enc, oy - enc, frame.x1 + enc, oy + u.w + enc)
+        if not spec.model.lvtn:
+            continue
         lv = rule("lvtn_enc_gate")
         sh.box("lvtn", u.gate[0] - lv, oy + u.poly_bottom - lv + rule("poly_endcap"),
                (frame.ncols - 1) * frame.pitch_x + u.gate[1] + lv, oy + u.w + lv)

@@ -1,0 +1,130 @@
+"""gruel tile ldx_comp: arrays and kit cells in one block, the netlist against the hand-written cell, gruel check."""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+from conftest import gruel_process
+
+from gruel.blocks import ldx_comp
+from gruel.devices import Shapes
+from gruel.route import RouteError, Router
+
+ROOT = Path(__file__).resolve().parents[1]
+FILES = ["ldx_comp.gds", "ldx_comp.placement.json", "ldx_comp.placement.txt", "ldx_comp.spice"]
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    base = tmp_path_factory.mktemp("tile_comp")
+    result = gruel_process(["tile", "ldx_comp"], base)
+    assert result.returncode == 0, result.stderr
+    return base / "build" / "ldx_comp"
+
+
+def instances(text: str) -> list[tuple[str, ...]]:
+    return sorted(tuple(line.split()[1:]) for line in text.splitlines() if line[:1].upper() == "X")
+
+
+def test_four_files(block):
+    assert sorted(p.name for p in block.iterdir()) == FILES
+
+
+def test_netlist_matches_the_cell(block):
+    drawn = (block / "ldx_comp.spice").read_text()
+    hand = (ROOT / "cells" / "ldx_comp.spice").read_text()
+    assert ".subckt ldx_comp VDD VSS CLK INP INN OUTP OUTN" in drawn
+    assert instances(drawn) == instances(hand)
+
+
+def test_report_records_each_array_and_cell(block):
+    rep = json.loads((block / "ldx_comp.placement.json").read_text())
+    arrays = {a["name"]: a for a in rep["arrays"]}
+    assert sorted(arrays) == ["latch_n", "latch_p", "pair", "reset_l", "reset_x", "switch", "tail"]
+    pair = arrays["pair"]
+    assert pair["nets"]["GA"] == "INP" and pair["nets"]["GB"] == "INN" and pair["nets"]["NW"] == "VDD"
+    assert pair["report"]["unit"] == {"device": "pfet_01v8_lvt", "w_um": 8.0, "l_um": 4.0}
+    assert [g["kind"] for g in pair["report"]["guards"]] == ["nwell"]
+    assert arrays["latch_n"]["report"]["unit"]["device"] == "nfet_01v8"
+    assert arrays["tail"]["report"]["unit"] == {"device": "pfet_01v8", "w_um": 0.42, "l_um": 8.0}
+    cells = sorted(c["cell"].split("__")[1] for c in rep["cells"])
+    assert cells == ["inv_1"] * 3 + ["nand2_1"] * 2 + ["tapvpwrvgnd_1"] * 2
+
+
+def test_regular_vt_arrays_carry_no_lvtn(block):
+    # lvtn over a regular device would extract it as low-Vt; only the pair and the latch's pMOS are low-Vt
+    rep = json.loads((block / "ldx_comp.placement.json").read_text())
+    layout = kdb.Layout()
+    layout.read(str(block / "ldx_comp.gds"))
+    top = layout.top_cell()
+    lvtn = kdb.Region(top.begin_shapes_rec(layout.layer(125, 44)))
+    for a in rep["arrays"]:
+        ox, oy = (round(v * 1000) for v in a["origin_um"])
+        x0, y0, x1, y1 = (round(v * 1000) for v in a["report"]["bbox_um"])
+        inside = lvtn & kdb.Region(kdb.Box(x0 + ox, y0 + oy, x1 + ox, y1 + oy))
+        assert inside.is_empty() == (not a["report"]["unit"]["device"].endswith("_lvt")), a["name"]
+
+
+def test_gruel_check_passes(block):
+    result = gruel_process(["check", str(block)], ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1].startswith("PASS ports: 7 ports of .subckt ldx_comp")
+
+
+def test_same_bytes_twice(block, tmp_path):
+    result = gruel_process(["tile", "ldx_comp"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    for name in FILES:
+        assert (tmp_path / "build" / "ldx_comp" / name).read_bytes() == (block / name).read_bytes(), name
+
+
+def test_nand_pin_drops_keep_their_spacing():
+    # the nand2_1 pins' met2 drops at the recipe's places and width clear m2.2; 0.3 um drops would not
+    for width, ok in ((ldx_comp.PIN_DROP, True), (300, False)):
+        router = Router(Shapes())
+        pins = ldx_comp.PINS[ldx_comp.NAND]
+        try:
+            for pin, (x, y) in pins.items():
+                router.via(pin, x, y, "met1", "met2")
+                router.path(pin, "met2", [(x, y), (x, -2000)], width)
+        except RouteError:
+            assert not ok
+        else:
+            assert ok
+
+
+def test_missing_kit_fails(tmp_path):
+    result = gruel_process(["tile", "ldx_comp"], tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1 and "nokit" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_each_pair_lies_between_quiet_tracks():
+    # no net that switches at the rising edge runs beside X1, X2, LN or LP
+    quiet = {"VDD", "VSS", "SB", "RB", "OUTP", "OUTN"}
+    tracks = ldx_comp.TRACKS
+    for a, b in ldx_comp.PAIRS:
+        i, j = tracks.index(a), tracks.index(b)
+        assert j == i + 1
+        assert tracks[i - 1] in quiet and tracks[j + 1] in quiet
+        assert tracks[i - 1] == tracks[j + 1]
+
+
+def test_a_net_with_no_track_is_refused():
+    with pytest.raises(ValueError, match="nets NEW have no track"):
+        ldx_comp._tracks({"X1": [0, 1000], "NEW": [0, 2000]})
+    assert ldx_comp._tracks({"VSS": [0, 1000], "X1": [0, 1000]}) == {"VSS": [2, 5, 8], "X1": [3]}
+
+
+def test_pair_tracks_span_alike():
+    # equal lengths of met3, so that equal wire loads sit on both nodes of each pair
+    block = ldx_comp.build("test")
+    for a, b in ldx_comp.PAIRS:
+        x0, x1 = block.track_span[a]
+        assert block.track_span[b] == (x0, x1) and x1 - x0 > 10000
+        for net in (a, b):
+            assert any(bx[0] == x0 - 200 and bx[2] == x1 + 200 for bx in block.shapes.boxes["met3"]), net

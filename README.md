@@ -20,11 +20,13 @@ Two commands do everything on a fresh machine, from the project's root:
     gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell -o build/pmir
     gruel tile ldx_integ
     gruel tile ldx_count
+    gruel tile ldx_comp
 
 Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
 NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
 and shield asked for). Bad input gets one line on stderr naming the argument, exit status 2, and no
-output folder. `gruel COMMAND --help` lists the options.
+output folder. `gruel COMMAND --help` lists the options. A MOS unit is nfet_01v8_lvt, pfet_01v8_lvt,
+nfet_01v8 or pfet_01v8 (the regular-Vt devices get no lvtn).
 
 `make check-NAME` builds NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
 After `make`, `signoff run signoff/NAME.toml` also works as typed in a fresh shell: its planted faults
@@ -75,15 +77,15 @@ ends, for example
 | pmir | doc/pmir.md | signoff/pmir.toml |
 | ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
 | ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
-| ldx_comp (schematic only) | doc/ldx_comp.md | signoff/ldx_channel.toml |
+| ldx_comp | doc/ldx_comp.md | signoff/ldx_channel.toml |
 
 ## The channel
 
-The modulator's cells are written by hand in cells/ (ldx_integ and ldx_count so far) and signed off in
+The modulator's cells are written by hand in cells/ (ldx_integ, ldx_count and ldx_comp so far) and signed off in
 signoff/ldx_channel.toml, which `make test` runs beside the arrays. Each cell's layout is built by
 `gruel tile CELL` from a recipe in src/gruel/blocks/, which places gruel's own arrays and joins their
 ports with src/gruel/route.py; the hand-written cell is the schematic that LVS compares it with, and
-`gruel check build/CELL` checks each array of the block and the block's ports. The counter's kit cells
+`gruel check build/CELL` checks each array of the block and the block's ports. The kit cells of the counter and the comparator
 (sky130_fd_sc_hd) are read from $PDK_ROOT at build time and placed as instances; nothing of the kit is
 copied into the repository. While other cells are not
 built, the run ends `SIGNOFF OPEN`, with signoff/pending naming what is missing. src/gruel/model.py holds the paper's sampled integrator

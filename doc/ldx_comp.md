@@ -27,8 +27,64 @@ nodes. The schematic is cells/ldx_comp.spice, written by hand.
 | reset switches | nfet_01v8 w=0.5 l=0.15 | |
 | CLKB, buffers, set-reset latch | sky130_fd_sc_hd inv_1 (3) and nand2_1 (2) | kit cells |
 
-The layout (src/gruel/blocks/ldx_comp.py, `gruel tile ldx_comp`) is not drawn yet, so every row below
-holds the schematic and stands in signoff/pending.
+## Layout
+
+`gruel tile ldx_comp` runs src/gruel/blocks/ldx_comp.py. Every transistor is in a gruel array with its
+own guard ring: an n-well ring for the pMOS arrays and a p-tap ring for the nMOS arrays.
+
+| array | devices | pattern | nets (trunks) |
+|---|---|---|---|
+| pair | XM1a, XM1b (A), XM2a, XM2b (B) | DABBAD, a `gruel pair` array | GA INP, GB INN, DA X1, DB X2, S TAIL, NW VDD |
+| latch_p | XM3 (A), XM4 (B) | DABD | sources X1 and X2, drains LN and LP, gates crossed |
+| latch_n | XM5 (A), XM6 (B) | DABD | drains LN and LP, gates crossed, sources VSS |
+| reset_x | XR1 (W), XR2 (X) | WX | gates CLKB; drains X1, X2 |
+| reset_l | XR3 (Y), XR4 (Z) | YZ | gates CLKB; drains LN, LP |
+| switch | XMs (S) | S | gate CLKB, drain SW |
+| tail | XMt (T) | T | gate VSS, drain TAIL, source SW |
+
+The pair, latch_p and latch_n stand in a bottom row. The switch, tail, reset_x, reset_l and the kit
+cells (a tap, bufp, bufn, set, clr, clkb, a tap) stand in a top row. Between the rows runs a channel of
+met3 tracks. Each array's met2 verticals drop into the channel and meet their net's track through a
+via2, and so do the kit cells' pins (an mcon and a 0.32 um met1 pad, then a via to met2). The kit cells
+are read from $PDK_ROOT at build time and placed as instances. Each ring reaches the VDD or VSS track
+from the middle of the side that faces the channel. The kit rails reach the tracks through the first
+tap (VGND) and the last (VPWR). The top row moves right in 0.25 um steps until no drop from it meets one
+from below. nfet_01v8 and pfet_01v8 arrays get no lvtn, so that they extract as the devices of the
+schematic. gruel's tiler gained these two regular-Vt devices for this cell.
+
+The tracks were laid out for the latch's balance (design review, L19). A latch that decides on 1 mV is thrown by a few fF
+more on one of its nodes, or by a clock edge that couples into one side only:
+
+- The order of the tracks is fixed, bottom first: TAIL, VDD, VSS, X1, X2, VSS, LN, LP, VSS, SB, RB,
+  OUTP, OUTN, SW, CLKB. Each pair lies between two VSS tracks. The nets that switch at the rising
+  edge (TAIL, SW, CLKB) lie at the channel's ends. The three VSS tracks are joined by a met2 jumper
+  left of every drop.
+- Both tracks of a pair span the same x, for equal loads.
+- The reset switches are two arrays. In each, CLKB's vertical stands alone on one side, and VSS trunks
+  lie between the CLKB trunk and the pair's trunks.
+- CLK has no track. Its port is a short met2 stub below the kit row, clear of the channel.
+
+The probe below was run after each step, outside CI. It is the offset bench with INP held by its source
+(1 Ohm in place of 1 TOhm), so it reads the latch's own offset with no kickback, at tt 1.2 V and with no
+mismatch. The schematic reads -0.003 mV.
+
+| layout | latch's own offset | what changed |
+|---|---|---|
+| first placement (tracks shared, left edge first) | -3.14 mV | CLKB coupled 4.32 fF into X1 and 0.08 fF into X2 |
+| tracks in a fixed order, reset in two arrays | -0.17 mV | X1 and X2 off CLKB (0.18 fF each) |
+| a second VSS track, on the other side of LN and LP | +2.66 mV | X2 now ran beside VSS, X1 beside VDD; X2 carried 2.35 fF more |
+| three VSS tracks | -0.40 mV | X1 29.11 fF and X2 29.65 fF of wire |
+| the pair beside the latch (kept) | -0.23 mV (ss 1.1 V -0.17, ff 1.3 V -0.34) | X1 21.93 fF and X2 22.40 fF of wire |
+
+The fF are the sums of the extracted netlist's capacitors on each net (its wiring only; the devices'
+own capacitance is in their models).
+
+| figure | value |
+|---|---|
+| area | 1739 um2 (signoff figure ldx_comp.area_um2), 17.4 % of the channel's 10,000 um2 |
+| drc, lvs, pex | pass in `signoff run signoff/ldx_channel.toml` (2026-12-23) |
+| parasitics | "rc" |
+| gruel check build/ldx_comp | passes: the pattern and guard ring of each of the 7 arrays, and the 7 ports |
 
 ## Rows
 
@@ -37,7 +93,7 @@ channel tolerates.
 
 | row | bench | limit | why |
 |---|---|---|---|
-| decision_errors | benches/comp.sp | 0 | 21 cycles at +-1 mV and +-100 mV from V_TH, with a 1 mV cycle after 100 mV of either sign (memory) |
+| decision_errors | benches/comp.sp | 0 | 21 cycles at +-1 mV and +-100 mV from V_TH: the first straight after the operating point, and a 1 mV cycle after 100 mV of either sign (memory) |
 | decision_time | benches/comp.sp | 2500 ns | rising CLK to OUTP at 1 mV, worst cycle; the latch resets 5 us after the edge |
 | comp_supply | benches/comp.sp | 0.1 uA | a fifth of the channel's 0.5 uA goal |
 | comp_offset | benches/offset.sp | -10 to 10 mV, mean +- 3 sigma of 30 mismatch samples | within +-32 mV no code of the loop moves by more than one count (below) |
@@ -51,8 +107,43 @@ times over +-50 mV. INP sits on 1 pF fed through 1 TOhm, as on the integrator, s
 kickback is part of the offset. tests/test_comp_bench.py runs the decision bench on a behavioural
 comparator with a known offset and delay.
 
+## Figures after extraction
+
+`signoff run signoff/ldx_channel.toml` (2026-12-23, nproc 8; "rc" extraction; all six rows met). The
+peak on INP is the kick bench's own figure, printed but not a row:
+
+| corner | vdd | decision_errors | decision_time | supply | kickback above / below | peak on INP |
+|---|---|---|---|---|---|---|
+| tt | 1.1 V | 0 | 1026.0 ns | 22.0 nA | -0.0027 / -0.0026 fC | 21.1 mV |
+| tt | 1.2 V | 0 | 543.0 ns | 30.0 nA | -0.0046 / -0.0046 fC | 37.8 mV |
+| tt | 1.3 V | 0 | 340.1 ns | 39.7 nA | -0.0138 / -0.0133 fC | 58.4 mV |
+| ss | 1.1 V | 0 | 1332.5 ns | 18.3 nA | -0.0006 / -0.0006 fC | 11.4 mV |
+| ss | 1.2 V | 0 | 708.1 ns | 24.1 nA | -0.0027 / -0.0026 fC | 23.0 mV |
+| ss | 1.3 V | 0 | 438.5 ns | 32.2 nA | -0.0045 / -0.0050 fC | 39.8 mV |
+| ff | 1.1 V | 0 | 831.8 ns | 27.9 nA | -0.0047 / -0.0049 fC | 34.7 mV |
+| ff | 1.2 V | 0 | 445.5 ns | 38.3 nA | -0.0125 / -0.0114 fC | 55.9 mV |
+| ff | 1.3 V | 0 | 280.1 ns | 49.8 nA | -0.0215 / -0.0224 fC | 78.9 mV |
+
+- decision_time, worst 1332.5 ns at ss 1.1 V against 2500 ns. It is 2.7 times the schematic's, because
+  X1 and X2 carry about 22 fF of wire each. Their wire charges from the long tail device's few tens of
+  nA before the latch starts.
+- comp_supply, worst 49.8 nA at ff 1.3 V against 100 nA.
+- kickback, worst -0.0224 fC a cycle at ff 1.3 V against +-0.25 fC. In counts at the 0 nA code that is
+  Q / (I_DAC x 10 us) x 256 = 0.0224 fC / (25.6 nA x 10 us) x 256 = 0.022 count a cycle.
+- comp_offset, mean +- 3 sigma over the 30 samples at tt: -8.29 to 4.28 mV at 1.1 V, -8.85 to 3.68 mV
+  at 1.2 V, -9.48 to 3.12 mV at 1.3 V (mean -3.18 mV, sigma 2.10 mV). The worst, -9.48 mV, leaves
+  0.52 mV to the limit. The margin is thin, and 30 samples fix sigma only to about 13 %. The
+  extracted netlist lists its devices in another order than the schematic, so its mismatch draws
+  differ from the schematic's too. An earlier placement of the same circuit read -8.30 mV with sigma
+  1.78 mV (`signoff sim signoff/ldx_channel.toml offset -j 8 --out /tmp/c12/om3`).
+
+Offset, hand calculation: the kit's sw_mm_vth0 for pfet_01v8_lvt is 10.89 mV um, so one unit of
+8 x 4 um has sigma(Vt) = 10.89 / sqrt(32) = 1.93 mV. Two units a side give 1.36 mV and the difference
+of the two sides 1.93 mV. The 30 samples read 2.09 to 2.10 mV, and the latch's own devices add the rest.
+
 ## Figures (schematic)
 
+These were read before the layout, with the decision bench's first cycle at 100 mV.
 `signoff sim signoff/ldx_channel.toml comp -j 8 --out /tmp/comp/s7`, `... kick -j 8 --out
 /tmp/comp/k10` and `... offset -j 8 --out /tmp/comp/o7` (2026-12-23, nproc 8):
 
@@ -93,9 +184,54 @@ input device (w=8, l=4, bulk at VDD) is 133.0 fC in the reset state (source 0.71
 `@m...[qg]`. Two devices give 45.0 fC. On 1 pF plus the pair's 0.37 pF that is 33 mV. The bench read a
 rise of 33.3 mV at tt 1.2 V, 10 mV above V_TH, over the high phase, which is 45.6 fC.
 
+## Crossings
+
+Run once outside CI on the extracted netlist, from signoff/crossings/ldx_comp.toml:
+`signoff sim signoff/crossings/ldx_comp.toml comp -j 7 --out /tmp/c12/xc3` (122.5 s user CPU),
+`... offset --samples 0 -j 7 --out /tmp/c12/xo3` (55.1 s) and `... kick -j 4 --out /tmp/c12/xk2`.
+The decision bench is the shortest. Temperatures other than 27 C are beyond the specification, for
+information.
+
+| point | decision_errors | decision_time | supply | offset, no mismatch | kickback above / below | peak on INP |
+|---|---|---|---|---|---|---|
+| ss 1.3 V, res and cap low | 0 | 438.5 ns | 32.2 nA | -3.23 mV | -0.0045 / -0.0050 fC | 39.8 mV |
+| ff 1.1 V, res and cap high | 0 | 831.8 ns | 27.9 nA | -2.51 mV | -0.0047 / -0.0049 fC | 34.7 mV |
+| ss -40 C 1.1 V | 0 | 3307 ns | 13.7 nA | none: no decision 3 us after the edge | -0.0011 / -0.0010 fC | 2.6 mV |
+| ff 85 C 1.1 V | 0 | 567.5 ns | 44.4 nA | -3.51 mV | -0.0127 / -0.0122 fC | 57.3 mV |
+
+The comparator holds no kit resistor or capacitor, so res and cap move nothing but the extraction.
+At ss -40 C and 1.1 V it broke two things:
+
+- decision_time reads 3307 ns, over the row's 2500 ns. The decision still comes 1.7 us before the
+  reset at 5 us, and all 21 decisions are right.
+- The offset bench reads the decision 3 us after the edge. At -14.8 mV the latch had not settled by
+  then (OUTP 0.70 V, OUTN 0.72 V), so the bench stopped with "no decision".
+
+Probed at that point (cycle 2, 1 mV): X1 and X2 reach 0.43 V 1 us after the edge and 0.66 V after 1.5
+us. Only then do LN and LP leave 0 V, and the latch has split fully at 3.5 us. The long tail device
+sets this pace. Trials with the same layout otherwise (copies of the project under /tmp/c12/var, runs
+`comp` and `offset` as above):
+
+| tail device | latch nMOS | decision_time, ss -40 C 1.1 V | comp_offset worst |
+|---|---|---|---|
+| w=0.42 l=8 (kept) | nfet_01v8 | 3307 ns | -9.48 mV, met |
+| w=0.42 l=8, with three VSS tracks but before the pair moved beside the latch | nfet_01v8_lvt | 3436 ns (3588 ns with nfet_01v8) | not run |
+| w=0.42 l=4 | nfet_01v8 | 2527 ns | -10.96 mV, missed |
+| w=0.42 l=2, the same earlier placement | nfet_01v8 | 1801 ns | -13.58 mV, missed (sigma 2.31 mV, mean -4.95 mV at tt 1.2 V) |
+
+A stronger tail speeds the latch but raises the offset: with l=2 both its mean (the kick that reaches
+INP before the decision) and its sigma grew. Why each grows was not taken apart. At 27 C every row
+holds with l=8, so l=8 stays. The cold case is kept as design review L18.
+
+## The first decision after the operating point (L16)
+
+On the schematic, a 1 mV first decision read wrong at tt and ff 1.3 V. On the extracted netlist a first
+cycle of +1 mV and of -1 mV read right at all 9 points (probe on copies of the decision bench, 18
+runs). The bench's first cycle is now 1 mV straight after the operating point, so decision_errors
+covers the case.
+
 ## Not done yet
 
-- The layout, drc, lvs and pex, gruel check, the area and the extracted rows.
-- The crossings (ss 1.3 V with res and cap low, ff 1.1 V with res and cap high, ss at -40 C and ff at 85 C at 1.1 V).
-- The first decision after the operating point at 1.3 V (design review, L16) and the peak kick on the
-  integrator's node (L17).
+- The peak kick on the integrator's node (design review, L17) waits for the channel's benches (step 7).
+- The offset's margin: -9.48 mV against -10 mV (above; design review, L20).
+- The slow decision at ss, -40 C and 1.1 V (Crossings; design review, L18).
