@@ -55,7 +55,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        START low and the node held at V_TH. V_TH and V_R are labelled nets.
      - For ldx_integ: benches/integ.sp measures r_o, N and C at ports with OUT held at V_TH and START
        low, and its rows hold after extraction at all 9 points (``signoff run
-       signoff/ldx_channel.toml``). ldx_dac and the labelled V_TH and V_R are open: step 6.
+       signoff/ldx_channel.toml``). benches/dac.sp measures I_DAC at ldx_dac's port with OUT held at
+       V_TH, and benches/bias.sp reads V_TH and V_R at ldx_bias's ports, on the schematic so far.
+       Their layouts, with V_TH and V_R labelled in the top cells, are open: step 6.
    * - R5
      - The placement report held no guard or shield and LVS sees a tap ring as a wire, so gruel
        check could not tell a removed ring or shield from one never asked for. On the tile the
@@ -159,8 +161,11 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        lies 1.96% of full scale off its line and reads 48 counts low at 20 nA.
      - breaks a binding row
      - The DAC steers I_DAC between OUT and a node held at V_TH (270.0 and 270.4 fC). Its bench
-       prints both charges with a row on their difference, and the loop uses both.
-     - Open: step 6, the ldx_dac bench (``ldx_channel:spec:linearity``).
+       prints both charges with a row on their difference, and the loop uses both. ldx_dac does so,
+       with its switches as the sink's cascode: 284.58 and 285.67 fC at tt, and dac_memory at most
+       -0.59 count a conversion over the 9 points, on the schematic (doc/ldx_dac.md).
+     - The dac_memory, dac_one_after_one and dac_one_after_zero rows, pending until ldx_dac's layout
+       exists. model.py's loop taking both charges is open: step 6.
    * - T3
      - Faults run after all other checks, each on max(1, cores / faults) cores, so on 2 cores the
        linearity fault's 81 conversions run on one core after the main rows. At 15 and 50 CPU-s,
@@ -394,3 +399,12 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        node with a capacitor of its own takes an equal kick is for ldx_bias to show (step 6). A larger
        pair lowers sigma but raises the kick.
      - comp_offset in ``signoff run signoff/ldx_channel.toml``; doc/ldx_comp.md.
+   * - L21
+     - ldx_bias's current goes as 1 / R_ref and with temperature. At ss, -40 C and 1.1 V IB1 is
+       18.0 nA, under the 22 nA that 20 nA in needs, and at ff, 85 C and 1.1 V it is 41.0 nA, over
+       bias_current's 40 nA. Both temperatures lie beyond the specification's 27 C.
+     - misleads a user
+     - None: at 27 C every row holds at the 9 points and at the crossings of res and cap. A current
+       that held over temperature would need a reference with a temperature term of its own.
+     - doc/ldx_bias.md and doc/ldx_dac.md, Crossings (run once outside CI).
+

@@ -78,6 +78,8 @@ ends, for example
 | ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
 | ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
 | ldx_comp | doc/ldx_comp.md | signoff/ldx_channel.toml |
+| ldx_bias (schematic only) | doc/ldx_bias.md | signoff/ldx_channel.toml |
+| ldx_dac (schematic only) | doc/ldx_dac.md | signoff/ldx_channel.toml |
 
 ## The channel
 
