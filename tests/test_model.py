@@ -117,3 +117,39 @@ def test_bad_loop_input_refused(name, args):
     kwargs = dict(n=1, i_in=1e-9, i_dac=I_DAC, v0=0.128, cycles=256) | args
     with pytest.raises(ModelError, match=name):
         loop(model, **kwargs)
+
+
+def test_charges_equal_to_i_dac_h_change_nothing():
+    model = Integrator(r_o=1.7e9, c=C_LOOP)
+    q = I_DAC * H
+    charges = {"one_after_one": q, "one_after_zero": q, "zero_after_one": 0.0}
+    for i_in in (0.0, 7.5e-9, 12.8e-9, 20e-9):
+        plain = loop(model, 1, i_in, I_DAC, 0.128)
+        assert loop(model, 1, i_in, I_DAC, 0.128, charges=charges) == (plain[0], pytest.approx(plain[1], abs=1e-12))
+
+
+@pytest.mark.parametrize("ratio, code", [(1.05, 122), (0.95, 135)])
+def test_a_one_after_a_zero_that_takes_more_reads_lower(ratio, code):
+    # at half of full scale the decisions alternate, so every 1 follows a 0:
+    # 256 x 12.8 / (25.6 x 1.05) = 121.9 and 256 x 12.8 / (25.6 x 0.95) = 134.7
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    q = I_DAC * H
+    charges = {"one_after_one": q, "one_after_zero": ratio * q, "zero_after_one": 0.0}
+    assert abs(loop_code(model, 1, 12.8e-9, I_DAC, q / C_LOOP / 2, charges=charges) - code) <= 1
+
+
+def test_a_charge_after_a_one_counts_against_the_node():
+    # 0.05 of a step taken in the cycle after each 1 acts as more DAC charge: the code falls
+    model = Integrator(r_o=math.inf, c=C_LOOP)
+    q = I_DAC * H
+    plain = loop_code(model, 1, 12.8e-9, I_DAC, q / C_LOOP / 2)
+    charges = {"one_after_one": q, "one_after_zero": q, "zero_after_one": 0.05 * q}
+    assert loop_code(model, 1, 12.8e-9, I_DAC, q / C_LOOP / 2, charges=charges) < plain
+
+
+@pytest.mark.parametrize("charges", [{"one_after_one": 1e-13, "one_after_zero": 1e-13},
+                                     {"one_after_one": 1e-13, "one_after_zero": 1e-13, "zero_after_one": 0.0, "other": 0.0},
+                                     {"one_after_one": math.nan, "one_after_zero": 1e-13, "zero_after_one": 0.0}])
+def test_garbled_charges_are_refused(charges):
+    with pytest.raises(ModelError):
+        loop(Integrator(r_o=math.inf, c=C_LOOP), 1, 1e-9, I_DAC, 0.1, charges=charges)

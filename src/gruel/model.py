@@ -100,8 +100,12 @@ def ramp(model: Integrator, n: float, i_in: float, v0: float, samples: int) -> l
 
 
 def loop(model: Integrator, n: float, i_in: float, i_dac: float, v0: float,
-         cycles: int = 256, threshold: float = 0.0) -> tuple[int, list[float]]:
-    """Codes of the first-order loop; threshold is the comparator's offset, in volts above V_TH."""
+         cycles: int = 256, threshold: float = 0.0, charges: Mapping[str, float] | None = None) -> tuple[int, list[float]]:
+    """Codes of the first-order loop; threshold is the comparator's offset, in volts above V_TH.
+
+    charges, from the DAC's bench, replaces I_DAC x h by the charge each cycle takes from the node:
+    one_after_one, one_after_zero and zero_after_one, in coulombs (the cycle before the first is a 0).
+    """
     n = _positive("n", n)
     i_in = _real("i_in", i_in)
     if i_in < 0:
@@ -110,17 +114,30 @@ def loop(model: Integrator, n: float, i_in: float, i_dac: float, v0: float,
     v = _real("v0", v0)
     cycles = _count("cycles", cycles)
     threshold = _real("threshold", threshold)
+    taken = {(1, 1): i_dac * model.h, (0, 1): i_dac * model.h, (1, 0): 0.0, (0, 0): 0.0}
+    if charges is not None:
+        names = {"one_after_one": (1, 1), "one_after_zero": (0, 1), "zero_after_one": (1, 0)}
+        unknown = sorted(set(charges) - set(names))
+        missing = sorted(set(names) - set(charges))
+        if unknown or missing:
+            raise ModelError(f"charges: expected one_after_one, one_after_zero and zero_after_one, "
+                             f"got {', '.join(sorted(charges)) or 'none'}")
+        for name, key in names.items():
+            taken[key] = _real(f"charges[{name}]", charges[name])
 
     code = 0
     trace = [v]
+    last = 0
     for _ in range(cycles):
         bit = 1 if v > threshold else 0
         code += bit
-        v = model.phi * v + model.gamma * (n * i_in - i_dac * bit)
+        # a charge taken over the cycle acts as its mean current through the same leaky integrator
+        v = model.phi * v + model.gamma * (n * i_in - taken[(last, bit)] / model.h)
+        last = bit
         trace.append(v)
     return code, trace
 
 
 def loop_code(model: Integrator, n: float, i_in: float, i_dac: float, v0: float, cycles: int = 256,
-              threshold: float = 0.0) -> int:
-    return loop(model, n, i_in, i_dac, v0, cycles, threshold)[0]
+              threshold: float = 0.0, charges: Mapping[str, float] | None = None) -> int:
+    return loop(model, n, i_in, i_dac, v0, cycles, threshold, charges)[0]
