@@ -16,14 +16,14 @@ export PDK ?= sky130A
 # gruel runs from ./src, so a copy of the project (as the sign-off's planted faults make) runs its own code
 export PYTHONPATH := src
 
-DESIGNS := mir8 pair capbank pmir
+DESIGNS := mir8 pair capbank pmir resbank
 CHANNEL_CELLS := ldx_integ ldx_count ldx_comp
 RUNS := $(DESIGNS) ldx_channel
 NPROC := $(shell nproc)
 
 .PHONY: all setup test pytest clean
-all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds build/pmir/pmir.gds build/ldx_integ/ldx_integ.gds \
-     build/ldx_count/ldx_count.gds build/ldx_comp/ldx_comp.gds
+all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds build/pmir/pmir.gds build/resbank/resbank.gds \
+     build/ldx_integ/ldx_integ.gds build/ldx_count/ldx_count.gds build/ldx_comp/ldx_comp.gds
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -49,6 +49,9 @@ build/capbank/capbank.gds: $(VENV)/.done $(SRC)
 
 build/pmir/pmir.gds: $(VENV)/.done $(SRC)
 	gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell -o build/pmir
+
+build/resbank/resbank.gds: $(VENV)/.done $(SRC)
+	gruel resbank --unit res_xhigh_po:w=0.35,l=20 --pattern DAABBAAD --guard ptap -o build/resbank
 
 build/ldx_integ/ldx_integ.gds: $(VENV)/.done $(SRC)
 	gruel tile ldx_integ

@@ -53,6 +53,8 @@ GOOD_CAPBANK = ["capbank", "--unit", "cap_mim_m3_1:w=5,l=5", "--count", "4", "--
                 "-o", "build/capbank"]
 GOOD_PMIR = ["mirror", "--unit", "pfet_01v8_lvt:w=10,l=20", "--ratio", "1:1", "--pattern", "DADDAD",
              "--guard", "nwell", "-o", "build/pmir"]
+GOOD_RESBANK = ["resbank", "--unit", "res_xhigh_po:w=0.35,l=20", "--pattern", "DAABBAAD", "--guard", "ptap",
+                "-o", "build/resbank"]
 
 
 def build_good(tmp_path_factory, argv: list[str]):
@@ -85,6 +87,12 @@ def capbank(tmp_path_factory):
 def pmir(tmp_path_factory):
     """The good pMOS mirror build (GOOD_PMIR), once a module: (folder, placement report)."""
     return build_good(tmp_path_factory, GOOD_PMIR)
+
+
+@pytest.fixture(scope="module")
+def resbank(tmp_path_factory):
+    """The good resistor row build (GOOD_RESBANK), once a module: (folder, placement report)."""
+    return build_good(tmp_path_factory, GOOD_RESBANK)
 
 
 def read_bad_cases(fname: str) -> list:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import GOOD, GOOD_CAPBANK, GOOD_PAIR, GOOD_PMIR
+from conftest import GOOD, GOOD_CAPBANK, GOOD_PAIR, GOOD_PMIR, GOOD_RESBANK
 
 SRC = Path(__file__).resolve().parents[1] / "src"
 
@@ -24,7 +24,8 @@ def build(argv: list[str], cwd: Path) -> Path:
     return cwd / argv[-1]
 
 
-@pytest.mark.parametrize("argv", [GOOD, GOOD_PAIR, GOOD_CAPBANK, GOOD_PMIR], ids=["mir8", "pair", "capbank", "pmir"])
+@pytest.mark.parametrize("argv", [GOOD, GOOD_PAIR, GOOD_CAPBANK, GOOD_PMIR, GOOD_RESBANK],
+                         ids=["mir8", "pair", "capbank", "pmir", "resbank"])
 def test_same_bytes(argv, tmp_path):
     # the same relative -o in two folders, so that the recorded command is the same too
     first = build(argv, tmp_path / "first")

@@ -1,4 +1,4 @@
-"""The arrays of gruel mirror, pair and capbank, built in memory: shapes, placement, SPICE and report."""
+"""The arrays of gruel mirror, pair, capbank and resbank, built in memory: shapes, placement, SPICE and report."""
 
 from __future__ import annotations
 
@@ -8,7 +8,7 @@ from . import netlist, report
 from .devices import GeometryError, Shapes
 from .pattern import DUMMY, INPUT, Grid, check_centroid
 from .sky130 import GRID, Model
-from .tiler import ArraySpec, GroupNets, Placement, tile, tile_caps
+from .tiler import ArraySpec, GroupNets, Placement, ResSpec, string_columns, tile, tile_caps, tile_res
 
 
 class PortError(ValueError):
@@ -104,6 +104,40 @@ def capbank(model: Model, w: int, l: int, count: int, shield: str | None, name: 
     spice = netlist.subckt(name, ports, devices, header)
     unit = {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))}
     rep = report.build(name, command, unit, pl, {t: "unit" for t in tops}, [], shields, ports, common_centroid=False)
+    return Built(name, sh, pl, spice, rep)
+
+
+def resbank(model: Model, w: int, l: int, grid: Grid, guard: str, name: str, command: str) -> Built:
+    """Each group a series string of units from port G0 to G1; sub and the dummies on the ptap ring VSS."""
+    rail = "VSS"
+    groups = grid.groups()
+    columns = string_columns(grid)
+    ends = {g: (f"{g}0", f"{g}1") for g in groups}
+    spec = ResSpec(model=model, w=w, l=l, grid=grid, ends=ends, rail=rail, guard=guard)
+    sh, pl = tile_res(spec)
+    units = {}
+    for p in pl.units:
+        if p["group"] != DUMMY:
+            units.setdefault(p["group"], []).append((p["x"] / 1000, p["y"] / 1000))
+    check_centroid(units, (pl.centre[0] / 1000, pl.centre[1] / 1000))
+    ports = [net for g in groups for net in ends[g]] + [rail]
+    _labels(sh, pl, ports, rail=rail)
+
+    size = (("w", netlist.um(w)), ("l", netlist.um(l)))
+    devices = []
+    for g in groups:
+        n = len(columns[g])
+        nodes = [ends[g][0]] + [f"{g}_n{k}" for k in range(1, n)] + [ends[g][1]]
+        devices += [netlist.Device(f"{g}{k + 1}", (nodes[k], nodes[k + 1], rail), model.spice, size) for k in range(n)]
+    ndum = grid.count(DUMMY)
+    strings = ", ".join(f"{len(columns[g])} of {g} from {ends[g][0]} to {ends[g][1]}" for g in groups)
+    header = [f"{name}: {model.name} resistor strings, written by gruel's netlister from", f"  {command}",
+              f"Units in series: {strings}; {ndum} dummies (both ends on {rail}) are drawn and not listed.",
+              f"Each unit: r0, r1, then sub, which is the ptap ring {rail}."]
+    spice = netlist.subckt(name, ports, devices, header)
+    guards = [_ring_record(r, groups) for r in pl.rings]
+    unit = {"device": model.name, "w_um": float(netlist.um(w)), "l_um": float(netlist.um(l))}
+    rep = report.build(name, command, unit, pl, {g: "string" for g in groups}, guards, [], ports)
     return Built(name, sh, pl, spice, rep)
 
 

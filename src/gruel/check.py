@@ -422,8 +422,9 @@ class Check:
         self.rep = rep
         self.spice_ports = spice_ports
         self.gds = gds
-        self.mim = MODELS[self.rep.device].kind == "mim"
-        self.what = "capm" if self.mim else "gate"
+        self.kind = MODELS[self.rep.device].kind
+        self.mim = self.kind == "mim"
+        self.what = {"mim": "capm", "res": "resistor"}.get(self.kind, "gate")
         self.devices = self._drawn_devices()
         self.match = [self._device_of(u) for u in self.rep.units]  # unit index -> device index
 
@@ -441,6 +442,8 @@ class Check:
     def _drawn_devices(self) -> list[Device]:
         if self.mim:
             drawn = self.gds.region("capm")
+        elif self.kind == "res":
+            drawn = (self.gds.region("poly") & self.gds.region("poly_rs")).merged()
         else:
             drawn = (self.gds.region("poly") & self.gds.region("diff")).merged()
         return [Device(p, *_centroid(p)) for p in drawn.each()]
@@ -539,7 +542,8 @@ def check_pattern(chk: Check) -> list[tuple[bool, str]]:
     gs = ", ".join(rep.groups)
     ndum = sum(1 for u in rep.units if u.group == DUMMY)
     nd = len(chk.devices)
-    what = (f"gate{'' if nd == 1 else 's'} (poly and diff)") if not chk.mim else "capm"
+    what = {"mim": "capm", "res": f"resistor bod{'y' if nd == 1 else 'ies'} (poly under poly_rs)"}.get(
+        chk.kind, f"gate{'' if nd == 1 else 's'} (poly and diff)")
     head = (f"PASS pattern: {n} unit{'' if n == 1 else 's'} ({ndum} dumm{'y' if ndum == 1 else 'ies'}) on {nd} drawn {what}, "
             f"each within {float(worst):.1f} nm of its record")
     if rep.common:

@@ -1,4 +1,4 @@
-"""The command line: gruel mirror, pair, capbank, tile and check.
+"""The command line: gruel mirror, pair, capbank, resbank, tile and check.
 
 Bad input gets one line on stderr naming the argument and what was expected, exit status 2, and no
 output folder is made or changed.
@@ -61,10 +61,15 @@ def parse_unit(text: str) -> tuple[Model, int, int]:
             raise InputError(f"--unit: {k}={v} um is off the {GRID} nm grid; expected a multiple of 0.005 um")
         nm[k] = int(n)
     w, l = vals["w"], vals["l"]
+    if model.widths and w not in [Decimal(str(v)) for v in model.widths]:
+        listed = ", ".join(str(v) for v in model.widths)
+        raise InputError(f"--unit: {dev} w={w} um is not one of the kit's widths; expected one of {listed} um")
+    # the resistor's model has no bins: its range is the generator's and DRC's
+    outside = "is out of range" if model.kind == "res" else "has no model"
     if not (Decimal(str(model.w_min)) <= w <= Decimal(str(model.w_max))):
-        raise InputError(f"--unit: {dev} w={w} um has no model; expected {model.w_min} to {model.w_max} um")
+        raise InputError(f"--unit: {dev} w={w} um {outside}; expected {model.w_min} to {model.w_max} um")
     if not (Decimal(str(model.l_min)) <= l <= Decimal(str(model.l_max))):
-        raise InputError(f"--unit: {dev} l={l} um has no model; expected {model.l_min} to {model.l_max} um")
+        raise InputError(f"--unit: {dev} l={l} um {outside}; expected {model.l_min} to {model.l_max} um")
     return model, nm["w"], nm["l"]
 
 
@@ -180,6 +185,19 @@ def capbank(args: argparse.Namespace, argv: list[str]) -> int:
     return _write(folder, arrays.capbank(model, w, l, args.count, args.shield, name, _command("capbank", argv)))
 
 
+def resbank(args: argparse.Namespace, argv: list[str]) -> int:
+    model, w, l = parse_unit(args.unit)
+    if model.kind != "res":
+        raise InputError(f"--unit: {model.name} is not a resistor; expected res_xhigh_po")
+    if args.guard != "ptap":
+        raise InputError(f"--guard: {args.guard!r} does not suit a resistor array; expected ptap (its sub terminal)")
+    folder, name = out_dir(args.o, "resbank")
+    grid = parse(args.pattern, dummies=args.dummies, inner_d=False)
+    if grid.nrows != 1:
+        raise PatternError(f"--pattern: {grid.nrows} rows in {args.pattern!r}; expected one row of units")
+    return _write(folder, arrays.resbank(model, w, l, grid, args.guard, name, _command("resbank", argv)))
+
+
 def _array_options(sp: argparse.ArgumentParser, unit_example: str, pattern_help: str, command: str) -> None:
     """The options that gruel mirror and gruel pair share."""
     sp.add_argument("--unit", required=True, help=f"device and size in um, e.g. {unit_example}")
@@ -207,6 +225,17 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--shield", help="shield layer under the bank: met2")
     c.add_argument("-o", help="output folder; its name is the cell name (default build/capbank)")
     c.set_defaults(func=capbank)
+    r = sub.add_parser("resbank", help="a row of poly resistor strings",
+                       description="Draw a row of xhigh_po units, each group a series string, in a ptap ring; "
+                                   "write its SPICE and its placement report.")
+    r.add_argument("--unit", required=True, help="resistor and size in um, e.g. res_xhigh_po:w=0.35,l=20 "
+                                                  "(w is one of 0.35, 0.69, 1.41, 2.85, 5.73)")
+    r.add_argument("--pattern", required=True, help="one row of units of groups A to Z; D at a row's end is a dummy. "
+                                                     "Each group is a string from port G0 to G1 in column order")
+    r.add_argument("--dummies", type=_whole, default=0, help="dummy units added at each end of the row (default 0)")
+    r.add_argument("--guard", required=True, help="guard ring: ptap (VSS, also the resistors' sub terminal)")
+    r.add_argument("-o", help="output folder; its name is the cell name (default build/resbank)")
+    r.set_defaults(func=resbank)
     t = sub.add_parser("tile", help="a cell of the modulator from its recipe",
                        description="Build a cell of the modulator from its recipe (src/gruel/blocks/CELL.py): "
                                    "its arrays placed and routed, with SPICE, GDS and a placement report.")

@@ -1,4 +1,4 @@
-"""Device generators: a MOS unit and the tap guard rings, drawn from the rules of sky130.py.
+"""Device generators: MOS and poly resistor units and the tap guard rings, drawn from the rules of sky130.py.
 
 Coordinates are integer nanometres. A unit is drawn in its own frame: diffusion from x = 0 to
 x = diff_len and from y = 0 to y = w, gate poly vertical (channel length along x), source column on
@@ -133,6 +133,70 @@ def draw_mos(sh: Shapes, u: MosUnit, ox: int, oy: int) -> None:
     sh.box("npc", ox + u.s_col[0] - e, oy + u.pc[0] - e, ox + u.s_col[1] + e, oy + u.pc[1] + e)
     # li pad over the poly contact: li.5 in x
     sh.box("li", ox + u.pad_x[0], oy + u.pc[0], ox + u.pad_x[1], oy + u.pc[1])
+
+
+# ---------------------------------------------------------------------------------------------
+# poly resistors
+
+@dataclass(frozen=True)
+class ResUnit:
+    """One xhigh_po unit in its own frame (nm): the body (poly_rs) over x = 0 to w, y = 0 to l, a head at each end."""
+
+    w: int
+    l: int
+    head: int  # poly beyond the body at each end
+    slots: tuple[int, ...]  # left edges of the licon slots across a head
+    cuts_x: tuple[int, ...]  # left edges of the mcon columns over a head
+    cuts_y: tuple[int, ...]  # lower edges of the mcon rows over the top head, above y = l
+    via_y: int  # centre of the via over the top head above y = l; the bottom head's lies as far below y = 0
+
+    @property
+    def centre_x(self) -> int:
+        return self.w // 2
+
+
+def res_unit(w: int, l: int) -> ResUnit:
+    on_grid(w, "w")
+    on_grid(l, "l")
+    if w % (2 * GRID):
+        raise GeometryError(f"w = {w} nm has its centre off the {GRID} nm grid")
+    over = rule("res_id_over")
+    if min(w, l - 2 * over) < rule("res_width"):
+        raise GeometryError(f"w = {w} nm, l = {l} nm leaves a body under {rule('res_width')} nm wide")
+    head = rule("res_head") - over
+    slots = tuple(cut_row(0, w, rule("res_licon_w"), rule("res_licon_space"), rule("licon_poly_enc1")))
+    if not slots:
+        raise GeometryError(f"w = {w} nm holds no resistor contact")
+    # li and met1 cover the head from the contact's inner edge less li.5, as Magic reads the head
+    pad = (-over, head)
+    cuts_x = tuple(cut_row(0, w, rule("mcon_size"), rule("mcon_space"), rule("m1_enc_mcon1")))
+    cuts_y = tuple(cut_row(pad[0], pad[1], rule("mcon_size"), rule("mcon_space"), rule("m1_enc_mcon1")))
+    via_y = head - rule("m1_enc_via1") - rule("via_size") // 2
+    return ResUnit(w=w, l=l, head=head, slots=slots, cuts_x=cuts_x, cuts_y=cuts_y, via_y=via_y)
+
+
+def draw_res(sh: Shapes, u: ResUnit, ox: int) -> None:
+    """Poly, poly_rs and both heads (licon slots, li, mcon, met1, via). Implants, urpm and npc are the tiler's."""
+    over = rule("res_id_over")
+    sh.box("poly", ox, -u.head, ox + u.w, u.l + u.head)
+    sh.box("poly_rs", ox, 0, ox + u.w, u.l)
+    slot_l = rule("res_licon_l")
+    slot_w = rule("res_licon_w")
+    via = rule("via_size")
+    cut = rule("mcon_size")
+    xv = ox + u.centre_x - via // 2
+    for x in u.slots:
+        sh.box("licon", ox + x, u.l, ox + x + slot_w, u.l + slot_l)
+        sh.box("licon", ox + x, -slot_l, ox + x + slot_w, 0)
+    for layer in ("li", "met1"):
+        sh.box(layer, ox, u.l - over, ox + u.w, u.l + u.head)
+        sh.box(layer, ox, -u.head, ox + u.w, over)
+    for x in u.cuts_x:
+        for y in u.cuts_y:
+            sh.box("mcon", ox + x, u.l + y, ox + x + cut, u.l + y + cut)
+            sh.box("mcon", ox + x, -y - cut, ox + x + cut, -y)
+    sh.box("via", xv, u.l + u.via_y - via // 2, xv + via, u.l + u.via_y + via // 2)
+    sh.box("via", xv, -u.via_y - via // 2, xv + via, -u.via_y + via // 2)
 
 
 # ---------------------------------------------------------------------------------------------

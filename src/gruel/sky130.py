@@ -42,6 +42,8 @@ LAYERS = {
     "via3": Layer("via3", 70, 44),
     "met4": Layer("met4", 71, 20),
     "capm": Layer("capm", 89, 44),
+    "poly_rs": Layer("poly_rs", 66, 13),
+    "urpm": Layer("urpm", 79, 20),
 }
 
 # Text labels of ports: the label purpose (datatype 5) of each metal, as the kit's tech files map them.
@@ -151,6 +153,23 @@ RULES = {
     "capm_enc_via3": _r("capm.4", 140, "min. capm enclosure of via3", "klayout"),
     "capm_m3_space": _r("capm.11", 500, "min. spacing of capm and met3 not overlapping capm", "klayout"),
     "capm_other_m3_space": _r("capm.11", 1340, "MiM cap spacing to unrelated metal3", "magic"),
+    # xhigh_po resistor (Magic reads poly under urpm and poly_rs as the body, the rest of its poly as the heads)
+    "res_licon_w": _r("licon.1b", 190, "width of a poly resistor contact (exact)", "magic"),
+    "res_licon_l": _r("licon.1c", 2000, "length of a poly resistor contact (exact)", "magic"),
+    "res_licon_space": _r("licon.2b", 520, "poly resistor contact spacing, as Magic's GDS writer places the slots "
+                          "(the rule is 350)", "magic"),
+    "res_head": _r("licon.1c + li.5", 2160, "poly contact extends poly resistor (xpc beyond the body)", "magic"),
+    "res_id_over": _r("POLYRES grow", 80, "poly_rs into each head, to the contact's edge, as Magic's GDS writer "
+                      "draws it", "magic"),
+    "res_width": _r("P+ poly.1a", 350, "min. uhrpoly width (Magic's body: poly_rs less res_id_over at each end)",
+                    "magic"),
+    "res_space": _r("poly.2", 210, "distance between precision resistors", "magic"),
+    "res_diff_space": _r("poly.9", 480, "xhrpoly/uhrpoly resistor spacing to diffusion", "magic"),
+    "urpm_enc_res": _r("URPM grow", 200, "urpm around the resistor and its heads, as Magic's GDS writer grows it",
+                       "magic"),
+    "urpm_width": _r("urpm.1a", 1270, "min. urpm width", "klayout"),
+    "npc_enc_res": _r("NPC grow", 95, "npc around a precision resistor and its heads, as Magic's GDS writer grows it",
+                      "magic"),
     # latch-up (Magic's full rules)
     "lu_ptap_dist": _r("LU.2", 15000, "n-diffusion distance to a p-tap must be under this", "magic"),
     "lu_ntap_dist": _r("LU.3", 15000, "p-diffusion distance to an n-tap must be under this", "magic"),
@@ -168,12 +187,13 @@ class Model:
 
     name: str  # gruel's short name
     spice: str  # the kit's subcircuit name
-    kind: str  # "nmos", "pmos" or "mim"
+    kind: str  # "nmos", "pmos", "mim" or "res"
     w_min: float
     w_max: float
     l_min: float
     l_max: float
     lvtn: bool = False  # a low-Vt device: the tiler draws lvtn over its gates
+    widths: tuple[float, ...] = ()  # a device drawn only in these widths (um)
 
 
 # MOS size ranges read from the lmin/lmax/wmin/wmax of the model bins in
@@ -186,4 +206,10 @@ MODELS = {
     # the MIM capacitor: w and l of the capm plate, from 2 to 30 um as the kit's device generator
     # ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults) allows
     "cap_mim_m3_1": Model("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "mim", 2.0, 30.0, 2.0, 30.0),
+    # The 2 kohm/sq poly resistor has no model bins. Its widths are the generator's fixed ones
+    # (sky130_fd_pr__res_xhigh_po_0p35 to _5p73 in sky130A.tcl). The generator's lmin of 0.5 um leaves
+    # Magic a body of 0.34 um, which its P+ poly.1a refuses, so l starts at 0.51 um here. The generator
+    # sets no largest l, so the 1000 um is ours.
+    "res_xhigh_po": Model("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", "res", 0.35, 5.73, 0.51, 1000.0,
+                          widths=(0.35, 0.69, 1.41, 2.85, 5.73)),
 }

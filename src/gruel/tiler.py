@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from .devices import MosUnit, Ring, Shapes, draw_mos, draw_ring, mos_unit, ring_width
+from .devices import MosUnit, Ring, Shapes, draw_mos, draw_res, draw_ring, mos_unit, res_unit, ring_width
 from .pattern import DUMMY, Grid
 from .sky130 import GRID, Model, rule
 
@@ -363,3 +363,167 @@ def tile_caps(w: int, l: int, count: int, shield: str | None) -> tuple[Shapes, P
     cy = sum(p["y"] for p in pl.units) / count
     pl.centre = (cx, cy)
     return sh, pl
+
+
+# ---------------------------------------------------------------------------------------------
+# poly resistor rows
+
+@dataclass
+class ResSpec:
+    model: Model
+    w: int  # nm
+    l: int  # nm
+    grid: Grid  # one row
+    ends: dict[str, tuple[str, str]]  # group -> nets of its string's first and last end
+    rail: str  # net of the ring and of both ends of every dummy
+    guard: str
+
+
+def string_columns(grid: Grid) -> dict[str, list[int]]:
+    """Each group's columns, left to right: the order in which its string runs."""
+    columns: dict[str, list[int]] = {}
+    for c, group in enumerate(grid.rows[0]):
+        if group != DUMMY:
+            columns.setdefault(group, []).append(c)
+    return columns
+
+
+def _string_joins(columns: list[int]) -> list[tuple[int, int, int]]:
+    """(side, left column, right column) of each join: above the bodies (+1) first, then below (-1), in turn."""
+    return [(1 if k % 2 == 0 else -1, a, b) for k, (a, b) in enumerate(zip(columns, columns[1:]))]
+
+
+def _string_ends(columns: list[int]) -> tuple[tuple[int, int], tuple[int, int]]:
+    """(column, side) of the string's first and last end."""
+    last = 1 if len(columns) % 2 else -1
+    return (columns[0], -1), (columns[-1], last)
+
+
+def _assign_tracks(spans: list[tuple[int, int]]) -> list[int]:
+    """A track index for each met1 span (x0, x1), the nearest track first, keeping m1 spacing on a track."""
+    reach: list[int] = []
+    out = []
+    for x0, x1 in spans:
+        for k, end in enumerate(reach):
+            if end + TRUNK_GAP <= x0:
+                reach[k] = x1
+                out.append(k)
+                break
+        else:
+            reach.append(x1)
+            out.append(len(reach) - 1)
+    return out
+
+
+def tile_res(spec: ResSpec) -> tuple[Shapes, Placement]:
+    """One row of xhigh_po units: each group a series string joined in met1 above and below, in a ptap ring."""
+    if spec.grid.nrows != 1:
+        raise ValueError("a resistor array is one row")
+    if spec.guard != "ptap":
+        raise ValueError("a resistor array needs its ptap ring (the resistors' sub terminal)")
+    u = res_unit(spec.w, spec.l)
+    row = spec.grid.rows[0]
+    pitch = _up(max(spec.w + rule("res_space"), 2 * TRUNK_OVER + TRUNK_GAP))
+    sh = Shapes()
+
+    def centre(col: int) -> int:
+        return col * pitch + u.centre_x
+
+    # units
+    units = []
+    for c, group in enumerate(row):
+        draw_res(sh, u, c * pitch)
+        units.append({"row": 0, "col": c, "group": group, "x": Fraction(2 * c * pitch + spec.w, 2),
+                      "y": Fraction(spec.l, 2)})
+
+    # joins, ends and dummies on each side
+    joins = {1: [], -1: []}
+    ends = {1: [], -1: []}
+    for group, columns in string_columns(spec.grid).items():
+        for side, a, b in _string_joins(columns):
+            joins[side].append((centre(a) - TRUNK_OVER, centre(b) + TRUNK_OVER, a, b))
+        for (col, side), net in zip(_string_ends(columns), spec.ends[group]):
+            ends[side].append((col, net))
+    dummies = [c for c, group in enumerate(row) if group == DUMMY]
+
+    tracks = {}
+    levels = {}
+    for side in (1, -1):
+        joins[side].sort()
+        tracks[side] = _assign_tracks([(x0, x1) for x0, x1, _, _ in joins[side]])
+        count = max(tracks[side], default=-1) + 1
+        levels[side] = max(1, count + (1 if dummies else 0))
+
+    def track_y(side: int, k: int) -> int:
+        offset = u.head + TRUNK_GAP + TRUNK_W // 2 + k * TRUNK_PITCH
+        return spec.l + offset if side > 0 else -offset
+
+    via = rule("via_size")
+    stub_over = via // 2 + rule("m2_enc_via1")
+
+    def stub(col: int, side: int, y: int) -> tuple[int, int, int, int]:
+        start = spec.l + u.via_y - stub_over if side > 0 else -u.via_y + stub_over
+        y0, y1 = sorted((start, y + side * stub_over))
+        box = (centre(col) - VERT_W // 2, y0, centre(col) - VERT_W // 2 + VERT_W, y1)
+        sh.box("met2", *box)
+        return box
+
+    def track_via(col: int, y: int) -> None:
+        x = centre(col)
+        sh.box("via", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+
+    # the ring around the row: poly.9 from the poly, RING_CLEAR from the metal
+    right = (len(row) - 1) * pitch + spec.w
+    poly_box = (0, -u.head, right, spec.l + u.head)
+    urpm = _grown(poly_box, rule("urpm_enc_res"), rule("urpm_width"))
+    space = rule("res_diff_space")
+    top_metal = track_y(1, levels[1] - 1) + stub_over
+    bottom_metal = track_y(-1, levels[-1] - 1) - stub_over
+    inner = (min(-space, urpm[0]), min(bottom_metal - RING_CLEAR, poly_box[1] - space, urpm[1]),
+             max(right + space, urpm[2]), max(top_metal + RING_CLEAR, poly_box[3] + space, urpm[3]))
+    inner = (inner[0] - inner[0] % GRID, inner[1] - inner[1] % GRID, _up(inner[2]), _up(inner[3]))
+    ring = Ring(kind=spec.guard, inner=inner, width=ring_width(), net=spec.rail)
+
+    pl = Placement(pitch=(pitch, _up(top_metal - bottom_metal + TRUNK_GAP)), units=units, rings=[ring])
+    half = TRUNK_W // 2
+    for side in (1, -1):
+        for (x0, x1, a, b), k in zip(joins[side], tracks[side]):
+            y = track_y(side, k)
+            sh.box("met1", x0, y - half, x1, y + half)
+            for col in (a, b):
+                stub(col, side, y)
+                track_via(col, y)
+        if dummies:
+            y = track_y(side, levels[side] - 1)
+            sh.box("met1", inner[0], y - half, inner[2], y + half)
+            for col in dummies:
+                stub(col, side, y)
+                track_via(col, y)
+        # ports reach the outermost level, so that every end stub is as long on its side
+        for col, net in ends[side]:
+            pl.verticals[net] = stub(col, side, track_y(side, levels[side] - 1))
+
+    # implants and markers: psdm fills the ring's hole and merges with the ring's own
+    sh.box("psdm", *inner)
+    sh.box("urpm", *urpm)
+    e = rule("npc_enc_res")
+    sh.box("npc", poly_box[0] - e, poly_box[1] - e, poly_box[2] + e, poly_box[3] + e)
+    draw_ring(sh, ring)
+
+    e = rule("sdm_enc_diff")
+    bx = ring.outer
+    pl.bbox = (bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+    pl.centre = (sum(p["x"] for p in units) / len(units), sum(p["y"] for p in units) / len(units))
+    return sh, pl
+
+
+def _grown(box: tuple[int, int, int, int], by: int, least: int) -> tuple[int, int, int, int]:
+    """The box grown by `by` on every side, then widened about its centre to `least` where narrower."""
+    x0, y0, x1, y1 = box[0] - by, box[1] - by, box[2] + by, box[3] + by
+    if x1 - x0 < least:
+        extra = _up((least - (x1 - x0) + 1) // 2)
+        x0, x1 = x0 - extra, x1 + extra
+    if y1 - y0 < least:
+        extra = _up((least - (y1 - y0) + 1) // 2)
+        y0, y1 = y0 - extra, y1 + extra
+    return x0, y0, x1, y1

@@ -1,7 +1,7 @@
 # gruel
 
 gruel (Guard-Ring and Unit-Element Library) is a Python 3.11 array compiler for SKY130 at a 1.2 V
-supply. It draws matched unit arrays (mirrors, pairs, capacitor banks) with guard rings and shields,
+supply. It draws matched unit arrays (mirrors, pairs, capacitor banks, resistor rows) with guard rings and shields,
 writes their SPICE from its own netlister, and draws their GDS with klayout.db. The plan and the
 specification are in the project's architecture document; the locked limits are in signoff/*.limits.toml.
 
@@ -18,6 +18,7 @@ Two commands do everything on a fresh machine, from the project's root:
     gruel pair --unit pfet_01v8_lvt:w=4,l=0.5 --pattern ABBA/BAAB --dummies 1 --guard nwell -o build/pair
     gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
     gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell -o build/pmir
+    gruel resbank --unit res_xhigh_po:w=0.35,l=20 --pattern DAABBAAD --guard ptap -o build/resbank
     gruel tile ldx_integ
     gruel tile ldx_count
     gruel tile ldx_comp
@@ -26,7 +27,10 @@ Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the l
 NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
 and shield asked for). Bad input gets one line on stderr naming the argument, exit status 2, and no
 output folder. `gruel COMMAND --help` lists the options. A MOS unit is nfet_01v8_lvt, pfet_01v8_lvt,
-nfet_01v8 or pfet_01v8 (the regular-Vt devices get no lvtn).
+nfet_01v8 or pfet_01v8 (the regular-Vt devices get no lvtn). A resistor unit is res_xhigh_po
+(sky130_fd_pr__res_xhigh_po, 2 kohm/sq) in one of the kit's widths 0.35, 0.69, 1.41, 2.85 or 5.73 um,
+with l from 0.51 um. `gruel resbank` draws one row of units and joins each group into a series string
+from port G0 to G1 (doc/resbank.md).
 
 `make check-NAME` builds NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`.
 After `make`, `signoff run signoff/NAME.toml` also works as typed in a fresh shell: its planted faults
@@ -40,7 +44,7 @@ from the drawing does not show in RC extraction or LVS, which is why these check
 
 | check | passes when |
 |---|---|
-| pattern | each recorded unit has a drawn gate (poly and diff; capm for a MIM bank) centred on it to 1 nm in x and y; every drawn gate is recorded; each group's centroid and the array centre agree with the report to 1 nm; where the report asks for a common centroid, every group's centroid is the array centre to 1 nm |
+| pattern | each recorded unit has a drawn gate (poly and diff; capm for a MIM bank; poly under poly_rs for a resistor row) centred on it to 1 nm in x and y; every drawn gate is recorded; each group's centroid and the array centre agree with the report to 1 nm; where the report asks for a common centroid, every group's centroid is the array centre to 1 nm |
 | guard | each recorded ring is one tap loop (one merged polygon with one hole) on its recorded place, under its implant (psdm for ptap, nsdm for nwell), outside (ptap) or inside (nwell) the n-well; contacts run along every side (below); a closed met1 loop lies over it; the gates of its groups lie in the hole; its met1 carries a label of its net |
 | shield | each recorded shield is one piece of its layer with no hole, covers every capm of its groups by the recorded margin on every side, and carries a label of its net on that layer (a shield whose label sits on a separate pad floats, and fails) |
 | ports | every port of `.subckt NAME` in NAME.spice has a text label lying on a shape of its metal |
@@ -75,6 +79,7 @@ ends, for example
 | pair | doc/pair.md | signoff/pair.toml |
 | capbank | doc/capbank.md | signoff/capbank.toml |
 | pmir | doc/pmir.md | signoff/pmir.toml |
+| resbank | doc/resbank.md | signoff/resbank.toml |
 | ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
 | ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
 | ldx_comp | doc/ldx_comp.md | signoff/ldx_channel.toml |
