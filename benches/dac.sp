@@ -16,13 +16,13 @@ Vd d 0 pwl( 0 {vdd * 0} 2e-05 {vdd * 0} 2.0001e-05 {vdd * 1} 4.0001e-05 {vdd * 1
 Vdb db 0 pwl( 0 {vdd * 1} 2.0001e-05 {vdd * 1} 2.0002e-05 {vdd * 0} 4e-05 {vdd * 0}
 + 4.0001e-05 {vdd * 1} 5.0001e-05 {vdd * 1} 5.0002e-05 {vdd * 0} 6e-05 {vdd * 0}
 + 6.0001e-05 {vdd * 1})
-Xdut vdd 0 ibx d db out vd vc ldx_dac
+Xdut 0 ibx d db out vd vc ldx_dac
 * full scale: a copy held at 1 with OUT at V_TH; compliance: a copy held at 1 with OUT swept
 Vib2 ib2 ibx2 0
-Xhold vdd 0 ibx2 dh dl outh vd vc ldx_dac
+Xhold 0 ibx2 dh dl outh vd vc ldx_dac
 Ehold outh 0 vth 0 1
 Vib3 ib3 ibx3 0
-Xsweep vdd 0 ibx3 dh dl outs vd vc ldx_dac
+Xsweep 0 ibx3 dh dl outs vd vc ldx_dac
 Vsw outs 0 dc 0.5
 
 * ldx_bias_copy: the nA reference, V_TH, V_R and the DAC's dump node and cascode rail, written by hand

@@ -1,5 +1,5 @@
 * ldx_dac: the one-bit current DAC, written by hand
-.subckt ldx_dac VDD VSS IB D DB OUT VD VC
+.subckt ldx_dac VSS IB D DB OUT VD VC
 
 * nMOS mirror 1:1 from the bias current IB, two units a side. XC1 copies the switches' drop into the
 * input side, so that both sides' drains sit at VC less a switch's Vgs, about 0.1 V

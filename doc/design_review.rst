@@ -162,10 +162,12 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - breaks a binding row
      - The DAC steers I_DAC between OUT and a node held at V_TH (270.0 and 270.4 fC). Its bench
        prints both charges with a row on their difference, and the loop uses both. ldx_dac does so,
-       with its switches as the sink's cascode: 284.58 and 285.67 fC at tt, and dac_memory at most
-       -0.59 count a conversion over the 9 points, on the schematic (doc/ldx_dac.md).
-     - The dac_memory, dac_one_after_one and dac_one_after_zero rows, pending until ldx_dac's layout
-       exists. model.py's loop taking both charges is open: step 6.
+       with its switches as the sink's cascode: 284.66 and 285.67 fC at tt, and dac_memory at most
+       -0.58 count a conversion over the 9 points, after extraction (doc/ldx_dac.md). model.py's loop
+       takes both charges and that of a 0 after a 1.
+     - The dac_memory, dac_one_after_one and dac_one_after_zero rows in ``signoff run
+       signoff/ldx_channel.toml``; tests/test_model.py for the loop. The predicted codes are open:
+       step 6.
    * - T3
      - Faults run after all other checks, each on max(1, cores / faults) cores, so on 2 cores the
        linearity fault's 81 conversions run on one core after the main rows. At 15 and 50 CPU-s,
@@ -402,9 +404,19 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
    * - L21
      - ldx_bias's current goes as 1 / R_ref and with temperature. At ss, -40 C and 1.1 V IB1 is
        18.0 nA, under the 22 nA that 20 nA in needs, and at ff, 85 C and 1.1 V it is 41.0 nA, over
-       bias_current's 40 nA. Both temperatures lie beyond the specification's 27 C.
+       bias_current's 40 nA. At -40 C the extracted DAC's memory row reads -1.09 count, past its -1,
+       because the same edge charge is a larger part of a smaller I_DAC x 10 us. Both temperatures
+       lie beyond the specification's 27 C.
      - misleads a user
      - None: at 27 C every row holds at the 9 points and at the crossings of res and cap. A current
        that held over temperature would need a reference with a temperature term of its own.
      - doc/ldx_bias.md and doc/ldx_dac.md, Crossings (run once outside CI).
+   * - L22
+     - The channel's cells add up to 9394 um2 before ldx_bias and ldx_core's wiring: ldx_integ 5912.1,
+       ldx_comp 1739, ldx_dac 1109.8 and ldx_count 632.96 um2, against the area row's 10,000 um2. Each
+       is a box around two rows with space left in it (the DAC's top row holds two small arrays).
+     - breaks a binding row
+     - None yet. ldx_core (step 7) must nest the small cells into the 2700 um2 left empty above the
+       integrator's mirror (L11), and the comparator's and DAC's rows can be packed tighter.
+     - Open: ``ldx_channel:spec:area`` (step 8).
 

@@ -20,7 +20,7 @@ Rib3 IB3 VSS 1Meg
 """
 
 # stand-in: I_DAC from OUT while D is high, from VD while DB is high; slope in 1/V about OUT at 0.5 V
-DAC = """.subckt ldx_dac VDD VSS IB D DB OUT VD VC
+DAC = """.subckt ldx_dac VSS IB D DB OUT VD VC
 Bout OUT VSS I = (v(D) > 0.6 ? {ib} * (1 + {slope} * (v(OUT) - 0.5)) : 0) + {leak}
 Bdump VD VSS I = v(DB) > 0.6 ? {ib} : 0
 Cinj D OUT {cinj}

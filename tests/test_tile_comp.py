@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 from conftest import gruel_process
 
-from gruel.blocks import ldx_comp
+from gruel.blocks import channel, ldx_comp
 from gruel.devices import Shapes
 from gruel.route import RouteError, Router
 
@@ -83,7 +83,7 @@ def test_same_bytes_twice(block, tmp_path):
 
 def test_nand_pin_drops_keep_their_spacing():
     # the nand2_1 pins' met2 drops at the recipe's places and width clear m2.2; 0.3 um drops would not
-    for width, ok in ((ldx_comp.PIN_DROP, True), (300, False)):
+    for width, ok in ((channel.PIN_DROP, True), (300, False)):
         router = Router(Shapes())
         pins = ldx_comp.PINS[ldx_comp.NAND]
         try:
@@ -115,9 +115,10 @@ def test_each_pair_lies_between_quiet_tracks():
 
 
 def test_a_net_with_no_track_is_refused():
-    with pytest.raises(ValueError, match="nets NEW have no track"):
-        ldx_comp._tracks({"X1": [0, 1000], "NEW": [0, 2000]})
-    assert ldx_comp._tracks({"VSS": [0, 1000], "X1": [0, 1000]}) == {"VSS": [2, 5, 8], "X1": [3]}
+    rows = channel.Rows("ldx_comp", "", [], {}, [], [], ldx_comp.TRACKS)
+    with pytest.raises(ValueError, match="nets NEW have no track in ldx_comp.TRACKS"):
+        channel._tracks(rows, {"X1": [0, 1000], "NEW": [0, 2000]})
+    assert channel._tracks(rows, {"VSS": [0, 1000], "X1": [0, 1000]}) == {"VSS": [2, 5, 8], "X1": [3]}
 
 
 def test_pair_tracks_span_alike():

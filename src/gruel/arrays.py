@@ -24,24 +24,30 @@ class Built:
     report: dict
 
 
-def mirror(model: Model, w: int, l: int, grid: Grid, ratio: str, guard: str, name: str, command: str) -> Built:
-    """A current mirror: the input (D inside a row) diode-connected, each output group on its own drain."""
+def mirror(model: Model, w: int, l: int, grid: Grid, ratio: str, guard: str, name: str, command: str,
+           input_drain: str | None = None) -> Built:
+    """A current mirror: the input (D inside a row) diode-connected, each output group on its own drain.
+
+    input_drain gives the input's drain a port of its own, for a mirror whose input is cascoded outside
+    the array (its gate stays on IN)."""
     rail = "VSS" if model.kind == "nmos" else "VDD"
     groups = grid.groups()
     outputs = [g for g in groups if g != INPUT]
     out_net = {g: ("OUT" if len(outputs) == 1 else f"OUT{g}") for g in outputs}
-    nets = {INPUT: GroupNets(gate="IN", drain="IN", source=rail)}
+    in_drain = input_drain or "IN"
+    nets = {INPUT: GroupNets(gate="IN", drain=in_drain, source=rail)}
     for g in outputs:
         nets[g] = GroupNets(gate="IN", drain=out_net[g], source=rail)
     # In a pMOS mirror (the integrator's) a rail trunk runs between IN and the outputs, because the
     # two trunks side by side coupled 13.8 fF from OUT into IIN and bent the integrator's ramp.
     shield = [rail] if model.kind == "pmos" else []
+    own = [input_drain] if input_drain else []
     spec = ArraySpec(model=model, w=w, l=l, grid=grid, nets=nets, rail=rail, bottom=[rail],
-                     top=["IN"] + shield + [out_net[g] for g in outputs], left=["IN"], right=[out_net[g] for g in outputs],
-                     guard=guard)
-    ports = ["IN"] + [out_net[g] for g in outputs] + [rail]
+                     top=["IN"] + own + shield + [out_net[g] for g in outputs], left=["IN"] + own,
+                     right=[out_net[g] for g in outputs], guard=guard)
+    ports = ["IN"] + own + [out_net[g] for g in outputs] + [rail]
     size = (("w", netlist.um(w)), ("l", netlist.um(l)))
-    devices = [netlist.Device("IN", ("IN", "IN", rail, rail), model.spice, size, m=grid.count(INPUT))]
+    devices = [netlist.Device("IN", (in_drain, "IN", rail, rail), model.spice, size, m=grid.count(INPUT))]
     for g in outputs:
         devices.append(netlist.Device(out_net[g], (out_net[g], "IN", rail, rail), model.spice, size, m=grid.count(g)))
     ndum = sum(row.count(DUMMY) for row in grid.rows)

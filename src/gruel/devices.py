@@ -109,6 +109,9 @@ def mos_unit(w: int, l: int, kind: str = "nmos") -> MosUnit:
     sd_li = (cont_y[0] - rule("li_enc_licon1"), cont_y[-1] + cut + rule("li_enc_licon1"))
     # poly contact over the source column, licon.14 above the diffusion
     pc0 = w + rule("pc_diff_space" if kind == "nmos" else "pc_pdiff_space")
+    # the pad's li sits over the source column, so it keeps li.3 from the top of the source strip
+    pc0 = max(pc0, sd_li[1] + rule("li_space"))
+    pc0 += (-pc0) % GRID
     pc = (pc0, pc0 + cut)
     pad_x = (s_col[0] - rule("li_enc_licon1"), s_col[1] + rule("li_enc_licon1"))
     head = (s_col[0] - rule("licon_poly_enc1"), pc0 - rule("licon_poly_enc"), sd + l, pc[1] + rule("licon_poly_enc"))

@@ -22,6 +22,7 @@ Two commands do everything on a fresh machine, from the project's root:
     gruel tile ldx_integ
     gruel tile ldx_count
     gruel tile ldx_comp
+    gruel tile ldx_dac
 
 Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
 NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
@@ -84,11 +85,11 @@ ends, for example
 | ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
 | ldx_comp | doc/ldx_comp.md | signoff/ldx_channel.toml |
 | ldx_bias (schematic only) | doc/ldx_bias.md | signoff/ldx_channel.toml |
-| ldx_dac (schematic only) | doc/ldx_dac.md | signoff/ldx_channel.toml |
+| ldx_dac | doc/ldx_dac.md | signoff/ldx_channel.toml |
 
 ## The channel
 
-The modulator's cells are written by hand in cells/ (ldx_integ, ldx_count and ldx_comp so far) and signed off in
+The modulator's cells are written by hand in cells/ (ldx_integ, ldx_count, ldx_comp, ldx_bias and ldx_dac so far) and signed off in
 signoff/ldx_channel.toml, which `make test` runs beside the arrays. Each cell's layout is built by
 `gruel tile CELL` from a recipe in src/gruel/blocks/, which places gruel's own arrays and joins their
 ports with src/gruel/route.py; the hand-written cell is the schematic that LVS compares it with, and

@@ -20,11 +20,31 @@ l=16 mirror alone lost 2.8 % from 0.5 to 0.2 V. With the cascode it changes 0.35
 | OUT | output | the integrator's node |
 | VD | input | the dump node, V_TH, from ldx_bias |
 | VC | input | the switches' gate rail, from ldx_bias |
-| VDD, VSS | supply | |
+| VSS | supply | the DAC draws nothing from VDD; its drivers run from VC |
 
-The schematic is cells/ldx_dac.spice, written by hand. Its layout (src/gruel/blocks/ldx_dac.py, with
-the mirror as a `gruel mirror` array in its ring) is not drawn yet. Every row below holds the schematic
-and stands in signoff/pending.
+The schematic is cells/ldx_dac.spice, written by hand. It draws nothing from VDD, so VDD is not a port.
+
+## Layout
+
+`gruel tile ldx_dac` runs src/gruel/blocks/ldx_dac.py. It places four arrays, each in its own ring, in
+two rows around a channel of met3 tracks. The row and channel builder, src/gruel/blocks/channel.py, is
+shared with ldx_comp.
+
+| array | devices | pattern | ring |
+|---|---|---|---|
+| mirror | XM1a, XM1b (input D), XM2a, XM2b (output A) | DADDAD, a `gruel mirror` array | ptap, VSS |
+| switches | XS1 (S), XC1 (C), XS2 (T), nfet_01v8 w=4 l=1 | DSCTD | ptap, VSS |
+| driver_n | XI1n (P), XI2n (Q) | PQ | ptap, VSS |
+| driver_p | XI1p (P), XI2p (Q) | PQ | n-well, VC |
+
+The mirror's input drain goes to a port of its own (N1), because XC1 cascodes it outside the array.
+`gruel mirror` gained that option for this cell. OUT keeps to the top trunk of the switches, beside VD
+and the ring. The tracks run, bottom first, IB, N1, S, VSS, VC, G1, G2, DB, D, so the drivers' swinging
+nets stay at the far side of the channel from the mirror.
+
+At w=4 um the tiler put the poly contact's li 0.155 um above the source strip, under li.3's 0.17 um.
+DRC found it on this cell's switches. The unit now raises the pad to keep li.3, which moves no earlier
+array (their GDS is unchanged), and tests/test_tile_dac.py checks the spacing at six widths.
 
 ## Rows
 
@@ -65,15 +85,48 @@ A 1 after a 0 gives about 1.1 fC less than a 1 after a 1, and the 0 after it abo
 is the turn-on and turn-off of the switches, whose sum over a run of ones is under 0.07 fC. The
 drain-switched mirror of T2 differed by 112 fC.
 
-## Crossings (schematic)
+## Figures after extraction
 
-`signoff sim signoff/crossings/ldx_dac.toml dac --schematic -j 7 --out /tmp/b13/xd`, once, outside CI:
-ss 1.3 V with res and cap low gives 33.60 nA and 0.32 %, ff 1.1 V with res and cap high gives 24.91 nA
-and 0.38 %, ss at -40 C gives 17.95 nA, under 22 nA, and 0.41 %, and ff at 85 C gives 41.21 nA. The
-memory row reads -0.36 to -0.80 count and the leak at most 0.009 count. The bias sets the full scale
-(doc/ldx_bias.md, L21).
+`signoff run signoff/ldx_channel.toml` (2026-12-23, nproc 8; "rc" extraction of ldx_dac, the bias a
+schematic copy; all seven rows met). The whole run took 355.1 s wall and 2457.9 s user CPU, and the dac
+bench alone, run as `signoff sim signoff/ldx_channel.toml dac -j 8 --out /tmp/b13/d4`, took 640.7 s
+user CPU.
+
+| corner | vdd | full scale | compliance | 1 after 1 | 1 after 0 | 0 after 1 | memory | event | leak |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.1 V | 28.01 nA | 0.35 % | 280.09 fC | 279.08 fC | 1.14 fC | -0.46 | 0.52 | 0.005 |
+| tt | 1.2 V | 28.57 nA | 0.35 % | 285.67 fC | 284.66 fC | 1.15 fC | -0.45 | 0.51 | 0.005 |
+| tt | 1.3 V | 29.11 nA | 0.35 % | 291.14 fC | 290.14 fC | 1.18 fC | -0.44 | 0.52 | 0.005 |
+| ss | 1.1 V | 23.81 nA | 0.32 % | 238.12 fC | 237.04 fC | 1.12 fC | -0.58 | 0.60 | 0.006 |
+| ss | 1.2 V | 24.32 nA | 0.32 % | 243.17 fC | 242.11 fC | 1.12 fC | -0.56 | 0.59 | 0.006 |
+| ss | 1.3 V | 24.81 nA | 0.32 % | 248.13 fC | 247.08 fC | 1.13 fC | -0.54 | 0.59 | 0.006 |
+| ff | 1.1 V | 33.71 nA | 0.38 % | 337.09 fC | 336.07 fC | 1.19 fC | -0.39 | 0.45 | 0.004 |
+| ff | 1.2 V | 34.34 nA | 0.38 % | 343.36 fC | 342.35 fC | 1.23 fC | -0.38 | 0.46 | 0.004 |
+| ff | 1.3 V | 34.95 nA | 0.38 % | 349.51 fC | 348.50 fC | 1.25 fC | -0.37 | 0.46 | 0.004 |
+
+The worst of each row: full scale 23.81 nA at ss 1.1 V (8 % over 22 nA), compliance 0.377 % at ff 1.1
+V, event 0.600 count at ss 1.1 V, memory -0.577 count at ss 1.1 V, leak 0.0062 count at ss 1.1 V. The
+memory and event rows each count one kind of edge alone. A run of ones has one of each, and the two
+charges cancel to within 0.25 fC (ff 1.3 V). The area is 1109.8 um2 (ldx_dac.area_um2).
+
+## Crossings
+
+`signoff sim signoff/crossings/ldx_dac.toml dac -j 7 --out /tmp/b13/xd2`, once, outside CI, on the
+extracted DAC with the bias's schematic copy:
+
+| point | full scale | compliance | memory | event | leak |
+|---|---|---|---|---|---|
+| ss 1.3 V, res and cap low | 33.60 nA | 0.32 % | -0.43 | 0.46 | 0.005 |
+| ff 1.1 V, res and cap high | 24.91 nA | 0.38 % | -0.49 | 0.57 | 0.006 |
+| ss -40 C 1.1 V | 17.95 nA | 0.41 % | -1.09 | 0.76 | 0.009 |
+| ff 85 C 1.1 V | 41.21 nA | 0.34 % | -0.32 | 0.39 | 0.016 |
+
+At -40 C the full scale is under 22 nA, because the bias gives less (doc/ldx_bias.md), and dac_memory
+reads -1.09 count, past its -1. The charge of a turn-on edge is nearly the same as elsewhere, but
+I_DAC x 10 us is smaller. The temperature lies beyond the specification's 27 C (design review, L21).
 
 ## Not done yet
 
-- The layout, drc, lvs and pex, gruel check, the area and the extracted rows.
-- model.py's loop taking both charges, and the predicted codes (step 6 item 4).
+- The predicted codes of the loop with these charges (step 6 item 4). model.py's loop takes the three
+  charges.
+- The rows' bias is a schematic copy until a bench can hold two cells' netlists.
