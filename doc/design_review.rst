@@ -412,11 +412,13 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        that held over temperature would need a reference with a temperature term of its own.
      - doc/ldx_bias.md and doc/ldx_dac.md, Crossings (run once outside CI).
    * - L22
-     - The channel's cells add up to 9394 um2 before ldx_bias and ldx_core's wiring: ldx_integ 5912.1,
-       ldx_comp 1739, ldx_dac 1109.8 and ldx_count 632.96 um2, against the area row's 10,000 um2. Each
-       is a box around two rows with space left in it (the DAC's top row holds two small arrays).
+     - The channel's cells add up to 15,025 um2 before ldx_core's wiring: ldx_integ 5912.1, ldx_bias
+       5630.9, ldx_comp 1739, ldx_dac 1109.8 and ldx_count 632.96 um2, against the area row's 10,000
+       um2. Each is a box around two rows with space left in it. ldx_bias's pMOS array carries nine
+       trunks a row for six units.
      - breaks a binding row
-     - None yet. ldx_core (step 7) must nest the small cells into the 2700 um2 left empty above the
+     - None yet. The bias needs a tighter pMOS array (fewer trunks a row, or its outputs in arrays of
+       their own). ldx_core (step 7) must nest the small cells into the 2700 um2 left empty above the
        integrator's mirror (L11), and the comparator's and DAC's rows can be packed tighter.
      - Open: ``ldx_channel:spec:area`` (step 8).
 

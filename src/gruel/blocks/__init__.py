@@ -9,7 +9,7 @@ from ..devices import Shapes, _ring_boxes
 from ..tiler import Placement
 
 BLOCK_FORMAT = "gruel-block-1"
-RECIPES = ("ldx_integ", "ldx_count", "ldx_comp", "ldx_dac")
+RECIPES = ("ldx_integ", "ldx_count", "ldx_comp", "ldx_dac", "ldx_bias")
 
 
 @dataclass

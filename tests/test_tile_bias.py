@@ -1,0 +1,53 @@
+"""gruel tile ldx_bias: MOS arrays and two xhigh_po strings around a channel, against the hand-written cell."""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+from conftest import gruel_process
+
+ROOT = Path(__file__).resolve().parents[1]
+FILES = ["ldx_bias.gds", "ldx_bias.placement.json", "ldx_bias.placement.txt", "ldx_bias.spice"]
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    base = tmp_path_factory.mktemp("tile_bias")
+    result = gruel_process(["tile", "ldx_bias"], base)
+    assert result.returncode == 0, result.stderr
+    return base / "build" / "ldx_bias"
+
+
+def instances(text: str) -> list[tuple[str, ...]]:
+    return sorted(tuple(line.split()[1:]) for line in text.splitlines() if line[:1].upper() == "X")
+
+
+def test_netlist_matches_the_cell(block):
+    drawn = (block / "ldx_bias.spice").read_text()
+    hand = (ROOT / "cells" / "ldx_bias.spice").read_text()
+    assert ".subckt ldx_bias VDD VSS VTH VR VD VC IB1 IB2 IB3" in drawn
+    assert instances(drawn) == instances(hand)
+
+
+def test_both_resistor_strings_are_gruel_resbanks(block):
+    rep = json.loads((block / "ldx_bias.placement.json").read_text())
+    banks = {a["name"]: a for a in rep["arrays"] if a["report"]["unit"]["device"] == "res_xhigh_po"}
+    assert sorted(banks) == ["rref", "rv"]
+    assert banks["rref"]["nets"]["A0"] == "RS" and banks["rref"]["nets"]["A1"] == "VSS"
+    assert banks["rv"]["nets"]["A0"] == "VR" and banks["rv"]["nets"]["A1"] == "VRD"
+    assert [u["group"] for u in banks["rref"]["report"]["units"]].count("A") == 12
+
+
+def test_gruel_check_passes(block):
+    result = gruel_process(["check", str(block)], ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1].startswith("PASS ports: 9 ports of .subckt ldx_bias")
+
+
+def test_same_bytes_twice(block, tmp_path):
+    result = gruel_process(["tile", "ldx_bias"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    for name in FILES:
+        assert (tmp_path / "build" / "ldx_bias" / name).read_bytes() == (block / name).read_bytes(), name

@@ -23,6 +23,7 @@ Two commands do everything on a fresh machine, from the project's root:
     gruel tile ldx_count
     gruel tile ldx_comp
     gruel tile ldx_dac
+    gruel tile ldx_bias
 
 Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
 NAME.placement.json / NAME.placement.txt (every unit's centre, each group's centroid, each guard ring
@@ -84,7 +85,7 @@ ends, for example
 | ldx_integ | doc/ldx_integ.md | signoff/ldx_channel.toml |
 | ldx_count | doc/ldx_count.md | signoff/ldx_channel.toml |
 | ldx_comp | doc/ldx_comp.md | signoff/ldx_channel.toml |
-| ldx_bias (schematic only) | doc/ldx_bias.md | signoff/ldx_channel.toml |
+| ldx_bias | doc/ldx_bias.md | signoff/ldx_channel.toml |
 | ldx_dac | doc/ldx_dac.md | signoff/ldx_channel.toml |
 
 ## The channel

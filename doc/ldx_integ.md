@@ -133,6 +133,58 @@ after dividing by N. Over a conversion this
 raises the node by 18.1 pA x 2.56 ms / 0.875 pF = 53 mV. After the first decision the node sits
 0.165 V below V_TH, so the code stays at 1. As an input current it is 0.18 count.
 
+## Predicted codes with the measured parts
+
+Step 6 put the measured parts into the same loop, point by point at the 9 points:
+- r_o, I(OUT) and C at each of the 9 inputs;
+- I_DAC and the DAC's three charges: a 1 after a 1, a 1 after a 0 and a 0 after a 1;
+- V_TH and V_R from ldx_bias;
+- the comparator's offset with no mismatch, as its threshold;
+- its net kick a cycle, as a current into the node.
+
+The command was
+
+    PYTHONPATH=src python3 benches/study/predicted_codes.py RUN STUDY OFFSET
+
+where RUN is `signoff run signoff/ldx_channel.toml` (2026-12-23, kept as /tmp/b13/full3run), STUDY is
+`signoff sim signoff/study/ldx_integ.toml study --schematic --at vdd=1.1,1.2,1.3 -j 4 --out
+/tmp/b13/study9`, and OFFSET is `signoff sim signoff/ldx_channel.toml offset --samples 0 --at
+vdd=1.1,1.2,1.3 -j 4 --out /tmp/b13/off9`.
+
+The sources differ:
+- The comparator, the DAC and the bias are extracted.
+- The integrator's figures are from its schematic, with OUT held at the study bench's 0.5 V. ldx_bias
+  puts V_TH at 0.546 to 0.574 V.
+- The DAC's figures come with its bench's schematic copy of the bias.
+
+| input | tt 1.1 V | tt 1.2 V | tt 1.3 V | ss 1.1 V | ss 1.2 V | ss 1.3 V | ff 1.1 V | ff 1.2 V | ff 1.3 V |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 nA | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| 2.5 nA | 24 | 24 | 24 | 29 | 28 | 28 | 21 | 20 | 20 |
+| 5 nA | 48 | 47 | 46 | 56 | 55 | 54 | 40 | 39 | 39 |
+| 7.5 nA | 71 | 70 | 69 | 83 | 81 | 80 | 59 | 58 | 58 |
+| 10 nA | 94 | 92 | 91 | 109 | 108 | 106 | 78 | 77 | 76 |
+| 12.5 nA | 116 | 115 | 113 | 136 | 134 | 132 | 97 | 96 | 95 |
+| 15 nA | 139 | 137 | 135 | 163 | 160 | 158 | 116 | 115 | 113 |
+| 17.5 nA | 162 | 160 | 157 | 189 | 187 | 184 | 135 | 134 | 132 |
+| 20 nA | 184 | 182 | 179 | 216 | 213 | 210 | 154 | 152 | 150 |
+| linearity | 0.304 % | 0.241 % | 0.269 % | 0.382 % | 0.226 % | 0.243 % | 0.243 % | 0.243 % | 0.241 % |
+| gain error | -8.5 % | -9.5 % | -11.1 % | +7.1 % | +5.9 % | +4.3 % | -23.7 % | -24.3 % | -25.5 % |
+
+How the predicted figures stand against their rows:
+- Linearity is at most 0.382 % (ss 1.1 V) against the row's 1 %, so it keeps more than half its limit.
+- The code at 0 nA is 1 everywhere, against zero_code's 2. That margin of one count is exactly half the
+  limit.
+- The gain error is a stretch row of 5 %, and it misses at 8 of the 9 points. I_DAC follows 1 / R_ref:
+  it is 28.5 nA at tt so that ss keeps 22 nA, and it is 34.95 nA at ff. The part to change is the bias,
+  with a trimmed or process-tracking R_ref, because the DAC only mirrors it.
+- With the comparator's offset and kick set to zero, the codes moved by at most one count, at 3 of the 9
+  points. This was checked by running the script's predict() once more with those two figures replaced
+  (inline, not kept). So the parts that set the codes are the DAC current and the integrator.
+
+As a hand check at tt 1.2 V and 10 nA, 256 x I(OUT) / I_DAC is 256 x 10.21 / 28.57 = 91.5 counts, and
+the loop gives 92.
+
 ## The photodiode and IIN
 
 Every bench puts the kit's sky130_fd_pr__photodiode of 200 x 200 um (area = 40000, perim = 800) at IIN,
