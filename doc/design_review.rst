@@ -56,8 +56,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - For ldx_integ: benches/integ.sp measures r_o, N and C at ports with OUT held at V_TH and START
        low, and its rows hold after extraction at all 9 points (``signoff run
        signoff/ldx_channel.toml``). benches/dac.sp measures I_DAC at ldx_dac's port with OUT held at
-       V_TH, and benches/bias.sp reads V_TH and V_R at ldx_bias's ports, on the schematic so far.
-       Their layouts, with V_TH and V_R labelled in the top cells, are open: step 6.
+       V_TH, and benches/bias.sp reads V_TH and V_R at ldx_bias's ports, labelled in its top cell.
+       Both hold after extraction at all 9 points (doc/ldx_dac.md, doc/ldx_bias.md).
    * - R5
      - The placement report held no guard or shield and LVS sees a tap ring as a wire, so gruel
        check could not tell a removed ring or shield from one never asked for. On the tile the
@@ -166,8 +166,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        -0.58 count a conversion over the 9 points, after extraction (doc/ldx_dac.md). model.py's loop
        takes both charges and that of a 0 after a 1.
      - The dac_memory, dac_one_after_one and dac_one_after_zero rows in ``signoff run
-       signoff/ldx_channel.toml``; tests/test_model.py for the loop. The predicted codes are open:
-       step 6.
+       signoff/ldx_channel.toml``; tests/test_model.py for the loop; the predicted codes in
+       doc/ldx_integ.md (linearity at most 0.382 %).
    * - T3
      - Faults run after all other checks, each on max(1, cores / faults) cores, so on 2 cores the
        linearity fault's 81 conversions run on one core after the main rows. At 15 and 50 CPU-s,

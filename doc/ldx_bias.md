@@ -122,5 +122,6 @@ temperatures lie beyond the specification's 27 C (design review, L21).
 
 ## Not done yet
 
-- The bias's part of the loop on paper (doc/ldx_integ.md, step 6 item 4).
 - A tighter layout (design review, L22).
+- A current that holds I_DAC nearer 25.6 nA across process. The loop's predicted gain error is -25.5
+  to +7.1 % (doc/ldx_integ.md, Predicted codes with the measured parts).

@@ -127,6 +127,7 @@ I_DAC x 10 us is smaller. The temperature lies beyond the specification's 27 C (
 
 ## Not done yet
 
-- The predicted codes of the loop with these charges (step 6 item 4). model.py's loop takes the three
-  charges.
 - The rows' bias is a schematic copy until a bench can hold two cells' netlists.
+
+The loop's predicted codes with these charges are in doc/ldx_integ.md (Predicted codes with the
+measured parts).
