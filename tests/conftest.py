@@ -183,3 +183,23 @@ def gruel_process(argv: list[str], cwd: Path, **env: str):
     env = {"PYTHONPATH": str(root / "src"), "PATH": "/usr/bin:/bin", "PDK_ROOT": "/opt/pdk", **env}
     return subprocess.run([sys.executable, "-m", "gruel", *argv], cwd=cwd, capture_output=True, text=True,
                           timeout=120, env=env)
+
+
+def tile_folder(base: Path, cell: str) -> Path:
+    """gruel tile CELL in base, in its own process; the built folder."""
+    result = gruel_process(["tile", cell], base)
+    assert result.returncode == 0, result.stderr
+    return base / "build" / cell
+
+
+def instance_lines(text: str) -> list[tuple[str, ...]]:
+    """A netlist's instance lines without their names, sorted."""
+    return sorted(tuple(line.split()[1:]) for line in text.splitlines() if line[:1].upper() == "X")
+
+
+def same_tile_twice(block: Path, tmp_path: Path) -> None:
+    """A second gruel tile of the block's cell writes the same bytes into every file."""
+    cell = block.name
+    again = tile_folder(tmp_path, cell)
+    for path in sorted(block.iterdir()):
+        assert (again / path.name).read_bytes() == path.read_bytes(), path.name

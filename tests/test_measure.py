@@ -166,3 +166,14 @@ def test_edge_refuses_bad_input():
         compliance_edge(sweep(0.8, "above"), 0.5, 0.0, "sideways")
     with pytest.raises(MeasureError):
         compliance_edge([(0.0, 1.0), (0.0, 1.0), (0.1, 1.0)], 0.05, 0.0, "above")
+
+
+def test_fit_slope_in_either_order_and_refused_when_flat():
+    from gruel.measure import fit_slope
+
+    assert fit_slope([0, 1, 2, 3], [1, 3, 5, 7]) == 2
+    assert fit_slope([3, 2, 1, 0], [7, 5, 3, 1]) == 2
+    with pytest.raises(MeasureError, match="inputs are all equal"):
+        fit_slope([1, 1, 1], [1, 2, 3])
+    with pytest.raises(MeasureError, match="3 inputs but 4 codes"):
+        fit_slope([0, 1, 2], [0, 1, 2, 3])

@@ -16,13 +16,13 @@ def write(folder: Path, bench: str, values: dict[str, float]) -> None:
         (run / "run.log").write_text("".join(f"{k} = {v!r}\n" for k, v in values.items()))
 
 
-def folders(tmp_path: Path, i_dac_na: float = 25.6, offset_mv: float = 0.0, q10_ratio: float = 1.0):
+def folders(tmp_path: Path, i_dac_na: float = 25.6, offset_mv: float = 0.0, q10_ratio: float = 1.0, kick_fc: float = 0.0):
     channel, study, offset = tmp_path / "channel", tmp_path / "study", tmp_path / "offset"
     q = i_dac_na * 10.0  # fC: I_DAC x 10 us
     write(channel, "bias", {"vth": 0.55, "vr": 0.55 + q / 1000 / 2})
     write(channel, "dac", {"full_scale_na": i_dac_na, "q_one_after_one_fc": q, "q_one_after_zero_fc": q10_ratio * q,
                            "q_zero_after_one_fc": 0.0})
-    write(channel, "kick", {"kick_above_fc": 0.0})
+    write(channel, "kick", {"kick_above_fc": kick_fc})
     write(offset, "offset", {"offset_mv": offset_mv})
     study_values = {"c_out": 1e-12}
     for k in range(9):
@@ -69,3 +69,10 @@ def test_a_missing_run_fails_with_one_line(tmp_path):
 def test_wrong_arguments_fail(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 2 and "expected CHANNEL_RUN STUDY_RUN OFFSET_RUN" in result.stderr
+
+
+def test_a_kick_that_outweighs_the_input_fails(tmp_path):
+    # -0.1 fC a cycle is -10 pA, more than I(OUT) at 0 nA (0 here): no code is made up for it
+    result = run(*folders(tmp_path, kick_fc=-0.1))
+    assert result.returncode == 2 and result.stdout == ""
+    assert "outweighs I(OUT)" in result.stderr and len(result.stderr.strip().splitlines()) == 1

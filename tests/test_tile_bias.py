@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 import pytest
-from conftest import gruel_process
+from conftest import gruel_process, instance_lines, same_tile_twice, tile_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 FILES = ["ldx_bias.gds", "ldx_bias.placement.json", "ldx_bias.placement.txt", "ldx_bias.spice"]
@@ -14,21 +14,18 @@ FILES = ["ldx_bias.gds", "ldx_bias.placement.json", "ldx_bias.placement.txt", "l
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    base = tmp_path_factory.mktemp("tile_bias")
-    result = gruel_process(["tile", "ldx_bias"], base)
-    assert result.returncode == 0, result.stderr
-    return base / "build" / "ldx_bias"
+    return tile_folder(tmp_path_factory.mktemp("tile_bias"), "ldx_bias")
 
 
-def instances(text: str) -> list[tuple[str, ...]]:
-    return sorted(tuple(line.split()[1:]) for line in text.splitlines() if line[:1].upper() == "X")
+def test_four_files(block):
+    assert sorted(p.name for p in block.iterdir()) == FILES
 
 
 def test_netlist_matches_the_cell(block):
     drawn = (block / "ldx_bias.spice").read_text()
     hand = (ROOT / "cells" / "ldx_bias.spice").read_text()
     assert ".subckt ldx_bias VDD VSS VTH VR VD VC IB1 IB2 IB3" in drawn
-    assert instances(drawn) == instances(hand)
+    assert instance_lines(drawn) == instance_lines(hand)
 
 
 def test_both_resistor_strings_are_gruel_resbanks(block):
@@ -47,7 +44,4 @@ def test_gruel_check_passes(block):
 
 
 def test_same_bytes_twice(block, tmp_path):
-    result = gruel_process(["tile", "ldx_bias"], tmp_path)
-    assert result.returncode == 0, result.stderr
-    for name in FILES:
-        assert (tmp_path / "build" / "ldx_bias" / name).read_bytes() == (block / name).read_bytes(), name
+    same_tile_twice(block, tmp_path)

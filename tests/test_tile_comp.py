@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import gruel_process
+from conftest import gruel_process, instance_lines, same_tile_twice, tile_folder
 
 from gruel.blocks import channel, ldx_comp
 from gruel.devices import Shapes
@@ -19,14 +19,7 @@ FILES = ["ldx_comp.gds", "ldx_comp.placement.json", "ldx_comp.placement.txt", "l
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    base = tmp_path_factory.mktemp("tile_comp")
-    result = gruel_process(["tile", "ldx_comp"], base)
-    assert result.returncode == 0, result.stderr
-    return base / "build" / "ldx_comp"
-
-
-def instances(text: str) -> list[tuple[str, ...]]:
-    return sorted(tuple(line.split()[1:]) for line in text.splitlines() if line[:1].upper() == "X")
+    return tile_folder(tmp_path_factory.mktemp("tile_comp"), "ldx_comp")
 
 
 def test_four_files(block):
@@ -37,7 +30,7 @@ def test_netlist_matches_the_cell(block):
     drawn = (block / "ldx_comp.spice").read_text()
     hand = (ROOT / "cells" / "ldx_comp.spice").read_text()
     assert ".subckt ldx_comp VDD VSS CLK INP INN OUTP OUTN" in drawn
-    assert instances(drawn) == instances(hand)
+    assert instance_lines(drawn) == instance_lines(hand)
 
 
 def test_report_records_each_array_and_cell(block):
@@ -75,10 +68,7 @@ def test_gruel_check_passes(block):
 
 
 def test_same_bytes_twice(block, tmp_path):
-    result = gruel_process(["tile", "ldx_comp"], tmp_path)
-    assert result.returncode == 0, result.stderr
-    for name in FILES:
-        assert (tmp_path / "build" / "ldx_comp" / name).read_bytes() == (block / name).read_bytes(), name
+    same_tile_twice(block, tmp_path)
 
 
 def test_nand_pin_drops_keep_their_spacing():

@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 import pytest
-from conftest import gruel_process
+from conftest import gruel_process, instance_lines, same_tile_twice, tile_folder
 
 from gruel.devices import mos_unit
 from gruel.sky130 import rule
@@ -17,21 +17,18 @@ FILES = ["ldx_dac.gds", "ldx_dac.placement.json", "ldx_dac.placement.txt", "ldx_
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    base = tmp_path_factory.mktemp("tile_dac")
-    result = gruel_process(["tile", "ldx_dac"], base)
-    assert result.returncode == 0, result.stderr
-    return base / "build" / "ldx_dac"
+    return tile_folder(tmp_path_factory.mktemp("tile_dac"), "ldx_dac")
 
 
-def instances(text: str) -> list[tuple[str, ...]]:
-    return sorted(tuple(line.split()[1:]) for line in text.splitlines() if line[:1].upper() == "X")
+def test_four_files(block):
+    assert sorted(p.name for p in block.iterdir()) == FILES
 
 
 def test_netlist_matches_the_cell(block):
     drawn = (block / "ldx_dac.spice").read_text()
     hand = (ROOT / "cells" / "ldx_dac.spice").read_text()
     assert ".subckt ldx_dac VSS IB D DB OUT VD VC" in drawn
-    assert instances(drawn) == instances(hand)
+    assert instance_lines(drawn) == instance_lines(hand)
 
 
 def test_the_mirror_is_a_gruel_mirror_with_its_input_drain_apart(block):
@@ -49,10 +46,7 @@ def test_gruel_check_passes(block):
 
 
 def test_same_bytes_twice(block, tmp_path):
-    result = gruel_process(["tile", "ldx_dac"], tmp_path)
-    assert result.returncode == 0, result.stderr
-    for name in FILES:
-        assert (tmp_path / "build" / "ldx_dac" / name).read_bytes() == (block / name).read_bytes(), name
+    same_tile_twice(block, tmp_path)
 
 
 @pytest.mark.parametrize("w", [420, 1000, 2000, 4000, 8000, 10000])

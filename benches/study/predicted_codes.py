@@ -13,7 +13,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from gruel.measure import MeasureError, inl_pct_fs, read_figures
+from gruel.measure import MeasureError, fit_slope, inl_pct_fs, read_figures
 from gruel.model import Integrator, ModelError, loop
 
 H = 10e-6
@@ -43,19 +43,16 @@ def predict(channel: Path, study: Path, offset: Path, corner: str, vdd: str) -> 
     codes = []
     for k in range(9):
         model = Integrator(r_o=integ[f"r_o_{k}"], c=integ["c_out"])
-        i_in = max(integ[f"i_out_{k}"] + i_kick, 0.0)
+        i_in = integ[f"i_out_{k}"] + i_kick
+        if i_in < 0:
+            raise ModelError(f"{corner} {vdd} V, input {k}: the kick ({i_kick:g} A) outweighs I(OUT); "
+                             f"the loop takes no net current out of the node")
         codes.append(loop(model, 1, i_in, i_dac, bias["vr"] - bias["vth"], threshold=threshold, charges=charges)[0])
-    slope = _slope(INPUTS, codes)
+    slope = fit_slope(INPUTS, codes)
     out = {f"code_{k}": float(c) for k, c in enumerate(codes)}
     out["inl_pct_fs"] = inl_pct_fs(INPUTS, codes)
     out["gain_err_pct"] = (slope / (256 / FULL_SCALE) - 1) * 100
     return out
-
-
-def _slope(xs: list[float], ys: list[int]) -> float:
-    n = len(xs)
-    mx, my = sum(xs) / n, sum(ys) / n
-    return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
 
 
 def main(argv: list[str]) -> int:

@@ -136,17 +136,24 @@ def integ_figures(log_path, samples_path, i_dac: float, h: float = 10e-6) -> dic
     }
 
 
-def inl_pct_fs(inputs: Sequence[float], codes: Sequence[float], full_scale: float = 256) -> float:
-    """Largest distance of the codes from their least-squares line, in % of full scale."""
+def fit_slope(inputs: Sequence[float], codes: Sequence[float], what: str = "fit_slope") -> float:
+    """The slope of the codes' least-squares line against the inputs."""
     xs = _trace("inputs", inputs, 3)
     ys = _trace("codes", codes, 3)
     if len(xs) != len(ys):
-        raise MeasureError(f"inl_pct_fs: {len(xs)} inputs but {len(ys)} codes")
+        raise MeasureError(f"{what}: {len(xs)} inputs but {len(ys)} codes")
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     spread = sum((x - mean_x) ** 2 for x in xs)
     if spread == 0:
-        raise MeasureError("inl_pct_fs: the inputs are all equal")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+        raise MeasureError(f"{what}: the inputs are all equal")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def inl_pct_fs(inputs: Sequence[float], codes: Sequence[float], full_scale: float = 256) -> float:
+    """Largest distance of the codes from their least-squares line, in % of full scale."""
+    slope = fit_slope(inputs, codes, "inl_pct_fs")
+    xs, ys = list(inputs), list(codes)
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     return 100.0 * max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(xs, ys)) / full_scale
 
 

@@ -4,8 +4,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .. import kit
+from .. import kit, netlist, report
+from ..arrays import _ring_record
+from ..pattern import parse
 from ..route import VIA, RouteError, Router
+from ..sky130 import MODELS
+from ..tiler import ArraySpec, GroupNets, tile
 from . import Block, Part
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -38,6 +42,26 @@ class Rows:
     pins: dict[str, dict[str, tuple[int, int]]] = field(default_factory=dict)  # kit cell -> pin -> (x, y) nm
     labelled: set[str] = field(default_factory=set)  # arrays whose rings carry their own label
     spice: str = ""
+
+
+def array_spec(model: str, unit: tuple[int, int], pattern: str, nets: dict[str, GroupNets], rail: str,
+               bottom: list[str], top: list[str], left: list[str], right: list[str]) -> ArraySpec:
+    """A recipe's array of one unit size, in a p-tap ring if nMOS and an n-well ring if pMOS."""
+    m = MODELS[model]
+    return ArraySpec(model=m, w=unit[0], l=unit[1], grid=parse(pattern, inner_d=False), nets=nets, rail=rail,
+                     bottom=bottom, top=top, left=left, right=right, guard="ptap" if m.kind == "nmos" else "nwell")
+
+
+def tile_arrays(specs: dict[str, ArraySpec], roles: dict[str, dict[str, str]], command: str) -> dict[str, tuple]:
+    """Each spec tiled, with its report (no common centroid asked for), as Rows.built takes it."""
+    built = {}
+    for name, spec in specs.items():
+        sh, pl = tile(spec)
+        unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
+        guards = [_ring_record(r, spec.grid.groups()) for r in pl.rings]
+        rep = report.build(name, command, unit, pl, roles[name], guards, [], [], common_centroid=False)
+        built[name] = (sh, pl, rep, {})
+    return built
 
 
 def build(rows: Rows) -> Block:

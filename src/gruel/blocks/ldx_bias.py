@@ -2,10 +2,10 @@
 
 from __future__ import annotations
 
-from .. import arrays, netlist, report
+from .. import arrays, netlist
 from ..pattern import parse
 from ..sky130 import MODELS
-from ..tiler import ArraySpec, GroupNets, tile
+from ..tiler import ArraySpec, GroupNets
 from . import Block, channel
 
 NAME = "ldx_bias"
@@ -30,39 +30,32 @@ TOP = ["rref", "rv", "nref", "pullup1", "pullup2", "pullup3"]
 TRACKS = ["VDD", "VP", "VN", "RS", "VSS", "VTH", "VD", "VC", "VR", "VRD", "SU", "U1", "U2"]
 
 
-def _spec(model: str, unit: tuple[int, int], pattern: str, nets: dict[str, GroupNets], rail: str, bottom, top, left,
-          right) -> ArraySpec:
-    m = MODELS[model]
-    return ArraySpec(model=m, w=unit[0], l=unit[1], grid=parse(pattern, inner_d=False), nets=nets, rail=rail,
-                     bottom=bottom, top=top, left=left, right=right, guard="ptap" if m.kind == "nmos" else "nwell")
-
-
 def _specs() -> dict[str, ArraySpec]:
     drains = [PMOS_GROUPS[g] for g in "ATRHCEFG"]
     pull = {"pullup1": ("VDD", "U1"), "pullup2": ("U1", "U2"), "pullup3": ("U2", "SU")}
     specs = {
-        "pmos": _spec("pfet_01v8_lvt", PMOS_UNIT, PMOS_PATTERN,
+        "pmos": channel.array_spec("pfet_01v8_lvt", PMOS_UNIT, PMOS_PATTERN,
                       {g: GroupNets(gate="VP", drain=net, source="VDD") for g, net in PMOS_GROUPS.items()},
                       "VDD", ["VDD"], ["VP"] + drains, ["VP", "VN", "VTH", "VR", "VC"], ["IB1", "IB2", "IB3", "VD"]),
         # XN1 (A) in the middle of XN2a to XN2h (B), the start-up's sink XS1 and XS2 (C) at the ends
-        "nref": _spec("nfet_01v8", NREF_UNIT, "DCBBBBABBBBCD",
+        "nref": channel.array_spec("nfet_01v8", NREF_UNIT, "DCBBBBABBBBCD",
                       {"A": GroupNets(gate="VN", drain="VN", source="VSS"), "B": GroupNets(gate="VN", drain="VP", source="RS"),
                        "C": GroupNets(gate="VN", drain="SU", source="VSS")},
                       "VSS", ["RS", "VSS"], ["VN", "VP", "SU"], ["RS", "VN"], ["VP", "SU"]),
         # XT (T), XD (U) and XC (V)
-        "diodes": _spec("nfet_01v8", DIODE_UNIT, "DTUVD",
+        "diodes": channel.array_spec("nfet_01v8", DIODE_UNIT, "DTUVD",
                         {"T": GroupNets(gate="VTH", drain="VTH", source="VSS"), "U": GroupNets(gate="VD", drain="VD", source="VSS"),
                          "V": GroupNets(gate="VC", drain="VC", source="VSS")},
                         "VSS", ["VSS"], ["VTH", "VD", "VC"], ["VTH"], ["VD", "VC"]),
-        "vr_diode": _spec("nfet_01v8", VR_DIODE, "R", {"R": GroupNets(gate="VRD", drain="VRD", source="VSS")},
+        "vr_diode": channel.array_spec("nfet_01v8", VR_DIODE, "R", {"R": GroupNets(gate="VRD", drain="VRD", source="VSS")},
                           "VSS", ["VSS"], ["VRD"], [], ["VRD"]),
-        "start": _spec("nfet_01v8", START_UNIT, "S", {"S": GroupNets(gate="SU", drain="VP", source="VSS")},
+        "start": channel.array_spec("nfet_01v8", START_UNIT, "S", {"S": GroupNets(gate="SU", drain="VP", source="VSS")},
                        "VSS", ["VSS"], ["SU", "VP"], ["SU"], ["VP"]),
     }
     for name, (source, drain) in pull.items():
         bottom = [source, "VDD"] if source != "VDD" else ["VDD"]
         left = [source] if source != "VDD" else []
-        specs[name] = _spec("pfet_01v8", PULLUP_UNIT, "U", {"U": GroupNets(gate="VSS", drain=drain, source=source)},
+        specs[name] = channel.array_spec("pfet_01v8", PULLUP_UNIT, "U", {"U": GroupNets(gate="VSS", drain=drain, source=source)},
                             "VDD", bottom, ["VSS", drain], left + ["VSS"], [drain])
     return specs
 
@@ -73,19 +66,8 @@ ROLES = {"pmos": {g: ("input" if g == "P" else "output") for g in PMOS_GROUPS},
          "pullup1": {"U": "pull-up"}, "pullup2": {"U": "pull-up"}, "pullup3": {"U": "pull-up"}}
 
 
-def _part_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
-    unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
-    ring = pl.rings[0]
-    guard = {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": list(spec.grid.groups()) + ["dummy"],
-             "inner_um": [round(v / 1000, 4) for v in ring.inner], "width_um": round(ring.width / 1000, 4)}
-    return report.build(name, command, unit, pl, ROLES[name], [guard], [], [], common_centroid=False)
-
-
 def build(command: str) -> Block:
-    built = {}
-    for name, spec in _specs().items():
-        sh, pl = tile(spec)
-        built[name] = (sh, pl, _part_report(name, command, spec, pl), {})
+    built = channel.tile_arrays(_specs(), ROLES, command)
     res = MODELS["res_xhigh_po"]
     for name, (w, l, n), ends in (("rref", RREF, ("RS", "VSS")), ("rv", RV, ("VR", "VRD"))):
         bank = arrays.resbank(res, w, l, parse("D" + "A" * n + "D", inner_d=False), "ptap", name, command)

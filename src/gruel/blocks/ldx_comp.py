@@ -2,10 +2,10 @@
 
 from __future__ import annotations
 
-from .. import arrays, netlist, report
+from .. import arrays, netlist
 from ..pattern import parse
 from ..sky130 import MODELS
-from ..tiler import ArraySpec, GroupNets, tile
+from ..tiler import ArraySpec, GroupNets
 from . import Block, channel
 
 NAME = "ldx_comp"
@@ -41,52 +41,37 @@ CELLS = [
 ]
 
 
-def _spec(model: str, unit: tuple[int, int], pattern: str, nets: dict[str, GroupNets], rail: str, bottom, top, left,
-          right) -> ArraySpec:
-    m = MODELS[model]
-    return ArraySpec(model=m, w=unit[0], l=unit[1], grid=parse(pattern, inner_d=False), nets=nets, rail=rail,
-                     bottom=bottom, top=top, left=left, right=right, guard="ptap" if m.kind == "nmos" else "nwell")
-
-
 def _specs() -> dict[str, ArraySpec]:
     """Every array but the input pair; group names follow the hand-written cell's devices."""
     return {
         # XM3 (A) and XM4 (B): the latch's pMOS, sources on X1 and X2
-        "latch_p": _spec("pfet_01v8_lvt", LATCH_UNIT, "DABD",
+        "latch_p": channel.array_spec("pfet_01v8_lvt", LATCH_UNIT, "DABD",
                          {"A": GroupNets(gate="LP", drain="LN", source="X1"), "B": GroupNets(gate="LN", drain="LP", source="X2")},
                          "VDD", ["X1", "X2", "VDD"], ["LP", "LN"], ["X1", "LN"], ["X2", "LP"]),
         # XM5 (A) and XM6 (B): the latch's nMOS
-        "latch_n": _spec("nfet_01v8", LATCH_UNIT, "DABD",
+        "latch_n": channel.array_spec("nfet_01v8", LATCH_UNIT, "DABD",
                          {"A": GroupNets(gate="LP", drain="LN", source="VSS"), "B": GroupNets(gate="LN", drain="LP", source="VSS")},
                          "VSS", ["VSS"], ["LP", "LN"], ["LN"], ["LP"]),
         # XR1 and XR2 (W, X): the reset switches of X1 and X2, and XR3 and XR4 (Y, Z) of LN and LP. CLKB's
         # vertical stands alone on the left, and VSS trunks lie between CLKB and each pair of trunks, so that
         # the falling CLKB pulls on both nodes of a pair alike
-        "reset_x": _spec("nfet_01v8", RESET_UNIT, "WX",
+        "reset_x": channel.array_spec("nfet_01v8", RESET_UNIT, "WX",
                          {"W": GroupNets(gate="CLKB", drain="X1", source="VSS"), "X": GroupNets(gate="CLKB", drain="X2", source="VSS")},
                          "VSS", ["VSS"], ["CLKB", "VSS", "X1", "X2", "VSS"], ["CLKB"], ["X1", "X2"]),
-        "reset_l": _spec("nfet_01v8", RESET_UNIT, "YZ",
+        "reset_l": channel.array_spec("nfet_01v8", RESET_UNIT, "YZ",
                          {"Y": GroupNets(gate="CLKB", drain="LN", source="VSS"), "Z": GroupNets(gate="CLKB", drain="LP", source="VSS")},
                          "VSS", ["VSS"], ["CLKB", "VSS", "LN", "LP", "VSS"], ["CLKB"], ["LN", "LP"]),
         # XMs (S): the tail's switch
-        "switch": _spec("pfet_01v8", SWITCH_UNIT, "S", {"S": GroupNets(gate="CLKB", drain="SW", source="VDD")},
+        "switch": channel.array_spec("pfet_01v8", SWITCH_UNIT, "S", {"S": GroupNets(gate="CLKB", drain="SW", source="VDD")},
                         "VDD", ["VDD"], ["CLKB", "SW"], ["CLKB"], ["SW"]),
         # XMt (T): the tail's long device, held on by its gate on VSS
-        "tail": _spec("pfet_01v8", TAIL_UNIT, "T", {"T": GroupNets(gate="VSS", drain="TAIL", source="SW")},
+        "tail": channel.array_spec("pfet_01v8", TAIL_UNIT, "T", {"T": GroupNets(gate="VSS", drain="TAIL", source="SW")},
                       "VDD", ["SW", "VDD"], ["VSS", "TAIL"], ["SW", "VSS"], ["TAIL"]),
     }
 
 
 ROLES = {"latch_p": {"A": "latch", "B": "latch"}, "latch_n": {"A": "latch", "B": "latch"},
          "reset_x": {"W": "switch", "X": "switch"}, "reset_l": {"Y": "switch", "Z": "switch"}, "switch": {"S": "switch"}, "tail": {"T": "tail"}}
-
-
-def _part_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
-    unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
-    ring = pl.rings[0]
-    guard = {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": list(spec.grid.groups()) + ["dummy"],
-             "inner_um": [round(v / 1000, 4) for v in ring.inner], "width_um": round(ring.width / 1000, 4)}
-    return report.build(name, command, unit, pl, ROLES[name], [guard], [], [], common_centroid=False)
 
 
 BOTTOM = ["pair", "latch_p", "latch_n"]  # left to right, verticals up into the channel
@@ -105,9 +90,7 @@ def build(command: str) -> Block:
     pair = arrays.pair(MODELS["pfet_01v8_lvt"], *PAIR_UNIT, parse(PAIR_PATTERN, inner_d=False), "nwell", "pair", command)
     built = {"pair": (pair.shapes, pair.placement, pair.report,
                       {"GA": "INP", "GB": "INN", "DA": "X1", "DB": "X2", "S": "TAIL", "NW": "VDD"})}
-    for name, spec in _specs().items():
-        sh, pl = tile(spec)
-        built[name] = (sh, pl, _part_report(name, command, spec, pl), {})
+    built.update(channel.tile_arrays(_specs(), ROLES, command))
     return channel.build(channel.Rows(NAME, command, PORTS, built, BOTTOM, TOP, TRACKS, PAIRS, CELLS, PINS,
                                       labelled={"pair"}, spice=_spice(command)))
 

@@ -2,10 +2,10 @@
 
 from __future__ import annotations
 
-from .. import arrays, netlist, report
+from .. import arrays, netlist
 from ..pattern import parse
 from ..sky130 import MODELS
-from ..tiler import ArraySpec, GroupNets, tile
+from ..tiler import ArraySpec, GroupNets
 from . import Block, channel
 
 NAME = "ldx_dac"
@@ -25,29 +25,22 @@ TOP = ["driver_n", "driver_p"]
 TRACKS = ["IB", "N1", "S", "VSS", "VC", "G1", "G2", "DB", "D"]
 
 
-def _spec(model: str, unit: tuple[int, int], pattern: str, nets: dict[str, GroupNets], rail: str, bottom, top, left,
-          right) -> ArraySpec:
-    m = MODELS[model]
-    return ArraySpec(model=m, w=unit[0], l=unit[1], grid=parse(pattern, inner_d=False), nets=nets, rail=rail,
-                     bottom=bottom, top=top, left=left, right=right, guard="ptap" if m.kind == "nmos" else "nwell")
-
-
 def _specs() -> dict[str, ArraySpec]:
     """The arrays besides the mirror; group names follow the hand-written cell's devices."""
     return {
         # XS1 (S), XC1 (C) and XS2 (T): OUT keeps to the top trunk, beside VD and the ring
-        "switches": _spec("nfet_01v8", SWITCH_UNIT, "DSCTD",
+        "switches": channel.array_spec("nfet_01v8", SWITCH_UNIT, "DSCTD",
                           {"S": GroupNets(gate="G1", drain="OUT", source="S"),
                            "C": GroupNets(gate="VC", drain="IB", source="N1"),
                            "T": GroupNets(gate="G2", drain="VD", source="S")},
                           "VSS", ["N1", "S", "VSS"], ["VC", "G1", "G2", "IB", "VD", "OUT"],
                           ["N1", "VC", "G1", "IB"], ["S", "G2", "VD", "OUT"]),
         # XI1n (P) and XI2n (Q)
-        "driver_n": _spec("nfet_01v8", DRIVER_N, "PQ",
+        "driver_n": channel.array_spec("nfet_01v8", DRIVER_N, "PQ",
                           {"P": GroupNets(gate="DB", drain="G1", source="VSS"), "Q": GroupNets(gate="D", drain="G2", source="VSS")},
                           "VSS", ["VSS"], ["DB", "D", "G1", "G2"], ["DB", "G1"], ["D", "G2"]),
         # XI1p (P) and XI2p (Q), in an n-well on VC, their source
-        "driver_p": _spec("pfet_01v8_lvt", DRIVER_P, "PQ",
+        "driver_p": channel.array_spec("pfet_01v8_lvt", DRIVER_P, "PQ",
                           {"P": GroupNets(gate="DB", drain="G1", source="VC"), "Q": GroupNets(gate="D", drain="G2", source="VC")},
                           "VC", ["VC"], ["DB", "D", "G1", "G2"], ["DB", "G1"], ["D", "G2"]),
     }
@@ -57,21 +50,11 @@ ROLES = {"switches": {"S": "switch", "C": "cascode", "T": "switch"}, "driver_n":
          "driver_p": {"P": "driver", "Q": "driver"}}
 
 
-def _part_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
-    unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
-    ring = pl.rings[0]
-    guard = {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": list(spec.grid.groups()) + ["dummy"],
-             "inner_um": [round(v / 1000, 4) for v in ring.inner], "width_um": round(ring.width / 1000, 4)}
-    return report.build(name, command, unit, pl, ROLES[name], [guard], [], [], common_centroid=False)
-
-
 def build(command: str) -> Block:
     mirror = arrays.mirror(MODELS["nfet_01v8"], *MIRROR_UNIT, parse(MIRROR_PATTERN, inner_d=True), "1:1", "ptap",
                            "mirror", command, input_drain="ND")
     built = {"mirror": (mirror.shapes, mirror.placement, mirror.report, {"IN": "IB", "ND": "N1", "OUT": "S"})}
-    for name, spec in _specs().items():
-        sh, pl = tile(spec)
-        built[name] = (sh, pl, _part_report(name, command, spec, pl), {})
+    built.update(channel.tile_arrays(_specs(), ROLES, command))
     return channel.build(channel.Rows(NAME, command, PORTS, built, BOTTOM, TOP, TRACKS, labelled={"mirror"},
                                       spice=_spice(command)))
 

@@ -7,8 +7,8 @@ R_ref. R_ref is twelve sky130_fd_pr__res_xhigh_po units of w=0.35 l=14 in series
 drawn 2000 ohm/sq that would be 0.96 MOhm. The kit's model narrows the body (doc/resbank.md, 7.37 kohm
 per um at w=0.35), which gives 1.24 MOhm. As a hand check, 1.35 x 25.85 mV x ln 8 / 1.24 MOhm is 58.5 nA,
 and the simulation gives 57 nA a branch at tt (IB1, one unit of the two, reads 28.47 nA). The mirror is made of
-pfet_01v8_lvt units of w=2 l=4. The regular-Vt pfet_01v8 left VP at 0.27 V, with too little headroom
-for the nMOS beneath it. Every output is a number of those units:
+pfet_01v8_lvt units of w=2 l=4. The regular-Vt pfet_01v8 left VP at 0.27 V at tt, with too little
+headroom for the nMOS beneath it (an operating point of the first draft, plain ngspice, /tmp/b13/op_tt.sp). Every output is a number of those units:
 
 | port | units | use |
 |---|---|---|
@@ -28,7 +28,8 @@ centred by the size of V_R's diode.
 The start-up is three long pMOS (w=0.42 l=8, in series, gates on VSS) that hold SU high while no
 current flows, and XS then pulls VP down. Once the reference runs, two copies of the narrow nMOS sink
 about four times the pull-up's current, so SU falls to VSS and XS is off. Without XS, the start-up bench
-found the reference stuck at zero current after 1 of its 3 ramps at tt and all 3 at ss. The case was
+found the reference stuck at zero current after 1 of its 3 ramps at tt and all 3 at ss (plain ngspice on
+the schematic with XS deleted, /tmp/b13/su0_tt.sp and su0_ss.sp). The case was
 probed on a copy of the cell and is not a planted fault yet.
 
 The schematic is cells/ldx_bias.spice, written by hand.

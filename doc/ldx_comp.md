@@ -68,13 +68,17 @@ The probe below was run after each step, outside CI. It is the offset bench with
 (1 Ohm in place of 1 TOhm), so it reads the latch's own offset with no kickback, at tt 1.2 V and with no
 mismatch. The schematic reads -0.003 mV.
 
-| layout | latch's own offset | what changed |
-|---|---|---|
-| first placement (tracks shared, left edge first) | -3.14 mV | CLKB coupled 4.32 fF into X1 and 0.08 fF into X2 |
-| tracks in a fixed order, reset in two arrays | -0.17 mV | X1 and X2 off CLKB (0.18 fF each) |
-| a second VSS track, on the other side of LN and LP | +2.66 mV | X2 now ran beside VSS, X1 beside VDD; X2 carried 2.35 fF more |
-| three VSS tracks | -0.40 mV | X1 29.11 fF and X2 29.65 fF of wire |
-| the pair beside the latch (kept) | -0.23 mV (ss 1.1 V -0.17, ff 1.3 V -0.34) | X1 21.93 fF and X2 22.40 fF of wire |
+| layout | latch's own offset | what changed | run |
+|---|---|---|---|
+| first placement (tracks shared, left edge first) | -3.14 mV | CLKB coupled 4.32 fF into X1 and 0.08 fF into X2 | /tmp/c12/o0 |
+| tracks in a fixed order, reset in two arrays | -0.17 mV | X1 and X2 off CLKB (0.18 fF each) | /tmp/c12/o1 |
+| a second VSS track, on the other side of LN and LP | +2.66 mV | X2 now ran beside VSS, X1 beside VDD; X2 carried 2.35 fF more | /tmp/c12/o2 |
+| three VSS tracks | -0.40 mV | X1 29.11 fF and X2 29.65 fF of wire | /tmp/c12/o3 |
+| the pair beside the latch (kept) | -0.23 mV (ss 1.1 V -0.17, ff 1.3 V -0.34) | X1 21.93 fF and X2 22.40 fF of wire | /tmp/c12/var/ro.xo |
+
+Each run is `signoff sim signoff/ldx_channel.toml offset --samples 0 -j 8 --out RUN` on that layout. Its
+decks were then run again by plain ngspice with Rlevel at 1 Ohm. The schematic's figure comes from
+/tmp/c12/osch.
 
 The fF are the sums of the extracted netlist's capacitors on each net (its wiring only; the devices'
 own capacitance is in their models).
@@ -207,17 +211,17 @@ At ss -40 C and 1.1 V it broke two things:
 - The offset bench reads the decision 3 us after the edge. At -14.8 mV the latch had not settled by
   then (OUTP 0.70 V, OUTN 0.72 V), so the bench stopped with "no decision".
 
-Probed at that point (cycle 2, 1 mV): X1 and X2 reach 0.43 V 1 us after the edge and 0.66 V after 1.5
+Probed at that point (cycle 2, 1 mV; plain ngspice on a copy of /tmp/c12/var/ro.comp's ss_cold deck): X1 and X2 reach 0.43 V 1 us after the edge and 0.66 V after 1.5
 us. Only then do LN and LP leave 0 V, and the latch has split fully at 3.5 us. The long tail device
 sets this pace. Trials with the same layout otherwise (copies of the project under /tmp/c12/var, runs
 `comp` and `offset` as above):
 
-| tail device | latch nMOS | decision_time, ss -40 C 1.1 V | comp_offset worst |
-|---|---|---|---|
-| w=0.42 l=8 (kept) | nfet_01v8 | 3307 ns | -9.48 mV, met |
-| w=0.42 l=8, with three VSS tracks but before the pair moved beside the latch | nfet_01v8_lvt | 3436 ns (3588 ns with nfet_01v8) | not run |
-| w=0.42 l=4 | nfet_01v8 | 2527 ns | -10.96 mV, missed |
-| w=0.42 l=2, the same earlier placement | nfet_01v8 | 1801 ns | -13.58 mV, missed (sigma 2.31 mV, mean -4.95 mV at tt 1.2 V) |
+| tail device | latch nMOS | decision_time, ss -40 C 1.1 V | comp_offset worst | runs |
+|---|---|---|---|---|
+| w=0.42 l=8 (kept) | nfet_01v8 | 3307 ns | -9.48 mV, met | /tmp/c12/xc3; `signoff run` |
+| w=0.42 l=8, with three VSS tracks but before the pair moved beside the latch | nfet_01v8_lvt | 3436 ns (3588 ns with nfet_01v8) | not run | /tmp/c12/var/lvt.comp (/tmp/c12/xc1) |
+| w=0.42 l=4 | nfet_01v8 | 2527 ns | -10.96 mV, missed | /tmp/c12/var/ro4.comp, ro4.om |
+| w=0.42 l=2, the same earlier placement | nfet_01v8 | 1801 ns | -13.58 mV, missed (sigma 2.31 mV, mean -4.95 mV at tt 1.2 V) | /tmp/c12/var/l2.comp, l2.om, l2.xo |
 
 A stronger tail speeds the latch but raises the offset: with l=2 both its mean (the kick that reaches
 INP before the decision) and its sigma grew. Why each grows was not taken apart. At 27 C every row
@@ -226,8 +230,10 @@ holds with l=8, so l=8 stays. The cold case is kept as design review L18.
 ## The first decision after the operating point (L16)
 
 On the schematic, a 1 mV first decision read wrong at tt and ff 1.3 V. On the extracted netlist a first
-cycle of +1 mV and of -1 mV read right at all 9 points (probe on copies of the decision bench, 18
-runs). The bench's first cycle is now 1 mV straight after the operating point, so decision_errors
+cycle of +1 mV and of -1 mV read right at all 9 points. That was a probe of 18 plain ngspice runs on
+copies of /tmp/c12/s3's decision decks, with the first level edited. The edited bench's
+own run, `signoff sim signoff/ldx_channel.toml comp` inside `signoff run` (2026-12-23), reads 0 errors
+at the 9 points too. The bench's first cycle is now 1 mV straight after the operating point, so decision_errors
 covers the case.
 
 ## Not done yet

@@ -10,8 +10,9 @@ T2 has the mirror switched at its drain instead, which gave 270.5 fC and 382.6 f
 The switches also act as the sink's cascode. Their gates are driven between VSS and VC, a copy of V_TH
 from ldx_bias, by two small inverters on the VC rail, so S sits at VC less a switch's Vgs, about 0.1 V.
 XC1, a copy of the switch in the mirror's input side, puts the input's drain at the same voltage. With
-the switches' gates at VDD, S followed OUT and I_DAC fell 4.7 % from OUT at 0.85 V to 0.2 V. Even an
-l=16 mirror alone lost 2.8 % from 0.5 to 0.2 V. With the cascode it changes 0.35 %.
+the switches' gates at VDD, S followed OUT and I_DAC fell 4.7 % from OUT at 0.85 V to 0.2 V (the first
+draft's dac bench, /tmp/b13/d1). Even an l=16 mirror alone lost 2.8 % from 0.5 to 0.2 V (plain ngspice,
+/tmp/b13/mir.sp at tt). With the cascode it changes 0.35 % (/tmp/b13/d2).
 
 | port | direction | use |
 |---|---|---|
