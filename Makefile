@@ -2,7 +2,8 @@
 #   make            set-up (venv), build the example arrays and the channel's cells ldx_integ, ldx_count, ldx_comp, ldx_dac and ldx_bias (the main job)
 #   make test       set-up, pytest, then the sign-off configurations side by side (one make job each, up to
 #                   nproc), each with its builds and gruel check; their outputs in turn; then the pending list
-#   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml)
+#   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml);
+#                   check-ldx_channel and check-CELL for a channel cell run the channel's whole sign-off
 
 SHELL := /bin/bash
 PYTHON_BASE ?= python3.11
@@ -73,13 +74,25 @@ pytest: $(VENV)/.done
 	python -m pytest -q
 
 # gruel's own layout check, then the sign-off of one design; the verdict is the last line (only SIGNOFF PASS is signed off).
+CHANNEL_GDS := $(foreach c,$(CHANNEL_CELLS),build/$(c)/$(c).gds)
+.PHONY: $(addprefix check-,ldx_channel $(CHANNEL_CELLS))
+
 .SECONDEXPANSION:
 check-%: build/$$*/$$*.gds
 	gruel check build/$*
 	$(SIGNOFF) run signoff/$*.toml
 
+# The channel's cells share one configuration, so each of them runs all of it.
+check-ldx_channel: $(CHANNEL_GDS)
+	for c in $(CHANNEL_CELLS); do gruel check build/$$c || exit 1; done
+	$(SIGNOFF) run signoff/ldx_channel.toml
+
+$(addprefix check-,$(CHANNEL_CELLS)): check-%: $(CHANNEL_GDS)
+	gruel check build/$*
+	$(SIGNOFF) run signoff/ldx_channel.toml
+
 # One make job a sign-off configuration, so that they run side by side; each writes build/runs/NAME.out.
-run-ldx_channel: $(foreach c,$(CHANNEL_CELLS),build/$(c)/$(c).gds)
+run-ldx_channel: $(CHANNEL_GDS)
 	@mkdir -p build/runs
 	@set -o pipefail; { for c in $(CHANNEL_CELLS); do gruel check build/$$c || exit 1; done; \
 	  /usr/bin/time -f "time: signoff run signoff/ldx_channel.toml: %e s wall, %U s user + %S s sys CPU" \

@@ -2,8 +2,19 @@ Design review findings
 ======================
 
 This table holds the findings of the design reviews of the plan (R1 to R12 and S1), of the first
-review of what landed (R13) and of the review of steps 4 to 6 (T1 to T5). Each finding is given with
-the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+review of what landed (R13), of the review of steps 4 to 6 (T1 to T5) and of the review of steps 7 to
+9 (U1 to U4), and the faults found while building (L1 onwards). Each finding is given with the case
+that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+
+The figures in the failing case of an R, S, T or U row come from the reviewers' own short ngspice runs
+on the kit's combined models, as recorded in the design review of the plan. Those runs were not kept.
+Every other figure names the run that made it. RUN stands for ``signoff run signoff/ldx_channel.toml``
+of 2026-12-23, after extraction at the 9 points (tt, ss and ff, each at 1.1, 1.2 and 1.3 V, 27 C).
+
+That sign-off runs DRC in both decks (KLayout and Magic), LVS (Magic and Netgen), extraction and the
+rows of the specification. It does not run the antenna rules, and it runs the density rules only on
+cells that set density = true, which no cell of the channel does. Both stay unchecked until a
+configuration asks for them.
 
 A row that nothing covers yet is marked open, with the step of the order of work that will cover it
 (the architecture document, section Order of work) and its row in signoff/pending. Each row has one
@@ -26,26 +37,31 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        on 2 cores.
      - blocks the release
      - Targets of 30 CPU-s for a clean and 100 CPU-s for a rippled extracted conversion, since
-       tightened by R13. .ci/run prints nproc, CPU and wall time.
+       tightened by R13 and replaced by U1. .ci/run prints nproc, CPU and wall time.
      - .ci/run prints nproc and the time of ``make test``, which prints the wall and CPU time of
-       each ``signoff run``. The speed targets are missed: doc/speed.md measures 42.2 CPU-s clean and
-       122.5 CPU-s rippled with the counter extracted "c" (34.3 and 112.3 CPU-s on its schematic), and
-       138.0 CPU-s clean with the counter extracted "rc", and projects the channel's sign-off (the
-       conv and ripple rows in signoff/pending).
+       each ``signoff run``. The speed study (doc/speed.md, Second round, from ``signoff sim`` of
+       the configurations signoff/study/speed.toml to speed_ext_c.toml at tt 1.2 V) measures 42.2 CPU-s clean and 122.5 CPU-s rippled with
+       the counter extracted "c" (34.3 and 112.3 CPU-s on its schematic), and 138.0 CPU-s clean with
+       the counter extracted "rc", all against the old targets. Open: the loop's cost is measured on
+       ldx_mod in step 7 (``ldx_channel:spec:linearity``).
    * - R2
      - Each fault re-runs its row in a copy with cores / faults cores and a 60-minute time-out. The
        linearity row is 81 conversions, 63 to 69 min on one core, so its fault times out.
      - blocks the release
-     - patience = 2 in signoff/ldx_channel.toml, which holds only the three spec faults.
-     - Open: step 7 (``ldx_channel:spec:linearity``).
+     - patience = 2 in signoff/ldx_channel.toml, and only the three spec faults go into that
+       configuration.
+     - patience = 2 is set. Open: none of the three faults is planted yet, dac_mirror_shrunk and
+       reset_shorted in step 7 and integrator_min_l in step 8 (``ldx_channel:faults``).
    * - R3
      - With v absolute and V_TH = 0.6 V, the term v / r_o drains an extra V_TH g_ds, 12 to 25% of
        N i_in at L = 2 to 1 um. The code at 20 nA then reads 150 to 176 instead of 200.
      - breaks a binding row
      - The model works in deviations around V_op = V_TH, with threshold 0 and start V_R - V_TH.
-     - src/gruel/model.py and tests/test_model.py (the paper's numbers, a Phi by hand, the loop
-       with Phi = 1 at the 9 inputs). The integrator study runs the loop this way at tt, ss and ff
-       (doc/ldx_integ.md, Predicted codes).
+     - src/gruel/model.py and tests/test_model.py (the numbers of "Sigma-delta analog to digital
+       converter for use in lab-on-a-chip devices for biochemical clinical analyses", section Design
+       and simulations, a Phi by hand, the loop with Phi = 1 at the 9 inputs). The integrator study
+       runs the loop this way at tt, ss and ff (doc/ldx_integ.md, Predicted codes, from
+       ``signoff sim signoff/study/ldx_integ.toml study --schematic``).
    * - R4
      - The extracted netlist renumbers devices, so @m[gds] and [id] give an error and void the run.
        An operating point with START high or the node at a rail gives an r_o 117 to 229 times too
@@ -54,10 +70,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - r_o, N, I_DAC and C are measured at the ports of the extracted ldx_integ and ldx_dac, with
        START low and the node held at V_TH. V_TH and V_R are labelled nets.
      - For ldx_integ: benches/integ.sp measures r_o, N and C at ports with OUT held at V_TH and START
-       low, and its rows hold after extraction at all 9 points (``signoff run
-       signoff/ldx_channel.toml``). benches/dac.sp measures I_DAC at ldx_dac's port with OUT held at
-       V_TH, and benches/bias.sp reads V_TH and V_R at ldx_bias's ports, labelled in its top cell.
-       Both hold after extraction at all 9 points (doc/ldx_dac.md, doc/ldx_bias.md).
+       low, and its rows hold after extraction at all 9 points (RUN). benches/dac.sp measures I_DAC
+       at ldx_dac's port with OUT held at V_TH, and benches/bias.sp reads V_TH and V_R at ldx_bias's
+       ports, labelled in its top cell. Both hold after extraction at all 9 points (RUN). Open: the
+       loop's parameters read at the ports of ldx_mod, step 7 (``ldx_channel:spec:model_match``).
    * - R5
      - The placement report held no guard or shield and LVS sees a tap ring as a wire, so gruel
        check could not tell a removed ring or shield from one never asked for. On the tile the
@@ -77,8 +93,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - A code of 0 or 256 in either ripple run is no measurement and fails (printed as 256). The
        patch is proved on the schematic at all 9 points first, and a point it does not catch stays
        a listed miss with its figures.
-     - The minimum-L study on the schematic at all 9 points (doc/ldx_integ.md, signoff/study/minl.toml,
-       outside CI). With w=10 l=20 units the 10 nA code does not move under ripple (shift 0). At
+     - The minimum-L study on the schematic at all 9 points (doc/ldx_integ.md, Minimum L and the
+       ripple row, from ``signoff sim signoff/study/minl.toml`` outside CI on 2026-12-23). With w=10 l=20 units the 10 nA code does not move under ripple (shift 0). At
        L = 0.35 um N is 2.05 to 18.2 and both codes read 256 at 8 points, so the row fails there.
        At ss 1.1 V the codes are 224 and 226, a shift of 2 at the limit, which passes: a listed miss
        of integrator_min_l. The planted patch and the ripple row are open: step 8
@@ -90,7 +106,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Each integrator mirror unit leaks at most 50 pA at ff, 1.3 V (L >= 4 um at W = 2 um), with a
        test. T1 replaces this limit per unit with one on the whole mirror.
      - Replaced by the row of T1 (mirror_leakage), which holds the whole mirror. The units bench of
-       the integrator study compares five unit sizes (doc/ldx_integ.md, Sizes).
+       the integrator study compares five unit sizes (doc/ldx_integ.md, Sizes, from ``signoff sim
+       signoff/study/ldx_integ.toml units --schematic``).
    * - R8
      - Nine flops count decisions but nothing counts the 256 cycles. One cycle late reads 201 for
        200, a shorted reset reads 257, and the code wraps at 512.
@@ -99,15 +116,17 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        channel, one shared ldx_seq in the tile). See also S1.
      - ldx_count has EN (cells/ldx_count.spice), and its count bench checks that EN low freezes the
        code and that 256 of 256 reads 256, count_errors 0 at the 9 points and at the crossings
-       (doc/ldx_count.md, L13). Open: step 7 (the channel benches) and step 9 (ldx_seq)
-       (``ldx_channel:spec:linearity``, ``ldx_channel_x3:ldx_seq``).
+       (RUN, and doc/ldx_count.md, Crossings, outside CI). Open: the channel's benches time the 256
+       cycles with EN in step 8 (``ldx_channel:spec:ripple``, ``ldx_channel:spec:supply_current``),
+       and ldx_seq comes in step 9 (``ldx_channel_x3:ldx_seq``).
    * - R9
      - In kit mismatch runs a 1:1 pfet_01v8_lvt mirror of w=40 l=10 at 10 nA has a sigma of 1.69%,
        more than the whole 1.18% budget of a channel. A bias per channel adds a term that does not
        cancel.
      - breaks a stretch row
      - One shared ldx_bias in the tile, mc runs on ldx_channel_x3, and mirror sizes from a table of
-       kit mismatch runs. The 5,000 um2 area goal is dropped.
+       kit mismatch runs. The 5,000 um2 area goal is dropped. U3 later showed that the shared bias
+       does not keep the mismatch out, so the sizes now follow the area.
      - Open: step 9 (``ldx_channel_x3:*``). The first entries of the table are the mc rows of the mir8
        and pair datasheets.
    * - R10
@@ -126,8 +145,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        shield_holed and shield_floating, and tests/test_check.py runs them from there.
    * - R12
      - The sign-off judges "3sigma" as two values, mean - 3 sigma and mean + 3 sigma, so a lone max
-       fails a figure that meets it only by being negative. This was found on a scratch inverter
-       when the locked rows were tried on the sign-off.
+       fails a figure that meets it only by being negative. This was found when the locked rows were
+       tried on the sign-off with a scratch inverter, and that run was not kept.
      - breaks a stretch row
      - Every mismatch figure is printed signed, and its row sets min and max (+-5%, +-5%, +-10 mV).
      - benches/mir8_mc.sp (ratio_err_pct_1u) and benches/pair_mc.sp (offset_mv) print signed
@@ -141,9 +160,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Targets of 15 CPU-s for a clean and 50 CPU-s for a rippled extracted conversion (65 CPU-min
        for a full ldx_channel sign-off, about 35 min wall on 2 cores). .ci/run stays within 60
        minutes on 2 cores.
-     - .ci/run prints nproc and the run times. The targets are missed (doc/speed.md, Verdict); only
-       reading conv and zero from the decisions brings the projection within 60 minutes on 2 cores
-       (43 minutes, 61 CPU-min), and that needs the specification owner's agreement.
+     - .ci/run prints nproc and the run times. The targets are missed (doc/speed.md, Verdict). The
+       specification now reads the codes of conv and zero from ldx_mod's decisions (case F of the
+       projection, 43 minutes on 2 cores), and U1 sets the loop's target. Open: step 7
+       (``ldx_channel:spec:linearity``). The 2-core time of .ci/run is in doc/speed.md, CI on 2 cores.
    * - T1
      - At 0 nA M1 carries only the photodiode's dark current (2.7 pA at ff), so every M2 unit leaks
        its off current. At ff 1.3 V with OUT at 0.6 V and w=2 l=4 units, I(OUT) was 24 pA with one
@@ -154,7 +174,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        at most 50 pA at ff 1.3 V, measured at ports. Matching area comes from long units, not from
        many.
      - The row mirror_leakage of signoff/ldx_channel.toml (integ.leak_pa, at most 50 pA). On the
-       extracted cell the worst is 17.3 pA at ff 1.3 V, with w=10 l=20 units, two a side.
+       extracted cell the worst is 17.3 pA at ff 1.3 V (RUN), with w=10 l=20 units, two a side.
    * - T2
      - A 1:1 nfet_01v8_lvt mirror of w=40 l=10 from 25.6 nA, switched at its drain into OUT at
        0.6 V at tt, removed 270.5 fC for a 1 after a 1 and 382.6 fC for a 1 after a 0. The loop then
@@ -163,25 +183,27 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The DAC steers I_DAC between OUT and a node held at V_TH (270.0 and 270.4 fC). Its bench
        prints both charges with a row on their difference, and the loop uses both. ldx_dac does so,
        with its switches as the sink's cascode: 284.66 and 285.67 fC at tt, and dac_memory at most
-       -0.58 count a conversion over the 9 points, after extraction (doc/ldx_dac.md). model.py's loop
-       takes both charges and that of a 0 after a 1.
-     - The dac_memory, dac_one_after_one and dac_one_after_zero rows in ``signoff run
-       signoff/ldx_channel.toml``; tests/test_model.py for the loop; the predicted codes in
-       doc/ldx_integ.md (linearity at most 0.382 %).
+       -0.58 count a conversion over the 9 points, after extraction (RUN, doc/ldx_dac.md). model.py's
+       loop takes both charges and that of a 0 after a 1.
+     - The dac_memory, dac_one_after_one and dac_one_after_zero rows (RUN); tests/test_model.py for
+       the loop; the predicted codes in doc/ldx_integ.md, Predicted codes with the measured parts
+       (benches/study/predicted_codes.py on RUN's figures, linearity at most 0.382 %).
    * - T3
      - Faults run after all other checks, each on max(1, cores / faults) cores, so on 2 cores the
        linearity fault's 81 conversions run on one core after the main rows. At 15 and 50 CPU-s,
        conversions take 64.5 of the 70 CPU-min and leave under a minute for DRC, LVS and rc
        extraction of nine cells, the integ bench, 40 mc samples and the tile's cross-check.
      - blocks the release
-     - The tile gets its own configuration and locked limits (signoff/ldx_channel_x3.toml), and
-       ``make test`` runs the configurations side by side. Step 4 times DRC, LVS and extraction of
+     - The tile gets its own configuration with locked limits of its own, and ``make test`` runs the
+       configurations side by side. Step 4 times DRC, LVS and extraction of
        ldx_integ, and the speed study projects the whole of CI.
-     - Open: steps 7 and 9 (``ldx_channel:spec:*`` rows, ``ldx_channel_x3:*``). The tile's locked
-       limits are in place, and ``make test`` runs the configurations side by side, one make job
-       each, up to nproc. doc/speed.md projects the channel's sign-off. ldx_integ's drc took 4.0 + 0.9 CPU-s (KLayout, Magic), its extractions 0.35 ("c")
-       and 0.68 CPU-s ("rc"), lvs 0.01 to 0.03 CPU-s, and the extracted integ bench 15.6 CPU-s for
-       its 9 points (doc/ldx_integ.md, Layout).
+     - ``make test`` runs the configurations side by side, one make job each, up to nproc.
+       The tile's limits are locked (ldx_channel_x3.limits.toml), and its configuration,
+       signoff/ldx_channel_x3.toml, comes with step 9 (``ldx_channel_x3:*``). Open: steps 7 and 9.
+       doc/speed.md projects the channel's sign-off. ldx_integ's drc took 4.0 + 0.9 CPU-s (KLayout,
+       Magic), its extractions 0.35 ("c") and 0.68 CPU-s ("rc"), lvs 0.01 to 0.03 CPU-s, and the
+       extracted integ bench 15.6 CPU-s for its 9 points (doc/ldx_integ.md, Layout, from the channel's
+       sign-off of 2026-12-23 with ldx_integ alone).
    * - T4
      - Every bench starts from the operating point with START high, so OUT equals V_R however weak
        M3 is. A minimum M3 (w=0.42 l=0.15) on 1 pF at ss 1.1 V left a node at 0.95 V unmoved in one
@@ -193,7 +215,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        point.
      - M3 is a transmission gate (nfet_01v8_lvt 1.68/0.15, pfet_01v8_lvt 2.52/0.5). The row reset
        of signoff/ldx_channel.toml (integ.reset_steps, at most 0.1) starts OUT 50 mV inside either
-       rail with 20 nA in; after extraction the worst is 0.0099 step at ss 1.2 V. See also L10.
+       rail with 20 nA in; after extraction the worst is 0.0099 step at ss 1.2 V (RUN). See also L10.
    * - T5
      - The leak bends the ramp by about (mean v) / V_A of the swing. With C = 1 pF, a 0.256 V step
        and V_A = 10 V, a model with r_o halved was off by 1.9 to 2.3% and one with no r_o by 1.8 to
@@ -202,7 +224,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The locked row stays. A row of the project's own compares the model's departure from a
        straight ramp with the transient's, and a test shows that a halved r_o fails it.
      - The row model_bend of signoff/ldx_channel.toml (integ.bend_ratio, 0.6 to 1.3; 0.747 to 0.887
-       after extraction). tests/test_integ_bench.py shows on recorded runs, schematic and extracted,
+       after extraction, RUN). tests/test_integ_bench.py shows on recorded runs, schematic and extracted,
        that r_o halved or doubled leaves the band while integrator_model still passes with no r_o.
        See also L12.
    * - S1
@@ -212,6 +234,54 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - ldx_seq gets a request input REQ and the states IDLE, START, 256 EN cycles and HOLD, at least
        258 states. An overload reads 256 and holds.
      - Open: step 9, under the rule for ldx_seq in the cells document (``ldx_channel_x3:ldx_seq``).
+   * - U1
+     - The loop, not the counter, sets the cost, and the budget rested on stand-ins. One 10 nA
+       conversion of the four real cells, no counter, at tt took 124.8 CPU-s on "rc", 51.4 CPU-s with
+       the bias's schematic and 477.7 CPU-s rippled. The project's own runs (the architecture
+       document, section Budgets) gave 59 CPU-s on the schematic and 74 CPU-s on "c". At these
+       figures the channel's configuration is about 444 CPU-min, 240 min on 2 cores.
+     - blocks the release
+     - The measured table replaces the stand-in figures. The comparator, which triples the Newton
+       iterations, and the bias, whose 57 devices are evaluated at every iteration, are made lean in
+       their redraw, with a target of 10 CPU-s for one conversion of ldx_mod on "c". The loop's cells
+       are extracted "c" in the conversion benches. Each issue that adds a bench measures .ci/run on
+       2 cores, and a missed budget is written down.
+     - Open: the bias's share in step 7 (a), the comparator and ldx_mod's cost in step 7 (b)
+       (``ldx_channel:spec:linearity``). .ci/run on 2 cores is measured in doc/speed.md, CI on 2
+       cores.
+   * - U2
+     - bypass=1 moves a rippled code by up to 3 counts. On the schematic integrator with stand-ins,
+       whose true ripple shift is 0, the rippled codes read 105 to 107 against 102 to 104 clean at
+       tt 1.1 V, ff 1.1 V and ff 1.3 V (shift 3, failing the ripple row). bypass=0 reads 0 to 1, and
+       reltol=1e-4 reads 0.
+     - breaks a binding row
+     - The conversion and count benches run bypass=0, which the count bench proves at the 9 points.
+       One rippled conversion is repeated with reltol=1e-4 as the second simulation of the ripple
+       figure.
+     - Open: benches/count.sp still runs bypass=1 (count_errors 0 at the 9 points with it, RUN). Its
+       proof of bypass=0 comes before any conversion figure, in step 7 (c), and the repeat with
+       reltol=1e-4 with the ripple bench in step 8 (``ldx_channel:spec:ripple``).
+   * - U3
+     - One shared bias does not keep mismatch out of the gain between channels. In 40 fixed-seed
+       samples at tt, IB1 - IB2 is 6.73 % sigma (single pfet_01v8_lvt w=2 l=4 units), the DAC
+       mirrors 4.72 % and I_DAC1 - I_DAC2 8.26 %, so mean +- 3 sigma spans -26.6 to +23.0 % against
+       gain_mismatch's +-5 %. The integrator's mirrors alone give 2.39 %.
+     - breaks a stretch row
+     - The plan's claim is dropped. The matched gate that +-5 % needs, about 4,800 um2 a channel,
+       does not fit beside the binding area row, so gain_mismatch is a measured and printed stretch
+       row whose sizes follow the area.
+     - Open: the sigma of IB1 - IB2 for the redrawn bias's output units in step 7 (a), and the mc
+       bench in step 9 (``ldx_channel_x3:*``).
+   * - U4
+     - Neither "c" extraction nor the benches can see the star. A counter rail joined to the loop's
+       VDD at the block's far end extracts on "c" to the same netlist as a true star. With the pin's
+       impedance on VDD only, the counter's return shared nothing with the loop's VSS (the MIM plate,
+       the V_TH and VD diodes, the DAC's sink).
+     - breaks a binding row
+     - gruel check proves the star on ldx_channel: with the pin shapes taken out of a copy, the
+       counter's VDD and VSS and the loop's fall apart into separate nets. The pad and bond-wire
+       impedance sits in both VDD and VSS of the channel's benches.
+     - Open: step 8 (``ldx_channel:spec:ripple``, ``ldx_channel:spec:area``).
    * - L1
      - The specification asks for this table in doc/design_review.rst with a severity for each
        finding. The project kept it as docs/review.md, with no severity column.
@@ -242,8 +312,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        itself. The case is planted as shield_floating. A shield whose net reaches the plane through
        a route, as in a tile, needs a trace of the metal and vias from the plane to the port, which
        gruel check does not have yet.
-     - Fault shield_floating in signoff/capbank.toml and its test in tests/test_check.py. The traced
-       shield is open: step 9, ``gruel tile`` (``gruel:tile``).
+     - Fault shield_floating in signoff/capbank.toml and its test in tests/test_check.py. Every shield
+       in a block built so far carries its label on the plane itself (ldx_integ's bank, VSS), so the
+       check holds there. A trace is needed only for a block that reaches its shield through a route
+       alone, and none does yet.
    * - L4
      - After ``make``, ``signoff run signoff/mir8.toml`` typed in a fresh shell failed every planted
        fault with "gruel: command not found", since only make put the venv on PATH. The run was not
@@ -251,7 +323,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - blocks the release
      - The faults call .venv/bin/gruel with PYTHONPATH=src, so the copy runs its own code, and
        ``make test`` runs the sign-off with the caller's PATH and no PYTHONPATH.
-     - ``make test`` in .ci/run. The command was also run by hand in an empty environment (env -i,
+     - ``make test`` in .ci/run. The command was also run outside CI in an empty environment (env -i,
        PATH /usr/local/bin:/usr/bin:/bin, no PDK_ROOT): SIGNOFF PASS for mir8.
    * - L5
      - src/gruel/check.py opened with a table of its checks and exit codes, check.Check was one
@@ -278,7 +350,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        netlist. Every row held. The mirror and pair figures are solver residue, and the four
        capacitors stay equal at 48.478 fF (cap low) and 64.341 fF (cap high).
      - The crossings sections of the mir8, pair and capbank datasheets, with their commands, from
-       ``signoff/crossings/*.toml``.
+       ``signoff sim`` of the configurations in signoff/crossings, outside CI.
    * - L8
      - In the pair's crossings at ss, -40 C and 1.1 V with GB at 0.5 V, the source node S sat at
        1.026 V, 74 mV below VDD (0.910 V at ss and 27 C). The bench's ideal tail hides this, but a
@@ -300,7 +372,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - No fix in the integrator: the dark current is the photodiode's, and the specification holds
        at 27 C. A channel used hot needs a dark-current reference (a covered photodiode) or a
        subtracted zero code.
-     - Listed in doc/ldx_integ.md, Crossings, with the command that made it.
+     - Listed in doc/ldx_integ.md, Crossings, with the command that made it (``signoff sim
+       signoff/crossings/ldx_integ.toml integ``, outside CI).
    * - L10
      - In the integ bench's crossing ss at -40 C and 1.1 V, M3 as first drawn (nfet_01v8_lvt and
        pfet_01v8_lvt, each 0.42/0.5) left OUT 46 mV above V_R after one START period, 0.20 DAC
@@ -315,8 +388,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        units make it 127.8 um wide, and about 2700 um2 above the mirror holds nothing.
      - breaks a binding row
      - No fix in the block alone: its units are set by the leakage and mismatch rows. The empty
-       corner can take the comparator, the DAC or the counter when ldx_core is laid out.
-     - Open: step 7, the area row of ldx_channel (``ldx_channel:spec:area``).
+       corner can take the comparator, the DAC or the counter when ldx_mod is laid out.
+     - Open: the floorplan and the compacted integrator (step 7) and the area row of ldx_channel
+       (step 8, ``ldx_channel:spec:area``).
    * - L12
      - After extraction the mirror's IN and OUT trunks, side by side along 125 um, coupled 13.8 fF
        from OUT into IIN. The ramp's charge through it moved IIN, and bend_ratio fell to 0.55 to 0.61,
@@ -337,8 +411,9 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        bench then reads 0 at the 9 points with ``method=gear reltol=1e-3 bypass=1 klu``, 61.5 to
        67.4 CPU-s a point with parasitics "c". A looser reltol still miscounts (2e-3 at 3 points,
        5e-3 at 8), so it stays at 1e-3.
-     - count_errors in ``signoff run signoff/ldx_channel.toml`` (doc/ldx_count.md, The count
-       bench), and the crossings run once outside CI (doc/ldx_count.md, Crossings).
+     - count_errors (RUN, and doc/ldx_count.md, The count bench), and the crossings run once outside
+       CI (doc/ldx_count.md, Crossings). Note that the conversion benches are to run bypass=0 (U2), so
+       the count bench must prove that set too.
    * - L14
      - The study benches (conv_speed, conv_speed_ripple, minl_chosen, minl_035) drove CLK with the
        same pulse source and the supply ripple with a pwl repeated by r=0, which loses breakpoints
@@ -363,16 +438,18 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - No fix was needed in the layout: on the extracted netlist a first cycle of +1 mV and of -1 mV
        read right at all 9 points. Why the schematic differs was not found. The decision bench now
        starts with that case.
-     - decision_errors in ``signoff run signoff/ldx_channel.toml``, whose first cycle is 1 mV straight
-       after the operating point (doc/ldx_comp.md).
+     - decision_errors (RUN), whose first cycle is 1 mV straight after the operating point
+       (doc/ldx_comp.md).
    * - L17
      - The input pair's gate charge lifts INP, on the integrator's 1 pF, by up to 78.9 mV while CLK is
        high (ff 1.3 V, extracted). The net charge a cycle is -0.022 fC at worst, and the offset bench
        with no mismatch reads about -2 to -4 mV of it at the decision.
      - misleads a user
-     - None yet. The offset bench includes the kick, and the channel's benches (step 7) will show
-       whether the excursion moves a code. A smaller pair trades it against offset.
-     - Open: ``ldx_channel:spec:kickback_above``; doc/ldx_comp.md.
+     - None yet. The offset bench includes the kick, and the conversions of ldx_mod (step 7) will
+       show whether the excursion moves a code. A smaller pair trades it against offset.
+     - The net charge is held by kickback_above and kickback_below, both met at the 9 points (RUN,
+       -0.0215 and -0.0224 fC at worst). Open: the excursion's effect on the codes, step 7
+       (``ldx_channel:spec:linearity``); doc/ldx_comp.md.
    * - L18
      - At ss, -40 C and 1.1 V the extracted comparator takes 3307 ns to decide at 1 mV, over
        decision_time's 2500 ns, and at -14.8 mV it has not decided 3 us after the edge, so the offset
@@ -381,7 +458,8 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - None: a shorter tail device (l=4 or l=2) decides in 2527 or 1801 ns there, but comp_offset
        then misses at tt 1.3 V (-10.96 or -13.58 mV). The decision still comes 1.7 us before the reset,
        and all 21 decisions are right.
-     - doc/ldx_comp.md, Crossings (run once outside CI).
+     - doc/ldx_comp.md, Crossings (``signoff sim signoff/crossings/ldx_comp.toml``, run once outside
+       CI).
    * - L19
      - The latch decides on 1 mV, so a few fF of wiring more on one of X1, X2, LN or LP, or a clock net
        beside one of them, moves its offset by mV. The first placement of ldx_comp read -3.14 mV with
@@ -390,17 +468,18 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The channel's tracks keep a fixed order, each pair between VSS tracks and the switching nets
        at the ends, both tracks of a pair span alike, and CLKB stands apart in the reset arrays
        (doc/ldx_comp.md, Layout). The latch's own offset is -0.17 to -0.34 mV after extraction.
-     - decision_errors in ``signoff run signoff/ldx_channel.toml``; tests/test_tile_comp.py holds the
-       track order and the equal spans.
+     - decision_errors (RUN); tests/test_tile_comp.py holds the track order and the equal spans.
    * - L20
      - comp_offset's worst, -9.48 mV at tt 1.3 V, is 0.52 mV inside its limit, and 30 samples fix sigma
        only to about 13 %. The extracted netlist lists its devices in its own order, so a change of
        layout redraws the mismatch: an earlier placement read -8.30 mV.
      - breaks a binding row
-     - None yet. The mean (-3.18 mV) is the pair's kick on INP against an ideal INN. Whether a V_TH
-       node with a capacitor of its own takes an equal kick is for ldx_bias to show (step 6). A larger
-       pair lowers sigma but raises the kick.
-     - comp_offset in ``signoff run signoff/ldx_channel.toml``; doc/ldx_comp.md.
+     - None yet. The mean (-3.18 mV) is the pair's kick on INP against an ideal INN. ldx_bias is
+       built, but the offset bench still drives INN from an ideal source, so whether V_TH from the
+       bias takes an equal kick shows only in the loop's codes (step 7). A larger pair lowers sigma
+       but raises the kick.
+     - comp_offset (RUN, -9.48 mV at tt 1.3 V); doc/ldx_comp.md. Open: step 7
+       (``ldx_channel:spec:linearity``).
    * - L21
      - ldx_bias's current goes as 1 / R_ref and with temperature. At ss, -40 C and 1.1 V IB1 is
        18.0 nA, under the 22 nA that 20 nA in needs, and at ff, 85 C and 1.1 V it is 41.0 nA, over
@@ -410,15 +489,16 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - misleads a user
      - None: at 27 C every row holds at the 9 points and at the crossings of res and cap. A current
        that held over temperature would need a reference with a temperature term of its own.
-     - doc/ldx_bias.md and doc/ldx_dac.md, Crossings (run once outside CI).
+     - doc/ldx_bias.md and doc/ldx_dac.md, Crossings (``signoff sim`` of
+       signoff/crossings/ldx_bias.toml and ldx_dac.toml, run once outside CI).
    * - L22
-     - The channel's cells add up to 15,025 um2 before ldx_core's wiring: ldx_integ 5912.1, ldx_bias
-       5630.9, ldx_comp 1739, ldx_dac 1109.8 and ldx_count 632.96 um2, against the area row's 10,000
-       um2. Each is a box around two rows with space left in it. ldx_bias's pMOS array carries nine
+     - The channel's cells add up to 15,025 um2 before ldx_mod's wiring: ldx_integ 5912.1, ldx_bias
+       5630.9, ldx_comp 1739, ldx_dac 1109.8 and ldx_count 632.96 um2 (RUN), against the area row's
+       10,000 um2. Each is a box around two rows with space left in it. ldx_bias's pMOS array carries nine
        trunks a row for six units.
      - breaks a binding row
      - None yet. The bias needs a tighter pMOS array (fewer trunks a row, or its outputs in arrays of
-       their own). ldx_core (step 7) must nest the small cells into the 2700 um2 left empty above the
+       their own). ldx_mod (step 7) must nest the small cells into the 2700 um2 left empty above the
        integrator's mirror (L11), and the comparator's and DAC's rows can be packed tighter.
-     - Open: ``ldx_channel:spec:area`` (step 8).
+     - Open: the floorplan and the redrawn bias (step 7), and ``ldx_channel:spec:area`` (step 8).
 

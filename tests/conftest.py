@@ -11,7 +11,7 @@ from gruel.cli import main
 
 CASES = Path(__file__).parent / "cases"
 
-# The step-1 command (architecture: Commands), with -o relative to the working folder.
+# the mir8 command, -o relative to the working folder
 GOOD = ["mirror", "--unit", "nfet_01v8_lvt:w=2,l=1", "--ratio", "1:8", "--pattern", "DAAAADAAAAD",
         "--rows", "2", "--guard", "ptap", "-o", "build/mir8"]
 
@@ -46,7 +46,7 @@ def mir8(tmp_path_factory):
     return folder, json.loads((folder / "mir8.placement.json").read_text())
 
 
-# The step-2 and step-3 commands (architecture: Commands), with -o relative to the working folder.
+# the other example builds, -o relative to the working folder
 GOOD_PAIR = ["pair", "--unit", "pfet_01v8_lvt:w=4,l=0.5", "--pattern", "ABBA/BAAB", "--dummies", "1",
              "--guard", "nwell", "-o", "build/pair"]
 GOOD_CAPBANK = ["capbank", "--unit", "cap_mim_m3_1:w=5,l=5", "--count", "4", "--shield", "met2",

@@ -1,11 +1,4 @@
-"""Step 3: gruel capbank (architecture: Commands, Layout).
-
-    gruel capbank --unit cap_mim_m3_1:w=5,l=5 --count 4 --shield met2 -o build/capbank
-
-The good build runs once a module in pytest's temporary folder (tests/conftest.py, fixture capbank). Bad
-input is in tests/cases/capbank_bad_input.txt: one line on stderr naming the argument, exit status 2, no
-folder.
-"""
+"""gruel capbank: the good build and bad input."""
 
 import re
 
@@ -16,7 +9,7 @@ from conftest import GOOD_CAPBANK, apply_changes, gds_layers, labels, off_grid_p
 
 FILES = ["capbank.gds", "capbank.placement.json", "capbank.placement.txt", "capbank.spice"]
 TOPS = ["T0", "T1", "T2", "T3"]
-SHIELD_MARGIN_NM = 1000  # the met2 shield beyond every capm (architecture: gruel check, rule 3)
+SHIELD_MARGIN_NM = 1000  # the met2 shield beyond every capm
 # GDS layer/datatype
 MET2, MET3, VIA3, MET4, CAPM = (69, 20), (70, 20), (70, 44), (71, 20), (89, 44)
 LABEL_ON = {"T0": ((71, 5), MET4), "T1": ((71, 5), MET4), "T2": ((71, 5), MET4), "T3": ((71, 5), MET4),

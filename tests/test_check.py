@@ -1,10 +1,4 @@
-"""gruel check DIR (architecture: gruel check): clean builds, planted layout faults, bad input, limits.
-
-Exit status: 0 all PASS, 1 a FAIL, 2 a missing, unreadable or disagreeing file (one line on stderr).
-Each limit has a case on each side: the shield's 1 um margin (0.995 um fails, 1.000 um passes), the closed
-loop (a 5 nm gap in the tap or the met1 fails; the intact ring passes), the 1 nm centroid and unit
-tolerance (1.5 nm fails, 0.5 nm passes, on a copy of the report).
-"""
+"""Tests of gruel check on built arrays and blocks."""
 
 from __future__ import annotations
 
@@ -17,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import tile_folder
 from gruel.cli import main
 
 FAULTS = Path(__file__).parent / "cases" / "faults"
@@ -37,6 +32,7 @@ FAULT_LINES = {
 }
 
 TAP, MET1, MET2 = (65, 44), (68, 20), (69, 20)
+MET1_LABEL, MET2_LABEL, MET3_LABEL = (68, 5), (69, 5), (70, 5)
 
 
 @pytest.fixture(scope="module")
@@ -75,14 +71,27 @@ def edit_report(folder: Path, fn) -> None:
 
 
 def edit_layer(folder: Path, layer: tuple[int, int], fn) -> None:
-    """Replace the shapes of one GDS layer by fn(their merged region)."""
+    """Replace the shapes of one GDS layer (made if missing) by fn(their merged region)."""
     p = folder / f"{folder.name}.gds"
     ly = kdb.Layout()
     ly.read(str(p))
-    shapes = ly.top_cell().shapes(ly.find_layer(*layer))
+    shapes = ly.top_cell().shapes(ly.layer(*layer))
     region = kdb.Region(shapes).merged()
     shapes.clear()
     shapes.insert(fn(region))
+    ly.write(str(p))
+
+
+def edit_texts(folder: Path, layer: tuple[int, int], fn) -> None:
+    """Replace the labels of one GDS layer by fn([(text, x, y), ...]), in nm."""
+    p = folder / f"{folder.name}.gds"
+    ly = kdb.Layout()
+    ly.read(str(p))
+    shapes = ly.top_cell().shapes(ly.layer(*layer))
+    texts = [(s.text.string, s.text.x, s.text.y) for s in shapes.each() if s.is_text()]
+    shapes.clear()
+    for text, x, y in fn(texts):
+        shapes.insert(kdb.Text(text, x, y))
     ly.write(str(p))
 
 
@@ -93,6 +102,15 @@ def test_clean_build_passes(built, name, capsys):
     assert [ln.split(":")[0] for ln in lines] == ["PASS pattern", "PASS guard", "PASS shield", "PASS ports"]
     nothing = {"mir8": "shield", "pair": "shield", "capbank": "guard"}[name]
     assert f"PASS {nothing}: nothing recorded, nothing checked" in lines
+
+
+def test_block_without_arrays_passes(tmp_path, capsys):
+    """ldx_count places kit cells only, so its report records no array."""
+    folder = tile_folder(tmp_path, "ldx_count")
+    code, lines, err = check(folder, capsys)
+    assert (code, err) == (0, "")
+    assert lines[:3] == [f"PASS {kind}: nothing recorded, nothing checked" for kind in ("pattern", "guard", "shield")]
+    assert len(lines) == 4 and lines[3].startswith("PASS ports: 15 ports of .subckt ldx_count labelled on metal: ")
 
 
 @pytest.mark.parametrize("fault", list(FAULT_LINES))
@@ -174,6 +192,7 @@ def test_ring_with_5nm_gap_fails(copy, layer, text, capsys):
 
 @pytest.mark.parametrize("off_um, ok", [(0.0015, False), (0.0005, True)])
 def test_group_centroid_tolerance(copy, off_um, ok, capsys):
+    """A group's centroid recorded 1.5 nm off the drawn one fails; 0.5 nm passes."""
     folder = copy("mir8")
     edit_report(folder, lambda r: r["groups"]["A"]["centroid_um"].__setitem__(0, r["groups"]["A"]["centroid_um"][0] + off_um))
     code, lines, err = check(folder, capsys)
@@ -185,6 +204,7 @@ def test_group_centroid_tolerance(copy, off_um, ok, capsys):
 
 @pytest.mark.parametrize("off_um, ok", [(0.0015, False), (0.0005, True)])
 def test_unit_centre_tolerance(copy, off_um, ok, capsys):
+    """A unit recorded 1.5 nm off its gate's centre fails; 0.5 nm passes."""
     folder = copy("pair")
     edit_report(folder, lambda r: r["units"][1].update(y_um=r["units"][1]["y_um"] + off_um))
     code, lines, err = check(folder, capsys)
@@ -196,12 +216,7 @@ def test_unit_centre_tolerance(copy, off_um, ok, capsys):
 
 def test_port_without_label_fails(copy, capsys):
     folder = copy("capbank")
-    p = folder / "capbank.gds"
-    ly = kdb.Layout()
-    ly.read(str(p))
-    shapes = ly.top_cell().shapes(ly.find_layer(70, 5))
-    shapes.clear()  # the label B on met3
-    ly.write(str(p))
+    edit_texts(folder, MET3_LABEL, lambda texts: [])  # the label B
     code, lines, err = check(folder, capsys)
     assert code == 1 and lines[-1] == "FAIL ports: port B has no label"
 

@@ -38,6 +38,12 @@ def test_read_figures(tmp_path):
     assert read_figures(log, ["ro", "v(out)"]) == {"ro": 1.7e9, "v(out)": 0.125}
 
 
+def test_read_figures_skips_a_comment(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text("# ro = 5 from an older run\nro = 1.7e9\n")
+    assert read_figures(log, ["ro"]) == {"ro": 1.7e9}
+
+
 @pytest.mark.parametrize("text, names", [
     ("ro = abc\n", ["ro"]),
     ("ro = nan\n", ["ro"]),
@@ -85,6 +91,29 @@ def test_chord_bend_by_hand():
     # chord 0, 0.5, 1.0
     assert chord_bend([0.0, 0.6, 1.0]) == pytest.approx(0.1)
     assert chord_bend([0.0, 0.4, 1.0]) == pytest.approx(-0.1)
+
+
+# interior distances from the chord 0, 1/3, 2/3, 1
+@pytest.mark.parametrize("first, second, bend", [
+    (0.2, -0.1, 0.2),
+    (-0.1, 0.2, 0.2),
+    (-0.2, 0.1, -0.2),
+    (0.1, -0.2, -0.2),
+])
+def test_chord_bend_keeps_the_larger_with_its_sign(first, second, bend):
+    assert chord_bend([0.0, 1 / 3 + first, 2 / 3 + second, 1.0]) == pytest.approx(bend)
+
+
+@pytest.mark.parametrize("samples", [
+    [0.0, 1.0],
+    [0.0, float("nan"), 1.0],
+    [0.0, float("inf"), 1.0],
+    [0.0, "abc", 1.0],
+    [0.0, None, 1.0],
+])
+def test_chord_bend_refuses_a_garbled_trace(samples):
+    with pytest.raises(MeasureError, match="chord_bend"):
+        chord_bend(samples)
 
 
 def test_bend_ratio_halved_r_o():
@@ -151,6 +180,36 @@ def test_edge_found_on_either_side(side, edge):
     # 1 % of 10 nA is 0.1 nA, reached 0.001 V past the knee
     found = compliance_edge(sweep(edge, side), 0.5, -1e-10, side)
     assert found == pytest.approx(edge + (0.001 if side == "above" else -0.001), abs=1e-9)
+
+
+# a flat 10 nA about 0.5 V, short by short_pct at 0.8 V (or 0.2 V) and by beyond_pct one sample further
+def knee(side, short_pct, beyond_pct):
+    shortfalls = {8: short_pct, 9: beyond_pct} if side == "above" else {2: short_pct, 1: beyond_pct}
+    return [(k / 10, 1e-8 * (1 - shortfalls.get(k, 0.0) / 100)) for k in range(11)]
+
+
+@pytest.mark.parametrize("side, edge", [
+    # 1.01 % short at 0.8 V puts the edge 1 / 1.01 of the way from 0.7 V
+    ("above", 0.7 + 0.1 / 1.01),
+    ("below", 0.3 - 0.1 / 1.01),
+])
+def test_edge_just_outside_one_percent(side, edge):
+    assert compliance_edge(knee(side, 1.01, 5.0), 0.5, 0.0, side) == pytest.approx(edge, abs=1e-9)
+
+
+@pytest.mark.parametrize("side, edge", [
+    # 0.99 % short at 0.8 V is inside, and 2 % at 0.9 V puts the edge 0.01 / 1.01 of the way from 0.8 V
+    ("above", 0.8 + 0.1 * 0.01 / 1.01),
+    ("below", 0.2 - 0.1 * 0.01 / 1.01),
+])
+def test_edge_just_inside_one_percent(side, edge):
+    assert compliance_edge(knee(side, 0.99, 2.0), 0.5, 0.0, side) == pytest.approx(edge, abs=1e-9)
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_edge_not_found_just_inside_one_percent(side):
+    with pytest.raises(MeasureError, match="stays within"):
+        compliance_edge(knee(side, 0.99, 0.99), 0.5, 0.0, side)
 
 
 def test_edge_refuses_a_sweep_without_one():

@@ -1,8 +1,4 @@
-"""Bad input to gruel mirror (architecture: Commands): one line on stderr naming the argument, exit status 2,
-no output folder made or changed. The cases are in tests/cases/mirror_bad_input.txt.
-
-Each case runs in-process in its own empty working folder (pytest's tmp_path); -o is relative to it.
-"""
+"""Bad input to gruel mirror, from tests/cases/mirror_bad_input.txt."""
 
 import subprocess
 import sys

@@ -1,7 +1,4 @@
-"""Step 1: the good build of mir8 (architecture: Commands, Layout).
-
-    gruel mirror --unit nfet_01v8_lvt:w=2,l=1 --ratio 1:8 --pattern DAAAADAAAAD --rows 2 --guard ptap -o build/mir8
-"""
+"""gruel mirror: the good build of mir8."""
 
 import os
 import stat

@@ -12,9 +12,14 @@ H = 10e-6
 
 
 def test_paper_dc_gain():
-    model = Integrator(r_o=17.34e6, c=0.1e-12)
-    assert model.dc_gain == pytest.approx(17.34e6, rel=1e-9)
-    assert model.gamma / (1 - model.phi) == pytest.approx(17.34e6, rel=1e-9)
+    # r_o C = 17.34e6 x 0.1e-12 = 1.734 us, so Phi = exp(-10 / 1.734) = 0.00312909114
+    # Gamma = r_o (1 - Phi) = 17.34e6 x 0.9968709089 = 17.2857416e6 ohm
+    # H(1) = Gamma / (1 - Phi) = 17.2857416e6 / 0.9968709089 = 17.34e6 ohm
+    model = Integrator(r_o=17.34e6, c=0.1e-12, h=H)
+    assert model.phi == pytest.approx(0.00312909114, rel=1e-8)
+    assert model.gamma == pytest.approx(17.2857416e6, rel=1e-8)
+    assert model.gamma / (1 - model.phi) == pytest.approx(17.34e6, rel=1e-8)
+    assert model.dc_gain == pytest.approx(17.34e6, rel=1e-8)
 
 
 @pytest.mark.parametrize("r_o, c, phi", [
@@ -38,6 +43,20 @@ def test_no_leak():
 def test_ramp_starts_at_v0():
     trace = ramp(Integrator(r_o=math.inf, c=C_LOOP), 1, 2.5e-9, 0.128, 3)
     assert trace == pytest.approx([0.128, 0.153, 0.178])
+
+
+@pytest.mark.parametrize("args", [
+    dict(samples=0),
+    dict(samples=None),
+    dict(samples=2.0),
+    dict(n=math.nan),
+    dict(i_in=math.nan),
+    dict(v0=math.nan),
+])
+def test_garbled_ramp_refused(args):
+    kwargs = dict(n=1, i_in=2.5e-9, v0=0.128, samples=3) | args
+    with pytest.raises(ModelError, match=next(iter(args))):
+        ramp(Integrator(r_o=math.inf, c=C_LOOP), **kwargs)
 
 
 @pytest.mark.parametrize("step", range(9))

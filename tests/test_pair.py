@@ -1,10 +1,4 @@
-"""Step 2: gruel pair (architecture: Commands, Pattern grammar, Layout).
-
-    gruel pair --unit pfet_01v8_lvt:w=4,l=0.5 --pattern ABBA/BAAB --dummies 1 --guard nwell -o build/pair
-
-The good build runs once a module in pytest's temporary folder (tests/conftest.py, fixture pair). Bad input
-is in tests/cases/pair_bad_input.txt: one line on stderr naming the argument, exit status 2, no folder.
-"""
+"""gruel pair: the good build and bad input."""
 
 import re
 

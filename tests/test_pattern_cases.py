@@ -1,12 +1,4 @@
-"""The pattern checker on its own (architecture: Pattern grammar; step 2, item 6).
-
-The cases are in tests/cases/patterns/cases.txt, each with its verdict worked out by hand. Each runs through
-the command line in-process (gruel.cli.main, as a user's gruel pair or gruel mirror), in its own empty
-working folder, so what is judged is the path the user hits. A refused pattern gives exit status 2, one
-line on stderr naming the argument, and no folder; a refused non-centroid pattern's line holds each group's
-centroid, checked here against the hand figures in pitches. Then check_centroid directly, on hand-made unit
-centres 1.5 nm and 0.5 nm off, in x and in y, with either group off and the groups in either order.
-"""
+"""The pattern checker on its own, from the cases in tests/cases/patterns/cases.txt."""
 
 import json
 import re

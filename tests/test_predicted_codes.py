@@ -68,7 +68,7 @@ def test_a_missing_run_fails_with_one_line(tmp_path):
 
 def test_wrong_arguments_fail(tmp_path):
     result = run(tmp_path)
-    assert result.returncode == 2 and "expected CHANNEL_RUN STUDY_RUN OFFSET_RUN" in result.stderr
+    assert result.returncode == 2 and "expected [--ideal-comparator] CHANNEL_RUN STUDY_RUN OFFSET_RUN" in result.stderr
 
 
 def test_a_kick_that_outweighs_the_input_fails(tmp_path):
@@ -76,3 +76,14 @@ def test_a_kick_that_outweighs_the_input_fails(tmp_path):
     result = run(*folders(tmp_path, kick_fc=-0.1))
     assert result.returncode == 2 and result.stdout == ""
     assert "outweighs I(OUT)" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+
+
+def test_ideal_comparator_drops_offset_and_kick(tmp_path):
+    # an offset of -200 mV moves the 0 nA code, and --ideal-comparator must take it out
+    parts = folders(tmp_path, offset_mv=-200.0, kick_fc=0.05)
+    real = rows(run(*parts).stdout)
+    ideal = run("--ideal-comparator", *parts)
+    assert ideal.returncode == 0, ideal.stderr
+    clean = rows(run(*folders(tmp_path / "clean")).stdout)
+    assert rows(ideal.stdout) == clean
+    assert real["0 nA"] != clean["0 nA"]

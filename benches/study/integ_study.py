@@ -14,16 +14,20 @@ INPUTS = [k * 2.5e-9 for k in range(9)]
 
 
 def study(run: Path) -> dict[str, float]:
+    log = run / "run.log"
     names = ["v_th", "v_r", "c_out"] + [f"{f}_{k}" for k in range(9) for f in ("i_out", "r_o")]
-    bench = read_figures(run / "run.log", names)
+    bench = read_figures(log, names)
     v_th, c = bench["v_th"], bench["c_out"]
     out: dict[str, float] = {}
 
     # the loop with an ideal comparator and DAC; I(OUT) at V_TH is the mirror's N i_in, leakage included
     codes, lows, highs = [], [], []
     for k in range(9):
-        model = Integrator(r_o=bench[f"r_o_{k}"], c=c)
-        code, trace = loop(model, 1, bench[f"i_out_{k}"], I_DAC, bench["v_r"] - v_th)
+        try:
+            model = Integrator(r_o=bench[f"r_o_{k}"], c=c)
+            code, trace = loop(model, 1, bench[f"i_out_{k}"], I_DAC, bench["v_r"] - v_th)
+        except ModelError as e:
+            raise MeasureError(f"{log}: {e}") from None
         codes.append(code)
         lows.append(min(trace))
         highs.append(max(trace))
@@ -36,11 +40,18 @@ def study(run: Path) -> dict[str, float]:
     out["node_max_v"] = v_th + max(highs)
 
     # headroom: M2 at 20 nA above V_TH, the DAC's sink stand-in below it
-    m2 = read_samples(run / "integ_study_m2.txt")
-    sink = [(v, -i) for v, i in read_samples(run / "integ_study_sink.txt")]
-    out["m2_edge_v"] = compliance_edge(m2, v_th, -1 / bench["r_o_8"], "above")
-    sink_g = (_at(sink, v_th + 0.01) - _at(sink, v_th - 0.01)) / 0.02
-    out["sink_edge_v"] = compliance_edge(sink, v_th, sink_g, "below")
+    m2_path, sink_path = run / "integ_study_m2.txt", run / "integ_study_sink.txt"
+    m2 = read_samples(m2_path)
+    sink = [(v, -i) for v, i in read_samples(sink_path)]
+    try:
+        out["m2_edge_v"] = compliance_edge(m2, v_th, -1 / bench["r_o_8"], "above")
+    except MeasureError as e:
+        raise MeasureError(f"{m2_path}: {e}") from None
+    try:
+        sink_g = (_at(sink, v_th + 0.01) - _at(sink, v_th - 0.01)) / 0.02
+        out["sink_edge_v"] = compliance_edge(sink, v_th, sink_g, "below")
+    except MeasureError as e:
+        raise MeasureError(f"{sink_path}: {e}") from None
     out["margin_top_v"] = out["m2_edge_v"] - out["node_max_v"]
     out["margin_bottom_v"] = out["node_min_v"] - out["sink_edge_v"]
     return out

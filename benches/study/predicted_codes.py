@@ -1,11 +1,11 @@
 """The loop's predicted codes at the 9 points from the measured parts.
 
-    PYTHONPATH=src python3 benches/study/predicted_codes.py CHANNEL_RUN STUDY_RUN OFFSET_RUN
+    PYTHONPATH=src python3 benches/study/predicted_codes.py [--ideal-comparator] CHANNEL_RUN STUDY_RUN OFFSET_RUN
 
 CHANNEL_RUN is a `signoff run` or `signoff sim` folder of signoff/ldx_channel.toml holding the bias, dac and
 kick benches; STUDY_RUN one of signoff/study/ldx_integ.toml's study bench (r_o, I(OUT) and C at the 9
 inputs); OFFSET_RUN one of the offset bench with no mismatch. Prints a table of codes, linearity, the code
-at 0 nA and the gain error at each point.
+at 0 nA and the gain error at each point. --ideal-comparator sets the comparator's offset and kick to zero.
 """
 
 from __future__ import annotations
@@ -26,7 +26,7 @@ def figures(folder: Path, bench: str, corner: str, vdd: str, names: list[str]) -
     return read_figures(folder / "spec" / bench / f"{corner}_vdd_{vdd}" / "run.log", names)
 
 
-def predict(channel: Path, study: Path, offset: Path, corner: str, vdd: str) -> dict[str, float]:
+def predict(channel: Path, study: Path, offset: Path, corner: str, vdd: str, ideal: bool = False) -> dict[str, float]:
     bias = figures(channel, "bias", corner, vdd, ["vth", "vr"])
     dac = figures(channel, "dac", corner, vdd, ["full_scale_na", "q_one_after_one_fc", "q_one_after_zero_fc",
                                                  "q_zero_after_one_fc"])
@@ -40,6 +40,8 @@ def predict(channel: Path, study: Path, offset: Path, corner: str, vdd: str) -> 
                "zero_after_one": dac["q_zero_after_one_fc"] * 1e-15}
     # the comparator's net kick a cycle acts as a current into the node
     i_kick = kick["kick_above_fc"] * 1e-15 / H
+    if ideal:
+        threshold = i_kick = 0.0
     codes = []
     for k in range(9):
         model = Integrator(r_o=integ[f"r_o_{k}"], c=integ["c_out"])
@@ -56,12 +58,15 @@ def predict(channel: Path, study: Path, offset: Path, corner: str, vdd: str) -> 
 
 
 def main(argv: list[str]) -> int:
+    ideal = argv[:1] == ["--ideal-comparator"]
+    if ideal:
+        argv = argv[1:]
     if len(argv) != 3:
-        sys.stderr.write("predicted_codes.py: expected CHANNEL_RUN STUDY_RUN OFFSET_RUN\n")
+        sys.stderr.write("predicted_codes.py: expected [--ideal-comparator] CHANNEL_RUN STUDY_RUN OFFSET_RUN\n")
         return 2
     channel, study, offset = (Path(a) for a in argv)
     try:
-        rows = {p: predict(channel, study, offset, *p) for p in POINTS}
+        rows = {p: predict(channel, study, offset, *p, ideal) for p in POINTS}
     except (MeasureError, ModelError, OSError) as e:
         sys.stderr.write(f"predicted_codes.py: {e}\n")
         return 2

@@ -78,7 +78,7 @@ def pair(model: Model, w: int, l: int, grid: Grid, guard: str, name: str, comman
     return _finish(command, name, spec, ports, devices, header, {a: "pair", b: "pair"})
 
 
-SHIELD_MARGIN_NM = 1000  # the shield covers every capm with this margin (architecture: gruel check, rule 3)
+SHIELD_MARGIN_NM = 1000  # the shield's margin beyond every capm
 
 
 def capbank(model: Model, w: int, l: int, count: int, shield: str | None, name: str, command: str) -> Built:
@@ -114,7 +114,7 @@ def capbank(model: Model, w: int, l: int, count: int, shield: str | None, name: 
 
 
 def resbank(model: Model, w: int, l: int, grid: Grid, guard: str, name: str, command: str) -> Built:
-    """Each group a series string of units from port G0 to G1; sub and the dummies on the ptap ring VSS."""
+    """Each group a series string of units from its ports A0 to A1 (for group A); sub and the dummies on the ptap ring VSS."""
     rail = "VSS"
     groups = grid.groups()
     columns = string_columns(grid)

@@ -231,7 +231,7 @@ def build_parser() -> argparse.ArgumentParser:
     r.add_argument("--unit", required=True, help="resistor and size in um, e.g. res_xhigh_po:w=0.35,l=20 "
                                                   "(w is one of 0.35, 0.69, 1.41, 2.85, 5.73)")
     r.add_argument("--pattern", required=True, help="one row of units of groups A to Z; D at a row's end is a dummy. "
-                                                     "Each group is a string from port G0 to G1 in column order")
+                                                     "Each group is a string in column order, from port A0 to A1 for group A")
     r.add_argument("--dummies", type=_whole, default=0, help="dummy units added at each end of the row (default 0)")
     r.add_argument("--guard", required=True, help="guard ring: ptap (VSS, also the resistors' sub terminal)")
     r.add_argument("-o", help="output folder; its name is the cell name (default build/resbank)")

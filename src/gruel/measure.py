@@ -71,7 +71,10 @@ def read_samples(path) -> list[tuple[float, float]]:
 
 
 def _trace(name: str, values: Sequence[float], least: int) -> list[float]:
-    values = [float(v) for v in values]
+    try:
+        values = [float(v) for v in values]
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds a value that is not a number") from None
     if len(values) < least:
         raise MeasureError(f"{name} has {len(values)} samples, needs at least {least}")
     if not all(math.isfinite(v) for v in values):

@@ -1,10 +1,4 @@
-"""The pattern grammar (architecture: Pattern grammar) and the common-centroid test.
-
-- Rows are separated by '/'. A one-row pattern is repeated --rows times.
-- Each character is one unit; 'A' to 'Z' name device groups.
-- 'D' at either end of a row is an edge dummy; 'D' inside a row is the diode-connected input of a mirror.
-- --dummies N adds N dummy columns at each end of every row, outside the pattern.
-"""
+"""The pattern grammar and the common-centroid test."""
 
 from __future__ import annotations
 

@@ -178,9 +178,11 @@ How the predicted figures stand against their rows:
 - The gain error is a stretch row of 5 %, and it misses at 8 of the 9 points. I_DAC follows 1 / R_ref:
   it is 28.5 nA at tt so that ss keeps 22 nA, and it is 34.95 nA at ff. The part to change is the bias,
   with a trimmed or process-tracking R_ref, because the DAC only mirrors it.
-- With the comparator's offset and kick set to zero, the codes moved by at most one count, at 3 of the 9
-  points. This was checked by running the script's predict() once more with those two figures replaced
-  (inline, not kept). So the parts that set the codes are the DAC current and the integrator.
+- With the comparator's offset and kick set to zero (`predicted_codes.py --ideal-comparator RUN STUDY
+  OFFSET`), the codes move by one count at 3 of the 9 points (ss 1.1 V at 2.5 nA, ss 1.3 V at 20 nA,
+  ff 1.2 V at 17.5 nA) and not at all elsewhere. So the parts that set the codes are the DAC current and
+  the integrator. Both tables come from runs of 2026-12-23, RUN the channel's sign-off of that day and STUDY
+  and OFFSET made anew by the commands above. The table above came out unchanged from them.
 
 As a hand check at tt 1.2 V and 10 nA, 256 x I(OUT) / I_DAC is 256 x 10.21 / 28.57 = 91.5 counts, and
 the loop gives 92.
@@ -296,7 +298,7 @@ DAC step at 25.6 nA is 0.234 V at tt and V_R - V_TH = 0.128 V is 0.55 of a step,
 that ldx_bias must hold.
 
 The area is the block's bounding box, and the mirror's 20 um long units set its width. The empty corner
-above the mirror can take other cells only when ldx_core is laid out (step 7), so the area row of the
+above the mirror can take other cells only when ldx_mod is laid out (step 7), so the area row of the
 channel is at risk. This is listed in the design review (L11).
 
 Sign-off run of the layout: `signoff run signoff/ldx_channel.toml` on 2026-12-23 gave drc, lvs and pex

@@ -4,7 +4,7 @@ One conversion at transistor level is the unit of cost of the channel's sign-off
 signoff/ldx_channel.toml` will simulate 216 of them. The speed study converts 10 nA once at tt 1.2 V,
 with ldx_integ and ldx_count at transistor level and stand-ins for the cells that are not built yet, and
 measures the CPU time. The benches are benches/study/conv_speed.sp (clean VDD) and
-benches/study/conv_speed_ripple.sp (the specification's ripple on VDD), run by hand outside CI.
+benches/study/conv_speed_ripple.sp (the specification's ripple on VDD), run outside CI.
 
 ## The bench
 
@@ -359,9 +359,9 @@ The changes that help are these:
    minutes on 2 cores at 43 minutes for this configuration alone, with 61 CPU-min against the 70 of the
    budget. The ripple row keeps the counter at transistor level, since it must count during the ripple.
    supply_current is then short of the counter's current in conv, and would need it from the count bench
-   or from the ripple bench's clean conversion. This changes how rows are measured, and the
-   specification's owner has to agree to it.
-2. Extract the counter "c", or keep "rc" for the shared rails of ldx_core only. The "rc" counter costs
+   or from the ripple bench's clean conversion. The specification has since taken this change: conv
+   and zero read ldx_mod's decisions, and supply_current has a bench of its own on ldx_channel.
+2. Extract the counter "c", or keep "rc" for the shared rails of ldx_mod only. The "rc" counter costs
    3.3 times "c" in a clean conversion (138.0 s against 42.2 s) and needs the shunt. signoff offers "c"
    or "rc" for a whole cell, so keeping only the rails' resistance would need a cell boundary (or a
    coarser extraction) that gruel and the channel's layout do not have yet.
