@@ -354,15 +354,14 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
    * - L8
      - In the pair's crossings at ss, -40 C and 1.1 V with GB at 0.5 V, the source node S sat at
        1.026 V, 74 mV below VDD (0.910 V at ss and 27 C). The bench's ideal tail hides this, but a
-       transistor tail there has almost no headroom. The temperature is beyond the specification's
-       27 C.
+       transistor tail there has almost no headroom (doc/pair.md, Crossings, from ``signoff sim
+       signoff/crossings/pair.toml`` outside CI). The temperature is beyond the specification's 27 C.
      - breaks a binding row
      - No fix in the array: the pair is a matched layout and its bias is the bench's. The comparator
        that uses a pair must set its input common mode and tail for ss at 1.1 V. ldx_comp's tail is a
        long pMOS switched from VDD, and its rows hold at ss 1.1 V after extraction; at ss, -40 C and
        1.1 V it decides, but slowly (L18).
-     - The ldx_comp rows at the 9 points in ``signoff run signoff/ldx_channel.toml``, and
-       doc/ldx_comp.md, Crossings (run outside CI).
+     - The ldx_comp rows at the 9 points (RUN), and doc/ldx_comp.md, Crossings (run outside CI).
    * - L9
      - In the integ bench's crossing ff at 85 C and 1.1 V the photodiode's dark current is 2.4 nA.
        M2 mirrors it into OUT, so the 0 nA code would read about 24, and the ramp, at 4.9 nA
@@ -394,12 +393,13 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
    * - L12
      - After extraction the mirror's IN and OUT trunks, side by side along 125 um, coupled 13.8 fF
        from OUT into IIN. The ramp's charge through it moved IIN, and bend_ratio fell to 0.55 to 0.61,
-       under model_bend's 0.6 at 6 of the 9 points.
+       under model_bend's 0.6 at 6 of the 9 points (the channel's sign-off of the first layout of
+       ldx_integ, 2026-12-23, doc/ldx_integ.md, Layout).
      - breaks a binding row
-     - A pMOS mirror draws a VDD trunk between IN and OUT. The coupling is 1.2 fF and bend_ratio
-       0.747 to 0.887 after extraction.
-     - The model_bend row after extraction in ``signoff run signoff/ldx_channel.toml``, and pmir's
-       datasheet (the IN to OUT capacitance of its extracted netlist).
+     - A pMOS mirror draws a VDD trunk between IN and OUT. The coupling is 1.2 fF (pmir's datasheet,
+       from its extracted netlist) and bend_ratio 0.747 to 0.887 after extraction (RUN).
+     - The model_bend row after extraction (RUN), and pmir's datasheet (the IN to OUT capacitance of
+       its extracted netlist).
    * - L13
      - The count bench on the extracted counter miscounted at 3 of the 9 points (count_errors 252 at
        tt 1.1 V, 32 at tt 1.2 V, 384 at ss 1.2 V), and every option set tried moved the misses. The
@@ -426,10 +426,12 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
    * - L15
      - In the speed study's rippled conversion, the integrator's "c" extraction reads 105 against
        103 clean, with the counter and without it, a shift of 2 counts at the ripple row's limit.
-       Its "rc" extraction reads 103 in both.
+       Its "rc" extraction reads 103 in both (doc/speed.md, Second round, runs d13 and e14).
      - breaks a binding row
-     - None yet. The ripple row runs on ldx_channel's "rc" extraction, and step 8 has to find where
-       the two extractions of the integrator differ under ripple.
+     - None yet. The plan now extracts ldx_channel "c", the extraction that showed the shift. Those
+       runs used bypass=1, which moves a rippled code by up to 3 counts (U2), so the shift may be the
+       solver's. Step 8 has to find where the two extractions differ under ripple, with bypass=0 and
+       the repeat at reltol=1e-4.
      - Open: ``ldx_channel:spec:ripple`` (step 8); doc/speed.md, Findings for other files.
    * - L16
      - A 1 mV decision as the first one after the operating point read wrong at tt and ff 1.3 V

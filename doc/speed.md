@@ -388,4 +388,45 @@ ran on the pulse source and were not repeated with the written-out one.
 - The rippled conversion on the integrator's "c" extraction reads 105 against 103 clean, with the
   counter (speed_c, speed_ext_c) and without it (d13). That is a shift of 2 counts, at the ripple row's
   limit. On the integrator's "rc" extraction it reads 103 rippled and clean (speed, e14). The ripple row
-  runs on ldx_channel's "rc" extraction, and step 8 has to find where the two extractions differ.
+  now runs on ldx_channel's "c" extraction with bypass=0, and step 8 has to find where the two
+  extractions differ.
+
+## CI on 2 cores
+
+.ci/run was run once as CI runs it, on a clean clone with an empty HOME, on 2026-12-23 after the
+locked copies were renewed (issue 18). The command was
+
+    env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp/home2 PDK_ROOT=/opt/pdk taskset -c 0,1 .ci/run
+
+and the same with `taskset -c 2-5` in a second clone at the same time, on other cores. Both ended
+green, with ldx_channel at `SIGNOFF OPEN` and every array at `SIGNOFF PASS`.
+
+| run | 2 cores | 4 cores |
+|---|---|---|
+| .ci/run (make test) | 1278.2 s wall (21.3 min), 2448.5 s user + 33.3 s sys CPU | 681.8 s wall (11.4 min), 2492.1 s user + 34.5 s sys CPU |
+| pytest (745 tests) | 23.2 s | 23.0 s |
+| `signoff run signoff/ldx_channel.toml` | 1224.2 s wall, 2380.8 s user + 21.6 s sys CPU | 641.0 s wall, 2424.7 s user + 22.7 s sys CPU |
+| `signoff run signoff/mir8.toml` | 14.2 s wall, 12.1 s user | 11.4 s wall, 12.5 s user |
+| `signoff run signoff/pair.toml` | 14.0 s wall, 11.7 s user | 10.7 s wall, 11.8 s user |
+| `signoff run signoff/capbank.toml` | 8.2 s wall, 7.0 s user | 11.4 s wall, 6.8 s user |
+| `signoff run signoff/pmir.toml` | 8.9 s wall, 7.5 s user | 11.3 s wall, 7.4 s user |
+| `signoff run signoff/resbank.toml` | 9.7 s wall, 6.9 s user | 6.3 s wall, 6.8 s user |
+
+The channel's cell benches are nearly all of it. Each of their ngspice runs uses one thread, so the
+time from a run's deck to the end of its log, summed over the bench's runs, is close to its CPU time
+(39.7 min summed on 2 cores against 39.7 CPU-min of user time):
+
+| bench | runs | 2 cores, min | 4 cores, min |
+|---|---|---|---|
+| offset | 90 (30 samples at 3 supplies, tt) | 11.3 | 12.0 |
+| count | 9 | 10.5 | 9.7 |
+| dac | 9 | 7.7 | 7.8 |
+| startup | 9 | 4.9 | 5.3 |
+| kick | 9 | 2.6 | 3.0 |
+| comp | 9 | 2.5 | 2.4 |
+| integ, bias | 9 each | 0.1 each | 0.1 each |
+
+Against the last measurement (23.7 min and 2,722 CPU-s on 2 cores, the cells' benches 44 CPU-min),
+the run is 2.4 min shorter. The benches, options and cells are the same as then, and the difference
+was not looked into. The conversions of steps 7 and 8 are not in this figure yet, and they are what the budget
+of 60 minutes has to hold (Projection, above).
