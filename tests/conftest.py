@@ -203,3 +203,14 @@ def same_tile_twice(block: Path, tmp_path: Path) -> None:
     again = tile_folder(tmp_path, cell)
     for path in sorted(block.iterdir()):
         assert (again / path.name).read_bytes() == path.read_bytes(), path.name
+
+
+def assert_block_is_cell(block: Path, ports: str) -> None:
+    """A built block's four files, and its netlist's instances equal to those of the hand-written cell."""
+    cell = block.name
+    assert sorted(p.name for p in block.iterdir()) == [f"{cell}{s}" for s in
+                                                       (".gds", ".placement.json", ".placement.txt", ".spice")]
+    drawn = (block / f"{cell}.spice").read_text()
+    hand = (Path(__file__).resolve().parents[1] / "cells" / f"{cell}.spice").read_text()
+    assert f".subckt {cell} {ports}" in drawn
+    assert instance_lines(drawn) == instance_lines(hand)

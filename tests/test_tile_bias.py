@@ -6,10 +6,9 @@ import json
 from pathlib import Path
 
 import pytest
-from conftest import gruel_process, instance_lines, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["ldx_bias.gds", "ldx_bias.placement.json", "ldx_bias.placement.txt", "ldx_bias.spice"]
 
 
 @pytest.fixture(scope="module")
@@ -17,15 +16,8 @@ def block(tmp_path_factory):
     return tile_folder(tmp_path_factory.mktemp("tile_bias"), "ldx_bias")
 
 
-def test_four_files(block):
-    assert sorted(p.name for p in block.iterdir()) == FILES
-
-
-def test_netlist_matches_the_cell(block):
-    drawn = (block / "ldx_bias.spice").read_text()
-    hand = (ROOT / "cells" / "ldx_bias.spice").read_text()
-    assert ".subckt ldx_bias VDD VSS VTH VR VD VC IB1 IB2 IB3" in drawn
-    assert instance_lines(drawn) == instance_lines(hand)
+def test_files_and_netlist_match_the_cell(block):
+    assert_block_is_cell(block, "VDD VSS VTH VR VD VC IB1 IB2 IB3")
 
 
 def test_both_resistor_strings_are_gruel_resbanks(block):

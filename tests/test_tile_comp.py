@@ -7,14 +7,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import gruel_process, instance_lines, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
 
 from gruel.blocks import channel, ldx_comp
 from gruel.devices import Shapes
 from gruel.route import RouteError, Router
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["ldx_comp.gds", "ldx_comp.placement.json", "ldx_comp.placement.txt", "ldx_comp.spice"]
 
 
 @pytest.fixture(scope="module")
@@ -22,15 +21,8 @@ def block(tmp_path_factory):
     return tile_folder(tmp_path_factory.mktemp("tile_comp"), "ldx_comp")
 
 
-def test_four_files(block):
-    assert sorted(p.name for p in block.iterdir()) == FILES
-
-
-def test_netlist_matches_the_cell(block):
-    drawn = (block / "ldx_comp.spice").read_text()
-    hand = (ROOT / "cells" / "ldx_comp.spice").read_text()
-    assert ".subckt ldx_comp VDD VSS CLK INP INN OUTP OUTN" in drawn
-    assert instance_lines(drawn) == instance_lines(hand)
+def test_files_and_netlist_match_the_cell(block):
+    assert_block_is_cell(block, "VDD VSS CLK INP INN OUTP OUTN")
 
 
 def test_report_records_each_array_and_cell(block):

@@ -6,13 +6,12 @@ import json
 from pathlib import Path
 
 import pytest
-from conftest import gruel_process, instance_lines, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
 
 from gruel.devices import mos_unit
 from gruel.sky130 import rule
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["ldx_dac.gds", "ldx_dac.placement.json", "ldx_dac.placement.txt", "ldx_dac.spice"]
 
 
 @pytest.fixture(scope="module")
@@ -20,15 +19,8 @@ def block(tmp_path_factory):
     return tile_folder(tmp_path_factory.mktemp("tile_dac"), "ldx_dac")
 
 
-def test_four_files(block):
-    assert sorted(p.name for p in block.iterdir()) == FILES
-
-
-def test_netlist_matches_the_cell(block):
-    drawn = (block / "ldx_dac.spice").read_text()
-    hand = (ROOT / "cells" / "ldx_dac.spice").read_text()
-    assert ".subckt ldx_dac VSS IB D DB OUT VD VC" in drawn
-    assert instance_lines(drawn) == instance_lines(hand)
+def test_files_and_netlist_match_the_cell(block):
+    assert_block_is_cell(block, "VSS IB D DB OUT VD VC")
 
 
 def test_the_mirror_is_a_gruel_mirror_with_its_input_drain_apart(block):

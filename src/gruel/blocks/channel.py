@@ -52,6 +52,11 @@ def array_spec(model: str, unit: tuple[int, int], pattern: str, nets: dict[str, 
                      bottom=bottom, top=top, left=left, right=right, guard="ptap" if m.kind == "nmos" else "nwell")
 
 
+def sizes(unit: tuple[int, ...]) -> tuple:
+    """A MOS or resistor unit's w and l (nm) as a netlist device's parameters."""
+    return (("w", netlist.um(unit[0])), ("l", netlist.um(unit[1])))
+
+
 def tile_arrays(specs: dict[str, ArraySpec], roles: dict[str, dict[str, str]], command: str) -> dict[str, tuple]:
     """Each spec tiled, with its report (no common centroid asked for), as Rows.built takes it."""
     built = {}

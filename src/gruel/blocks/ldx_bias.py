@@ -80,34 +80,31 @@ def _spice(command: str) -> str:
     """The block's netlist from the recipe's sizes, with the devices and ports of cells/ldx_bias.spice."""
     lvt_p, reg_p, reg_n, res = (MODELS[m].spice for m in ("pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "res_xhigh_po"))
 
-    def size(unit):
-        return (("w", netlist.um(unit[0])), ("l", netlist.um(unit[1])))
-
     def pmos(name, drain):
-        return netlist.Device(name, (drain, "VP", "VDD", "VDD"), lvt_p, size(PMOS_UNIT))
+        return netlist.Device(name, (drain, "VP", "VDD", "VDD"), lvt_p, channel.sizes(PMOS_UNIT))
 
     devices = [pmos("P1a", "VN"), pmos("P1b", "VN"), pmos("P2a", "VP"), pmos("P2b", "VP"),
-               netlist.Device("N1", ("VN", "VN", "VSS", "VSS"), reg_n, size(NREF_UNIT))]
-    devices += [netlist.Device(f"N2{s}", ("VP", "VN", "RS", "VSS"), reg_n, size(NREF_UNIT)) for s in "abcdefgh"]
+               netlist.Device("N1", ("VN", "VN", "VSS", "VSS"), reg_n, channel.sizes(NREF_UNIT))]
+    devices += [netlist.Device(f"N2{s}", ("VP", "VN", "RS", "VSS"), reg_n, channel.sizes(NREF_UNIT)) for s in "abcdefgh"]
     nodes = ["RS"] + [f"R{k}" for k in range(1, RREF[2])] + ["VSS"]
-    devices += [netlist.Device(f"R{k + 1}", (nodes[k], nodes[k + 1], "VSS"), res, size(RREF)) for k in range(RREF[2])]
+    devices += [netlist.Device(f"R{k + 1}", (nodes[k], nodes[k + 1], "VSS"), res, channel.sizes(RREF)) for k in range(RREF[2])]
     devices += [pmos("P3a", "VTH"), pmos("P3b", "VTH"),
-                netlist.Device("T", ("VTH", "VTH", "VSS", "VSS"), reg_n, size(DIODE_UNIT))]
+                netlist.Device("T", ("VTH", "VTH", "VSS", "VSS"), reg_n, channel.sizes(DIODE_UNIT))]
     devices += [pmos(f"P4{s}", "VR") for s in "abcd"]
     nodes = ["VR"] + [f"V{k}" for k in range(1, RV[2])] + ["VRD"]
-    devices += [netlist.Device(f"RV{k + 1}", (nodes[k], nodes[k + 1], "VSS"), res, size(RV)) for k in range(RV[2])]
-    devices += [netlist.Device("RR", ("VRD", "VRD", "VSS", "VSS"), reg_n, size(VR_DIODE)),
+    devices += [netlist.Device(f"RV{k + 1}", (nodes[k], nodes[k + 1], "VSS"), res, channel.sizes(RV)) for k in range(RV[2])]
+    devices += [netlist.Device("RR", ("VRD", "VRD", "VSS", "VSS"), reg_n, channel.sizes(VR_DIODE)),
                 pmos("P5", "IB1"), pmos("P6", "IB2"), pmos("P7", "IB3")]
     devices += [pmos(f"P8{s}", "VD") for s in "abc"]
-    devices += [netlist.Device("D", ("VD", "VD", "VSS", "VSS"), reg_n, size(DIODE_UNIT))]
+    devices += [netlist.Device("D", ("VD", "VD", "VSS", "VSS"), reg_n, channel.sizes(DIODE_UNIT))]
     devices += [pmos(f"P9{s}", "VC") for s in "ab"]
-    devices += [netlist.Device("C", ("VC", "VC", "VSS", "VSS"), reg_n, size(DIODE_UNIT)),
-                netlist.Device("U1", ("U1", "VSS", "VDD", "VDD"), reg_p, size(PULLUP_UNIT)),
-                netlist.Device("U2", ("U2", "VSS", "U1", "VDD"), reg_p, size(PULLUP_UNIT)),
-                netlist.Device("U3", ("SU", "VSS", "U2", "VDD"), reg_p, size(PULLUP_UNIT)),
-                netlist.Device("S1", ("SU", "VN", "VSS", "VSS"), reg_n, size(NREF_UNIT)),
-                netlist.Device("S2", ("SU", "VN", "VSS", "VSS"), reg_n, size(NREF_UNIT)),
-                netlist.Device("S", ("VP", "SU", "VSS", "VSS"), reg_n, size(START_UNIT))]
+    devices += [netlist.Device("C", ("VC", "VC", "VSS", "VSS"), reg_n, channel.sizes(DIODE_UNIT)),
+                netlist.Device("U1", ("U1", "VSS", "VDD", "VDD"), reg_p, channel.sizes(PULLUP_UNIT)),
+                netlist.Device("U2", ("U2", "VSS", "U1", "VDD"), reg_p, channel.sizes(PULLUP_UNIT)),
+                netlist.Device("U3", ("SU", "VSS", "U2", "VDD"), reg_p, channel.sizes(PULLUP_UNIT)),
+                netlist.Device("S1", ("SU", "VN", "VSS", "VSS"), reg_n, channel.sizes(NREF_UNIT)),
+                netlist.Device("S2", ("SU", "VN", "VSS", "VSS"), reg_n, channel.sizes(NREF_UNIT)),
+                netlist.Device("S", ("VP", "SU", "VSS", "VSS"), reg_n, channel.sizes(START_UNIT))]
     header = [f"{NAME}: the nA reference, V_TH and V_R, written by gruel's netlister from", f"  {command}",
               f"pMOS {PMOS_PATTERN}, nMOS pair DCBBBBABBBBCD, each resistor string with a dummy at each end."]
     return netlist.subckt(NAME, PORTS, devices, header)

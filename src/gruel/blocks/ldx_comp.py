@@ -99,20 +99,17 @@ def _spice(command: str) -> str:
     """The block's netlist from the recipe's sizes, with the devices and ports of cells/ldx_comp.spice."""
     lvt_p, reg_p, reg_n = (MODELS[m].spice for m in ("pfet_01v8_lvt", "pfet_01v8", "nfet_01v8"))
 
-    def size(unit):
-        return (("w", netlist.um(unit[0])), ("l", netlist.um(unit[1])))
-
     devices = [
-        netlist.Device("Ms", ("SW", "CLKB", "VDD", "VDD"), reg_p, size(SWITCH_UNIT)),
-        netlist.Device("Mt", ("TAIL", "VSS", "SW", "VDD"), reg_p, size(TAIL_UNIT)),
+        netlist.Device("Ms", ("SW", "CLKB", "VDD", "VDD"), reg_p, channel.sizes(SWITCH_UNIT)),
+        netlist.Device("Mt", ("TAIL", "VSS", "SW", "VDD"), reg_p, channel.sizes(TAIL_UNIT)),
     ]
-    devices += [netlist.Device(f"M1{s}", ("X1", "INP", "TAIL", "VDD"), lvt_p, size(PAIR_UNIT)) for s in "ab"]
-    devices += [netlist.Device(f"M2{s}", ("X2", "INN", "TAIL", "VDD"), lvt_p, size(PAIR_UNIT)) for s in "ab"]
-    devices += [netlist.Device("M3", ("LN", "LP", "X1", "VDD"), lvt_p, size(LATCH_UNIT)),
-                netlist.Device("M4", ("LP", "LN", "X2", "VDD"), lvt_p, size(LATCH_UNIT)),
-                netlist.Device("M5", ("LN", "LP", "VSS", "VSS"), reg_n, size(LATCH_UNIT)),
-                netlist.Device("M6", ("LP", "LN", "VSS", "VSS"), reg_n, size(LATCH_UNIT))]
-    devices += [netlist.Device(f"R{k + 1}", (d, "CLKB", "VSS", "VSS"), reg_n, size(RESET_UNIT))
+    devices += [netlist.Device(f"M1{s}", ("X1", "INP", "TAIL", "VDD"), lvt_p, channel.sizes(PAIR_UNIT)) for s in "ab"]
+    devices += [netlist.Device(f"M2{s}", ("X2", "INN", "TAIL", "VDD"), lvt_p, channel.sizes(PAIR_UNIT)) for s in "ab"]
+    devices += [netlist.Device("M3", ("LN", "LP", "X1", "VDD"), lvt_p, channel.sizes(LATCH_UNIT)),
+                netlist.Device("M4", ("LP", "LN", "X2", "VDD"), lvt_p, channel.sizes(LATCH_UNIT)),
+                netlist.Device("M5", ("LN", "LP", "VSS", "VSS"), reg_n, channel.sizes(LATCH_UNIT)),
+                netlist.Device("M6", ("LP", "LN", "VSS", "VSS"), reg_n, channel.sizes(LATCH_UNIT))]
+    devices += [netlist.Device(f"R{k + 1}", (d, "CLKB", "VSS", "VSS"), reg_n, channel.sizes(RESET_UNIT))
                 for k, d in enumerate(("X1", "X2", "LN", "LP"))]
     header = [f"{NAME}: the clocked latch comparator, written by gruel's netlister from", f"  {command}",
               f"Input pair {PAIR_PATTERN} (2 dummies drawn and not listed); the latch's arrays have a dummy at each end."]

@@ -63,18 +63,15 @@ def _spice(command: str) -> str:
     """The block's netlist from the recipe's sizes, with the devices and ports of cells/ldx_dac.spice."""
     nf, lvt_p = MODELS["nfet_01v8"].spice, MODELS["pfet_01v8_lvt"].spice
 
-    def size(unit):
-        return (("w", netlist.um(unit[0])), ("l", netlist.um(unit[1])))
-
-    devices = [netlist.Device("C1", ("IB", "VC", "N1", "VSS"), nf, size(SWITCH_UNIT))]
-    devices += [netlist.Device(f"M1{s}", ("N1", "IB", "VSS", "VSS"), nf, size(MIRROR_UNIT)) for s in "ab"]
-    devices += [netlist.Device(f"M2{s}", ("S", "IB", "VSS", "VSS"), nf, size(MIRROR_UNIT)) for s in "ab"]
-    devices += [netlist.Device("S1", ("OUT", "G1", "S", "VSS"), nf, size(SWITCH_UNIT)),
-                netlist.Device("S2", ("VD", "G2", "S", "VSS"), nf, size(SWITCH_UNIT)),
-                netlist.Device("I1p", ("G1", "DB", "VC", "VC"), lvt_p, size(DRIVER_P)),
-                netlist.Device("I1n", ("G1", "DB", "VSS", "VSS"), nf, size(DRIVER_N)),
-                netlist.Device("I2p", ("G2", "D", "VC", "VC"), lvt_p, size(DRIVER_P)),
-                netlist.Device("I2n", ("G2", "D", "VSS", "VSS"), nf, size(DRIVER_N))]
+    devices = [netlist.Device("C1", ("IB", "VC", "N1", "VSS"), nf, channel.sizes(SWITCH_UNIT))]
+    devices += [netlist.Device(f"M1{s}", ("N1", "IB", "VSS", "VSS"), nf, channel.sizes(MIRROR_UNIT)) for s in "ab"]
+    devices += [netlist.Device(f"M2{s}", ("S", "IB", "VSS", "VSS"), nf, channel.sizes(MIRROR_UNIT)) for s in "ab"]
+    devices += [netlist.Device("S1", ("OUT", "G1", "S", "VSS"), nf, channel.sizes(SWITCH_UNIT)),
+                netlist.Device("S2", ("VD", "G2", "S", "VSS"), nf, channel.sizes(SWITCH_UNIT)),
+                netlist.Device("I1p", ("G1", "DB", "VC", "VC"), lvt_p, channel.sizes(DRIVER_P)),
+                netlist.Device("I1n", ("G1", "DB", "VSS", "VSS"), nf, channel.sizes(DRIVER_N)),
+                netlist.Device("I2p", ("G2", "D", "VC", "VC"), lvt_p, channel.sizes(DRIVER_P)),
+                netlist.Device("I2n", ("G2", "D", "VSS", "VSS"), nf, channel.sizes(DRIVER_N))]
     header = [f"{NAME}: the one-bit current DAC, written by gruel's netlister from", f"  {command}",
               f"Mirror {MIRROR_PATTERN} (2 dummies drawn and not listed); the switches' array has a dummy at each end."]
     return netlist.subckt(NAME, PORTS, devices, header)
