@@ -8,43 +8,19 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import gruel_process
+from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 FILES = ["ldx_integ.gds", "ldx_integ.placement.json", "ldx_integ.placement.txt", "ldx_integ.spice"]
 
 
-def gruel(argv: list[str], cwd: Path):
-    return gruel_process(argv, cwd)
-
-
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    base = tmp_path_factory.mktemp("tile")
-    result = gruel(["tile", "ldx_integ"], base)
-    assert result.returncode == 0, result.stderr
-    return base / "build" / "ldx_integ"
+    return tile_folder(tmp_path_factory.mktemp("tile"), "ldx_integ")
 
 
-def devices(text: str) -> list[tuple[str, ...]]:
-    """Instance lines as (pins and model, sizes), with no instance names."""
-    out = []
-    for line in text.splitlines():
-        if line[:1].upper() == "X":
-            words = line.split()[1:]
-            out.append(tuple(words))
-    return sorted(out)
-
-
-def test_four_files(block):
-    assert sorted(p.name for p in block.iterdir()) == FILES
-
-
-def test_netlist_matches_the_cell(block):
-    drawn = (block / "ldx_integ.spice").read_text()
-    hand = (ROOT / "cells" / "ldx_integ.spice").read_text()
-    assert ".subckt ldx_integ VDD VSS IIN OUT START VR" in drawn
-    assert devices(drawn) == devices(hand)
+def test_files_and_netlist_match_the_cell(block):
+    assert_block_is_cell(block, "VDD VSS IIN OUT START VR")
 
 
 def test_report_records_each_array(block):
@@ -58,7 +34,7 @@ def test_report_records_each_array(block):
 
 
 def test_gruel_check_passes(block):
-    result = gruel(["check", str(block)], ROOT)
+    result = gruel_process(["check", str(block)], ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert sum(line.startswith("PASS guard: ") and "ring" in line for line in lines) == 3
@@ -67,10 +43,7 @@ def test_gruel_check_passes(block):
 
 
 def test_same_bytes_twice(block, tmp_path):
-    result = gruel(["tile", "ldx_integ"], tmp_path)
-    assert result.returncode == 0, result.stderr
-    for name in FILES:
-        assert (tmp_path / "build" / "ldx_integ" / name).read_bytes() == (block / name).read_bytes(), name
+    same_tile_twice(block, tmp_path)
 
 
 def test_a_ring_taken_out_of_the_block_fails(block, tmp_path):
@@ -93,7 +66,7 @@ def test_a_ring_taken_out_of_the_block_fails(block, tmp_path):
     options = kdb.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     layout.write(str(copy / "ldx_integ.gds"), options)
-    result = gruel(["check", str(copy)], ROOT)
+    result = gruel_process(["check", str(copy)], ROOT)
     assert result.returncode == 1
     assert re.search(r"^FAIL guard: gate_n: ptap ring VSS is absent", result.stdout, re.M), result.stdout
 
@@ -103,7 +76,7 @@ def test_a_ring_taken_out_of_the_block_fails(block, tmp_path):
     (["tile", "ldx_integ", "-o", "build/other"], "folder name 'other'"),
 ])
 def test_bad_input(tmp_path, argv, message):
-    result = gruel(argv, tmp_path)
+    result = gruel_process(argv, tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1 and message in result.stderr
