@@ -404,7 +404,7 @@ green, with ldx_channel at `SIGNOFF OPEN` and every array at `SIGNOFF PASS`.
 | run | 2 cores | 4 cores |
 |---|---|---|
 | .ci/run (make test) | 1278.2 s wall (21.3 min), 2448.5 s user + 33.3 s sys CPU | 681.8 s wall (11.4 min), 2492.1 s user + 34.5 s sys CPU |
-| pytest (745 tests) | 23.2 s | 23.0 s |
+| pytest (745 tests at that commit) | 23.2 s | 23.0 s |
 | `signoff run signoff/ldx_channel.toml` | 1224.2 s wall, 2380.8 s user + 21.6 s sys CPU | 641.0 s wall, 2424.7 s user + 22.7 s sys CPU |
 | `signoff run signoff/mir8.toml` | 14.2 s wall, 12.1 s user | 11.4 s wall, 12.5 s user |
 | `signoff run signoff/pair.toml` | 14.0 s wall, 11.7 s user | 10.7 s wall, 11.8 s user |
@@ -425,6 +425,11 @@ time from a run's deck to the end of its log, summed over the bench's runs, is c
 | kick | 9 | 2.6 | 3.0 |
 | comp | 9 | 2.5 | 2.4 |
 | integ, bias | 9 each | 0.1 each | 0.1 each |
+
+The same 2-core command was run once more on the last commit of the issue, after the recipes and block
+tests were tidied (the blocks build to the same bytes). It took 1268.7 s wall (21.1 min) and 2443.9 s
+user + 33.4 s sys CPU, of which `signoff run signoff/ldx_channel.toml` took 1211.5 s wall and 2372.2 s
+user CPU and pytest (741 tests) 24.8 s. The verdicts were the same.
 
 Against the last measurement (23.7 min and 2,722 CPU-s on 2 cores, the cells' benches 44 CPU-min),
 the run is 2.4 min shorter. The benches, options and cells are the same as then, and the difference
