@@ -1,81 +1,57 @@
-* ldx_bias: the nA reference, V_TH, V_R and the DAC's dump node and cascode rail, written by hand
+* ldx_bias: the nA reference, V_TH and V_R and the DAC's dump node and cascode rail, written by hand
 .subckt ldx_bias VDD VSS VTH VR VD VC IB1 IB2 IB3
 
-* reference: a 1:8 nMOS pair in weak inversion with R_ref under the wide side, so that
-* I = n Ut ln(8) / R_ref, about 57 nA a branch at tt; the pMOS mirror is made of units of w=2 l=4
-XP1a VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP1b VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP2a VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP2b VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+* reference: a 1:4 nMOS pair in weak inversion with R_ref under the wide side, so that
+* I = n Ut ln(4) / R_ref, about 114 nA a branch at tt. Every pMOS is a unit of w=2 l=4, each
+* branch of the reference four of them, so that IB1 to IB3 are a quarter of a branch
+XP1a VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP1b VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP1c VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP1d VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP2a VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP2b VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP2c VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP2d VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 XN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XN2a VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XN2b VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XN2c VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XN2d VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XN2e VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XN2f VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XN2g VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XN2h VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 
-* R_ref: 12 units of xhigh_po in series, 168 um in all
-XR1 RS R1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR2 R1 R2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR3 R2 R3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR4 R3 R4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR5 R4 R5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR6 R5 R6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR7 R6 R7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR8 R7 R8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR9 R8 R9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR10 R9 R10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR11 R10 R11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XR12 R11 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
+* R_ref: two units of xhigh_po in series, 56 um in all; each unit is a device that the simulator
+* evaluates at every iteration, so the string is two long units and not many short ones
+XR1 RS R1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
+XR2 R1 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 
-* V_TH: an nMOS diode on two units. V_R: four units into 64 um of xhigh_po and a diode of a third the
-* W/L, so that V_R - V_TH is part diode and part I R; the diode part grows from ff to ss and the I R
-* part shrinks
-XP3a VTH VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP3b VTH VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XT VTH VTH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XP4a VR VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP4b VR VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP4c VR VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP4d VR VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XRV1 VR V1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV2 V1 V2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV3 V2 V3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV4 V3 V4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV5 V4 V5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV6 V5 V6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV7 V6 V7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRV8 V7 VRD VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8
-XRR VRD VRD VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=8
+* V_TH: one unit into an nMOS diode of w=0.85 l=4. V_R: two units into a long, narrow diode of w=0.5
+* l=20, ten times V_TH's current density, so that V_R - V_TH is the two diodes' difference alone
+XP3 VTH VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XT VTH VTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=4
+XP4a VR VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP4b VR VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XRR VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20
 
 * the DACs' currents, one unit each (three channels share the bias in the tile)
-XP5 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP6 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP7 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+XP5 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP6 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP7 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 
-* the DAC's dump node: V_TH's diode on three units, so that it sits at V_TH while the DAC takes its
-* unit out of it
-XP8a VD VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP8b VD VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP8c VD VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XD VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+* the DAC's dump node: two units into a diode like V_TH's, so that it sits at V_TH while the DAC
+* takes its unit out of it
+XP8a VD VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP8b VD VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XD VD VD VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=4
 
-* the DAC's cascode rail, a copy of V_TH: its switches' gates are driven to VC, not VDD, so that the
-* sink's drain stays at about 0.1 V whatever the integrator's node does
-XP9a VC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XP9b VC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-XC VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+* the DAC's cascode rail, V_TH's diode at twice its current: its switches' gates are driven to VC,
+* not VDD, so that the sink's drain stays at about 0.1 V whatever the integrator's node does
+XP9a VC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XP9b VC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XC VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=4
 
-* start-up: while no current flows, the long pMOS hold SU high and XS pulls VP down; once the
-* reference runs, XS1 and XS2 sink four times what the pull-up gives and SU falls to VSS
-XU1 U1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8
-XU2 U2 VSS U1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8
-XU3 SU VSS U2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8
-XS1 SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XS2 SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XS VP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* start-up: while no current flows V_TH is at VSS, so XU holds SU high and XS pulls VP down; once
+* the reference runs, V_TH turns XU off and XK, on VN, holds SU at VSS, so XS is off
+XU SU VTH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XK SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=4
+XS VP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=4
 
 .ends ldx_bias

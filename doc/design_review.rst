@@ -10,6 +10,8 @@ The figures in the failing case of an R, S, T or U row come from the reviewers' 
 on the kit's combined models, as recorded in the design review of the plan. Those runs were not kept.
 Every other figure names the run that made it. RUN stands for ``signoff run signoff/ldx_channel.toml``
 of 2026-12-23, after extraction at the 9 points (tt, ss and ff, each at 1.1, 1.2 and 1.3 V, 27 C).
+RUN2 is the same command on the same day after ldx_bias was redrawn (issue 19). Its other cells and
+their figures are unchanged from RUN.
 
 That sign-off runs DRC in both decks (KLayout and Magic), LVS (Magic and Netgen), extraction and the
 rows of the specification. It does not run the antenna rules, and it runs the density rules only on
@@ -246,9 +248,12 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        their redraw, with a target of 10 CPU-s for one conversion of ldx_mod on "c". The loop's cells
        are extracted "c" in the conversion benches. Each issue that adds a bench measures .ci/run on
        2 cores, and a missed budget is written down.
-     - Open: the bias's share in step 7 (a), the comparator and ldx_mod's cost in step 7 (b)
-       (``ldx_channel:spec:linearity``). .ci/run on 2 cores is measured in doc/speed.md, CI on 2
-       cores.
+     - The bias's share is measured (doc/speed.md, The bias's share): the redrawn bias adds
+       2.84 CPU-s on the schematic and 3.39 CPU-s extracted "c" to one conversion of
+       benches/study/loop_cost.sp, against 13.46 and 18.47 CPU-s for the first bias, and so misses
+       the target of 3 CPU-s by 0.39 CPU-s on "c" (``budget:bias_cost``). Open: the comparator and
+       ldx_mod's cost in step 7 (b) (``ldx_channel:spec:linearity``). .ci/run on 2 cores is
+       measured in doc/speed.md, CI on 2 cores.
    * - U2
      - bypass=1 moves a rippled code by up to 3 counts. On the schematic integrator with stand-ins,
        whose true ripple shift is 0, the rippled codes read 105 to 107 against 102 to 104 clean at
@@ -270,8 +275,10 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The plan's claim is dropped. The matched gate that +-5 % needs, about 4,800 um2 a channel,
        does not fit beside the binding area row, so gain_mismatch is a measured and printed stretch
        row whose sizes follow the area.
-     - Open: the sigma of IB1 - IB2 for the redrawn bias's output units in step 7 (a), and the mc
-       bench in step 9 (``ldx_channel_x3:*``).
+     - The redrawn bias's output units (pfet_01v8_lvt w=4 l=4) give 5.54 % sigma for IB1 - IB2 and
+       6.61 % for IB1 - IB3 in 40 fixed-seed samples at tt, extracted (doc/ldx_bias.md, Mismatch;
+       ``signoff sim signoff/study/bias_mc.toml``). Open: the mc bench in step 9
+       (``ldx_channel_x3:*``).
    * - U4
      - Neither "c" extraction nor the benches can see the star. A counter rail joined to the loop's
        VDD at the block's far end extracts on "c" to the same netlist as a true star. With the pin's
@@ -483,24 +490,28 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - comp_offset (RUN, -9.48 mV at tt 1.3 V); doc/ldx_comp.md. Open: step 7
        (``ldx_channel:spec:linearity``).
    * - L21
-     - ldx_bias's current goes as 1 / R_ref and with temperature. At ss, -40 C and 1.1 V IB1 is
-       18.0 nA, under the 22 nA that 20 nA in needs, and at ff, 85 C and 1.1 V it is 41.0 nA, over
-       bias_current's 40 nA. At -40 C the extracted DAC's memory row reads -1.09 count, past its -1,
-       because the same edge charge is a larger part of a smaller I_DAC x 10 us. Both temperatures
-       lie beyond the specification's 27 C.
+     - ldx_bias's current goes as 1 / R_ref and with temperature. With the redrawn bias, at ss, -40 C
+       and 1.1 V IB1 is 18.74 nA, under the 22 nA that 20 nA in needs, and at ff, 85 C and 1.1 V it is
+       43.60 nA, over bias_current's 40 nA (the first bias gave 18.0 and 41.0 nA). At -40 C the
+       extracted DAC's memory row reads -1.005 count, just past its -1 (the first bias gave -1.09),
+       because the same edge charge is a larger part of a smaller I_DAC x 10 us. Both temperatures lie
+       beyond the specification's 27 C.
      - misleads a user
      - None: at 27 C every row holds at the 9 points and at the crossings of res and cap. A current
        that held over temperature would need a reference with a temperature term of its own.
      - doc/ldx_bias.md and doc/ldx_dac.md, Crossings (``signoff sim`` of
-       signoff/crossings/ldx_bias.toml and ldx_dac.toml, run once outside CI).
+       signoff/crossings/ldx_bias.toml and ldx_dac.toml, run once outside CI on the redrawn bias).
    * - L22
      - The channel's cells add up to 15,025 um2 before ldx_mod's wiring: ldx_integ 5912.1, ldx_bias
        5630.9, ldx_comp 1739, ldx_dac 1109.8 and ldx_count 632.96 um2 (RUN), against the area row's
        10,000 um2. Each is a box around two rows with space left in it. ldx_bias's pMOS array carries nine
        trunks a row for six units.
      - breaks a binding row
-     - None yet. The bias needs a tighter pMOS array (fewer trunks a row, or its outputs in arrays of
-       their own). ldx_mod (step 7) must nest the small cells into the 2700 um2 left empty above the
-       integrator's mirror (L11), and the comparator's and DAC's rows can be packed tighter.
-     - Open: the floorplan and the redrawn bias (step 7), and ``ldx_channel:spec:area`` (step 8).
+     - ldx_bias is redrawn in 2586.8 um2 (RUN2), its arrays as tall as its resistor string and with
+       its outputs in an array of their own, so the cells now add up to 11,981 um2. The floorplan
+       (doc/floorplan.md) places them in 106.5 x 81 um, 8,627 um2, with targets for the others:
+       ldx_integ 1,400 um2 (the mirror in two rows of two, the MIM bank over it), ldx_dac 805 um2,
+       ldx_comp 1,215 um2, and ldx_count folded into two rows of 660 um2.
+     - The floorplan and the bias: doc/floorplan.md, doc/ldx_bias.md (RUN2). Open: the other cells'
+       targets in step 7 (b), the counter's fold, and ``ldx_channel:spec:area`` (step 8).
 

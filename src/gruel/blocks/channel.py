@@ -41,6 +41,7 @@ class Rows:
     cells: list[tuple] = field(default_factory=list)  # (instance, kit cell, {pin: net}), between two taps
     pins: dict[str, dict[str, tuple[int, int]]] = field(default_factory=dict)  # kit cell -> pin -> (x, y) nm
     labelled: set[str] = field(default_factory=set)  # arrays whose rings carry their own label
+    ring_via_x: dict[str, int] = field(default_factory=dict)  # array -> x (nm, in the array) of its ring's via
     spice: str = ""
 
 
@@ -258,12 +259,19 @@ def _drop(router: Router, xs: list[int], net: str, x: int, y_from: int, y_track:
 def _ring_via(rows: Rows, p: Part) -> tuple[int, int]:
     """The middle of the ring's side that faces the channel, on the grid."""
     ring = p.placement.rings[0]
-    x = p.at[0] + (ring.inner[0] + ring.inner[2]) // 2 // 5 * 5
+    x = p.at[0] + _ring_x(rows, p.name, ring)
     if p.name in rows.bottom:
         y = ring.inner[3] + ring.width // 2
     else:
         y = ring.inner[1] - ring.width // 2
     return x, p.at[1] + y // 5 * 5
+
+
+def _ring_x(rows: Rows, name: str, ring) -> int:
+    """x of the ring's via in its array: the middle of its side on the grid, unless the recipe gives one."""
+    if name in rows.ring_via_x:
+        return rows.ring_via_x[name]
+    return (ring.inner[0] + ring.inner[2]) // 2 // 5 * 5
 
 
 def _supply_points(rows: Rows, parts: list[Part], top_x: list[int], kit_x0: int, width: dict) -> dict[str, list[int]]:
@@ -273,8 +281,7 @@ def _supply_points(rows: Rows, parts: list[Part], top_x: list[int], kit_x0: int,
         out.setdefault(p.net(p.placement.rings[0].net), []).append(_ring_via(rows, p)[0])
     for name, ox in zip(rows.top, top_x):
         ring = rows.built[name][1].rings[0]
-        out.setdefault(rows.built[name][3].get(ring.net, ring.net), []).append(
-            ox + (ring.inner[0] + ring.inner[2]) // 2 // 5 * 5)
+        out.setdefault(rows.built[name][3].get(ring.net, ring.net), []).append(ox + _ring_x(rows, name, ring))
     if rows.cells:
         out.setdefault("VSS", []).append(kit_x0 + width[TAP] // 2 // 5 * 5)
         end = kit_x0 + width[TAP] + sum(width[c] for _, c, _ in rows.cells)

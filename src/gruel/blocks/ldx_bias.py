@@ -1,79 +1,81 @@
-"""ldx_bias: the reference's MOS arrays below a channel, its two resistor strings and the start-up above it."""
+"""ldx_bias: the reference's pMOS arrays below a channel, its nMOS arrays and the resistor string above it."""
 
 from __future__ import annotations
 
 from .. import arrays, netlist
 from ..pattern import parse
 from ..sky130 import MODELS
-from ..tiler import ArraySpec, GroupNets
+from ..tiler import GroupNets
 from . import Block, channel
 
 NAME = "ldx_bias"
 PORTS = ["VDD", "VSS", "VTH", "VR", "VD", "VC", "IB1", "IB2", "IB3"]
 
 # sizes in nm, as in cells/ldx_bias.spice
-PMOS_UNIT = (2000, 4000)  # pfet_01v8_lvt, every branch of the mirror
-NREF_UNIT = (4000, 2000)  # nfet_01v8, the 1:8 pair and the start-up's sink
-DIODE_UNIT = (1000, 4000)  # nfet_01v8, V_TH's, VD's and VC's diodes
-VR_DIODE = (700, 8000)  # nfet_01v8
-PULLUP_UNIT = (420, 8000)  # pfet_01v8, three in series
-START_UNIT = (420, 1000)  # nfet_01v8, XS
-RREF = (350, 14000, 12)  # res_xhigh_po w, l, units in series
-RV = (350, 8000, 8)
+PMOS_UNIT = (4000, 4000)  # pfet_01v8_lvt, every branch of the mirror
+NREF_UNIT = (4000, 2000)  # nfet_01v8, the 1:4 pair
+DIODE_UNIT = (850, 4000)  # nfet_01v8: V_TH's, VD's and VC's diodes, and the start-up's XK and XS
+VR_DIODE = (500, 20000)  # nfet_01v8
+PULLUP = (420, 1000)  # pfet_01v8, XU
+RREF = (350, 28000, 2)  # res_xhigh_po w, l, units in series
 
-# P is XP2 (the diode on VP); A XP1 (VN), T XP3 (V_TH), R XP4 (V_R), H XP8 (VD), C XP9 (VC), E F G XP5 to XP7
-PMOS_PATTERN = "DARTPHCD/DREHFGRD/DCHPTRAD"
-PMOS_GROUPS = {"P": "VP", "A": "VN", "T": "VTH", "R": "VR", "H": "VD", "C": "VC", "E": "IB1", "F": "IB2", "G": "IB3"}
+# the reference's branches: P is XP2 (the diode on VP), A XP1 (VN), R XP4 (V_R)
+REF_PATTERN = "AP/PA/RR/AP/PA"
+REF_GROUPS = {"P": "VP", "A": "VN", "R": "VR"}
+# the outputs: H XP8 (VD), E F G XP5 to XP7 (IB1 to IB3), T XP3 (V_TH), C XP9 (VC); no dummies
+OUT_PATTERN = "CH/EF/GH/TC"
+OUT_GROUPS = {"H": "VD", "E": "IB1", "F": "IB2", "G": "IB3", "T": "VTH", "C": "VC"}
+# XN1 (A) amid XN2a to XN2d (B)
+NREF_PATTERN = "B/B/A/B/B"
+# XK (K), XT (T), XD (U), XC (V), XS (S)
+DIODE_PATTERN = "K/T/U/V/S"
 
-BOTTOM = ["pmos", "diodes", "vr_diode", "start"]
-TOP = ["rref", "rv", "nref", "pullup1", "pullup2", "pullup3"]
-TRACKS = ["VDD", "VP", "VN", "RS", "VSS", "VTH", "VD", "VC", "VR", "VRD", "SU", "U1", "U2"]
+BOTTOM = ["vr_diode", "pullup"]
+TOP = ["rref", "nref", "diodes", "pmos_ref", "pmos_out"]
+TRACKS = ["VDD", "VP", "VN", "VR", "IB1", "IB2", "IB3", "VD", "VC", "VTH", "SU", "RS", "VSS"]
 
 
-def _specs() -> dict[str, ArraySpec]:
-    drains = [PMOS_GROUPS[g] for g in "ATRHCEFG"]
-    pull = {"pullup1": ("VDD", "U1"), "pullup2": ("U1", "U2"), "pullup3": ("U2", "SU")}
-    specs = {
-        "pmos": channel.array_spec("pfet_01v8_lvt", PMOS_UNIT, PMOS_PATTERN,
-                      {g: GroupNets(gate="VP", drain=net, source="VDD") for g, net in PMOS_GROUPS.items()},
-                      "VDD", ["VDD"], ["VP"] + drains, ["VP", "VN", "VTH", "VR", "VC"], ["IB1", "IB2", "IB3", "VD"]),
-        # XN1 (A) in the middle of XN2a to XN2h (B), the start-up's sink XS1 and XS2 (C) at the ends
-        "nref": channel.array_spec("nfet_01v8", NREF_UNIT, "DCBBBBABBBBCD",
-                      {"A": GroupNets(gate="VN", drain="VN", source="VSS"), "B": GroupNets(gate="VN", drain="VP", source="RS"),
-                       "C": GroupNets(gate="VN", drain="SU", source="VSS")},
-                      "VSS", ["RS", "VSS"], ["VN", "VP", "SU"], ["RS", "VN"], ["VP", "SU"]),
-        # XT (T), XD (U) and XC (V)
-        "diodes": channel.array_spec("nfet_01v8", DIODE_UNIT, "DTUVD",
-                        {"T": GroupNets(gate="VTH", drain="VTH", source="VSS"), "U": GroupNets(gate="VD", drain="VD", source="VSS"),
-                         "V": GroupNets(gate="VC", drain="VC", source="VSS")},
-                        "VSS", ["VSS"], ["VTH", "VD", "VC"], ["VTH"], ["VD", "VC"]),
-        "vr_diode": channel.array_spec("nfet_01v8", VR_DIODE, "R", {"R": GroupNets(gate="VRD", drain="VRD", source="VSS")},
-                          "VSS", ["VSS"], ["VRD"], [], ["VRD"]),
-        "start": channel.array_spec("nfet_01v8", START_UNIT, "S", {"S": GroupNets(gate="SU", drain="VP", source="VSS")},
-                       "VSS", ["VSS"], ["SU", "VP"], ["SU"], ["VP"]),
+def _specs() -> dict:
+    lvt = "pfet_01v8_lvt"
+    return {
+        "pmos_ref": channel.array_spec(lvt, PMOS_UNIT, REF_PATTERN,
+                          {g: GroupNets(gate="VP", drain=net, source="VDD") for g, net in REF_GROUPS.items()},
+                          "VDD", ["VDD"], ["VP", "VN", "VR"], ["VP", "VN"], ["VR"]),
+        "pmos_out": channel.array_spec(lvt, PMOS_UNIT, OUT_PATTERN,
+                          {g: GroupNets(gate="VP", drain=net, source="VDD") for g, net in OUT_GROUPS.items()},
+                          "VDD", ["VDD"], ["VP", "VD", "IB1", "IB2", "IB3", "VTH", "VC"], ["VP", "VD", "IB1", "IB2"],
+                          ["IB3", "VTH", "VC"]),
+        "pullup": channel.array_spec("pfet_01v8", PULLUP, "U", {"U": GroupNets(gate="VTH", drain="SU", source="VDD")},
+                        "VDD", ["VDD"], ["VTH", "SU"], ["VTH"], ["SU"]),
+        "nref": channel.array_spec("nfet_01v8", NREF_UNIT, NREF_PATTERN,
+                      {"A": GroupNets(gate="VN", drain="VN", source="VSS"), "B": GroupNets(gate="VN", drain="VP", source="RS")},
+                      "VSS", ["RS", "VSS"], ["VN", "VP"], ["RS", "VN"], ["VP"]),
+        "diodes": channel.array_spec("nfet_01v8", DIODE_UNIT, DIODE_PATTERN,
+                        {"K": GroupNets(gate="VN", drain="SU", source="VSS"),
+                         "T": GroupNets(gate="VTH", drain="VTH", source="VSS"),
+                         "U": GroupNets(gate="VD", drain="VD", source="VSS"),
+                         "V": GroupNets(gate="VC", drain="VC", source="VSS"),
+                         "S": GroupNets(gate="SU", drain="VP", source="VSS")},
+                        "VSS", ["VSS"], ["VN", "SU", "VTH", "VD", "VC", "VP"], ["VN", "SU", "VTH"], ["VD", "VC", "VP"]),
+        "vr_diode": channel.array_spec("nfet_01v8", VR_DIODE, "R", {"R": GroupNets(gate="VR", drain="VR", source="VSS")},
+                          "VSS", ["VSS"], ["VR"], [], ["VR"]),
     }
-    for name, (source, drain) in pull.items():
-        bottom = [source, "VDD"] if source != "VDD" else ["VDD"]
-        left = [source] if source != "VDD" else []
-        specs[name] = channel.array_spec("pfet_01v8", PULLUP_UNIT, "U", {"U": GroupNets(gate="VSS", drain=drain, source=source)},
-                            "VDD", bottom, ["VSS", drain], left + ["VSS"], [drain])
-    return specs
 
 
-ROLES = {"pmos": {g: ("input" if g == "P" else "output") for g in PMOS_GROUPS},
-         "nref": {"A": "pair", "B": "pair", "C": "sink"}, "diodes": {"T": "diode", "U": "diode", "V": "diode"},
-         "vr_diode": {"R": "diode"}, "start": {"S": "switch"},
-         "pullup1": {"U": "pull-up"}, "pullup2": {"U": "pull-up"}, "pullup3": {"U": "pull-up"}}
+ROLES = {"pmos_ref": {"P": "input", "A": "output", "R": "output"}, "pmos_out": {g: "output" for g in OUT_GROUPS},
+         "pullup": {"U": "pull-up"}, "nref": {"A": "pair", "B": "pair"},
+         "diodes": {"K": "sink", "T": "diode", "U": "diode", "V": "diode", "S": "switch"}, "vr_diode": {"R": "diode"}}
 
 
 def build(command: str) -> Block:
     built = channel.tile_arrays(_specs(), ROLES, command)
-    res = MODELS["res_xhigh_po"]
-    for name, (w, l, n), ends in (("rref", RREF, ("RS", "VSS")), ("rv", RV, ("VR", "VRD"))):
-        bank = arrays.resbank(res, w, l, parse("D" + "A" * n + "D", inner_d=False), "ptap", name, command)
-        built[name] = (bank.shapes, bank.placement, bank.report, {"A0": ends[0], "A1": ends[1]})
-    return channel.build(channel.Rows(NAME, command, PORTS, built, BOTTOM, TOP, TRACKS, labelled={"rref", "rv"},
-                                      spice=_spice(command)))
+    w, l, n = RREF
+    bank = arrays.resbank(MODELS["res_xhigh_po"], w, l, parse("A" * n, inner_d=False), "ptap", "rref", command)
+    built["rref"] = (bank.shapes, bank.placement, bank.report, {"A0": "RS", "A1": "VSS"})
+    # the string's VSS end and the ring share one drop: two units leave no room for the ring's via between them
+    x0, _, x1, _ = bank.placement.verticals["A1"]
+    return channel.build(channel.Rows(NAME, command, PORTS, built, BOTTOM, TOP, TRACKS, labelled={"rref"},
+                                      ring_via_x={"rref": (x0 + x1) // 2 // 5 * 5}, spice=_spice(command)))
 
 
 def _spice(command: str) -> str:
@@ -83,28 +85,21 @@ def _spice(command: str) -> str:
     def pmos(name, drain):
         return netlist.Device(name, (drain, "VP", "VDD", "VDD"), lvt_p, channel.sizes(PMOS_UNIT))
 
-    devices = [pmos("P1a", "VN"), pmos("P1b", "VN"), pmos("P2a", "VP"), pmos("P2b", "VP"),
-               netlist.Device("N1", ("VN", "VN", "VSS", "VSS"), reg_n, channel.sizes(NREF_UNIT))]
-    devices += [netlist.Device(f"N2{s}", ("VP", "VN", "RS", "VSS"), reg_n, channel.sizes(NREF_UNIT)) for s in "abcdefgh"]
-    nodes = ["RS"] + [f"R{k}" for k in range(1, RREF[2])] + ["VSS"]
-    devices += [netlist.Device(f"R{k + 1}", (nodes[k], nodes[k + 1], "VSS"), res, channel.sizes(RREF)) for k in range(RREF[2])]
-    devices += [pmos("P3a", "VTH"), pmos("P3b", "VTH"),
-                netlist.Device("T", ("VTH", "VTH", "VSS", "VSS"), reg_n, channel.sizes(DIODE_UNIT))]
-    devices += [pmos(f"P4{s}", "VR") for s in "abcd"]
-    nodes = ["VR"] + [f"V{k}" for k in range(1, RV[2])] + ["VRD"]
-    devices += [netlist.Device(f"RV{k + 1}", (nodes[k], nodes[k + 1], "VSS"), res, channel.sizes(RV)) for k in range(RV[2])]
-    devices += [netlist.Device("RR", ("VRD", "VRD", "VSS", "VSS"), reg_n, channel.sizes(VR_DIODE)),
-                pmos("P5", "IB1"), pmos("P6", "IB2"), pmos("P7", "IB3")]
-    devices += [pmos(f"P8{s}", "VD") for s in "abc"]
-    devices += [netlist.Device("D", ("VD", "VD", "VSS", "VSS"), reg_n, channel.sizes(DIODE_UNIT))]
-    devices += [pmos(f"P9{s}", "VC") for s in "ab"]
-    devices += [netlist.Device("C", ("VC", "VC", "VSS", "VSS"), reg_n, channel.sizes(DIODE_UNIT)),
-                netlist.Device("U1", ("U1", "VSS", "VDD", "VDD"), reg_p, channel.sizes(PULLUP_UNIT)),
-                netlist.Device("U2", ("U2", "VSS", "U1", "VDD"), reg_p, channel.sizes(PULLUP_UNIT)),
-                netlist.Device("U3", ("SU", "VSS", "U2", "VDD"), reg_p, channel.sizes(PULLUP_UNIT)),
-                netlist.Device("S1", ("SU", "VN", "VSS", "VSS"), reg_n, channel.sizes(NREF_UNIT)),
-                netlist.Device("S2", ("SU", "VN", "VSS", "VSS"), reg_n, channel.sizes(NREF_UNIT)),
-                netlist.Device("S", ("VP", "SU", "VSS", "VSS"), reg_n, channel.sizes(START_UNIT))]
+    def nmos(name, nets, unit):
+        return netlist.Device(name, nets, reg_n, channel.sizes(unit))
+
+    devices = [pmos(f"P1{s}", "VN") for s in "abcd"] + [pmos(f"P2{s}", "VP") for s in "abcd"]
+    devices += [nmos("N1", ("VN", "VN", "VSS", "VSS"), NREF_UNIT)]
+    devices += [nmos(f"N2{s}", ("VP", "VN", "RS", "VSS"), NREF_UNIT) for s in "abcd"]
+    devices += [netlist.Device("R1", ("RS", "R1", "VSS"), res, channel.sizes(RREF)),
+                netlist.Device("R2", ("R1", "VSS", "VSS"), res, channel.sizes(RREF))]
+    devices += [pmos("P3", "VTH"), nmos("T", ("VTH", "VTH", "VSS", "VSS"), DIODE_UNIT)]
+    devices += [pmos("P4a", "VR"), pmos("P4b", "VR"), nmos("RR", ("VR", "VR", "VSS", "VSS"), VR_DIODE)]
+    devices += [pmos("P5", "IB1"), pmos("P6", "IB2"), pmos("P7", "IB3")]
+    devices += [pmos("P8a", "VD"), pmos("P8b", "VD"), nmos("D", ("VD", "VD", "VSS", "VSS"), DIODE_UNIT)]
+    devices += [pmos("P9a", "VC"), pmos("P9b", "VC"), nmos("C", ("VC", "VC", "VSS", "VSS"), DIODE_UNIT)]
+    devices += [netlist.Device("U", ("SU", "VTH", "VDD", "VDD"), reg_p, channel.sizes(PULLUP)),
+                nmos("K", ("SU", "VN", "VSS", "VSS"), DIODE_UNIT), nmos("S", ("VP", "SU", "VSS", "VSS"), DIODE_UNIT)]
     header = [f"{NAME}: the nA reference, V_TH and V_R, written by gruel's netlister from", f"  {command}",
-              f"pMOS {PMOS_PATTERN}, nMOS pair DCBBBBABBBBCD, each resistor string with a dummy at each end."]
+              f"pMOS {REF_PATTERN} and {OUT_PATTERN}, nMOS pair {NREF_PATTERN}, R_ref two units with no dummies."]
     return netlist.subckt(NAME, PORTS, devices, header)

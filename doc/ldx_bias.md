@@ -1,38 +1,50 @@
 # ldx_bias: the nA reference, V_TH and V_R
 
 ldx_bias gives the channel its DAC current and its levels, from kit devices only. The reference is a
-beta multiplier: two nMOS in weak inversion at 1:8 (nfet_01v8, w=4 l=2 a unit) carry equal currents from
-a pMOS mirror, and R_ref under the wide side takes the difference of their Vgs, so I = n Ut ln(8) /
-R_ref. R_ref is twelve sky130_fd_pr__res_xhigh_po units of w=0.35 l=14 in series (168 um). At the
-drawn 2000 ohm/sq that would be 0.96 MOhm. The kit's model narrows the body (doc/resbank.md, 7.37 kohm
-per um at w=0.35), which gives 1.24 MOhm. As a hand check, 1.35 x 25.85 mV x ln 8 / 1.24 MOhm is 58.5 nA,
-and the simulation gives 57 nA a branch at tt (IB1, one unit of the two, reads 28.47 nA). The mirror is made of
-pfet_01v8_lvt units of w=2 l=4. The regular-Vt pfet_01v8 left VP at 0.27 V at tt, with too little
-headroom for the nMOS beneath it (an operating point of the first draft, plain ngspice, /tmp/b13/op_tt.sp). Every output is a number of those units:
+beta multiplier. Two nMOS in weak inversion at 1:4 (nfet_01v8, w=4 l=2 a unit) carry equal currents from
+a pMOS mirror, and R_ref under the wide side takes the difference of their Vgs, so I = n Ut ln(4) /
+R_ref. R_ref is two sky130_fd_pr__res_xhigh_po units of w=0.35 l=28 in series (56 um). The kit's model
+narrows the body to 7.37 kohm per um at w=0.35 (doc/resbank.md), which gives 413 kohm. As a hand check,
+with the slope factor n = 1.31 that the first bias's figures give, 1.31 x 25.85 mV x ln 4 / 413 kohm is
+114 nA a branch. The simulation gives 117.6 nA through R_ref at tt 1.2 V, with 48.5 mV across it (plain
+ngspice on the schematic with an ammeter in series, /tmp/nb/opf.sp), so n is 1.35 at this density. Each
+branch of the reference is four pMOS units (pfet_01v8_lvt, w=4 l=4), and IB1 is 30.19 nA, a quarter of
+the branch to 3 %. Every output is a number of the same units:
 
 | port | units | use |
 |---|---|---|
-| VTH | 2, into an nMOS diode w=1 l=4 | V_TH for the comparator's INN |
-| VR | 4, into 64 um of xhigh_po and an nMOS diode w=0.7 l=8 | V_R for the integrator's reset |
-| VD | 3, into a diode like V_TH's | the DAC's dump node: V_TH while the DAC takes its one unit out of it |
-| VC | 2, into a diode like V_TH's | the DAC's cascode rail (doc/ldx_dac.md) |
+| VTH | 1, into an nMOS diode w=0.85 l=4 | V_TH for the comparator's INN |
+| VR | 2, into an nMOS diode w=0.5 l=20 | V_R for the integrator's reset |
+| VD | 2, into a diode like V_TH's | the DAC's dump node: V_TH while the DAC takes its one unit out of it |
+| VC | 2, into a diode like V_TH's | the DAC's cascode rail (doc/ldx_dac.md), 32 mV above V_TH at tt 1.2 V |
 | IB1, IB2, IB3 | 1 each | the DAC currents of three channels, since the tile shares one bias (step 9) |
 | VDD, VSS | | supply |
 
-V_R - V_TH is part diode and part I R. The diode part grows from ff to ss, and the I R part shrinks,
-so V_R - V_TH moves less than either part. In DAC steps it still moves with R x C. I_DAC goes as
-1 / R_ref, so a step of I_DAC x 10 us / C goes as 1 / (R C), and the res and cap corners move together
-at the 9 points. The window of 0.3 to 0.7 of a step holds a spread of 2.3. The design spreads 1.8,
-centred by the size of V_R's diode.
+All pMOS are one unit size, because the kit's models come in bins of width and length and a unit of
+another width does not scale with its W. A first draft with w=8 units
+in the reference and w=2 units at the outputs gave IB1 = 42.8 nA for 114 nA in the branch, a ratio of
+2.67 instead of 4 (the same ammeter run).
 
-The start-up is three long pMOS (w=0.42 l=8, in series, gates on VSS) that hold SU high while no
-current flows, and XS then pulls VP down. Once the reference runs, two copies of the narrow nMOS sink
-about four times the pull-up's current, so SU falls to VSS and XS is off. Without XS, the start-up bench
-found the reference stuck at zero current after 1 of its 3 ramps at tt and all 3 at ss (plain ngspice on
-the schematic with XS deleted, /tmp/b13/su0_tt.sp and su0_ss.sp). The case was
-probed on a copy of the cell and is not a planted fault yet.
+V_R - V_TH is the difference of two diodes' Vgs. V_R's diode carries twice V_TH's current in an eighth
+of its W/L, 17 times the current density, so it is near moderate inversion. From ff 1.3 V to ss 1.1 V
+V_R - V_TH shrinks by 4 % (0.150 to 0.144 V) while the DAC step grows 1.94 times, so in DAC steps V_R -
+V_TH spreads 1.87 over the 9 points, inside the window's 2.33, and the diode widths centre it. The long
+diode tracks better than a short one. In schematic sweeps of a draft with w=2 pMOS units (/tmp/nb/sw),
+four units into a diode at l=8 spread 1.92, and three units at l=12 spread 1.89. At l=20 a width of
+0.42 um fails the kit model's own parameter check at ss ("Pclm is not positive", plain ngspice at ss),
+so the diode is 0.5 um wide.
 
-The schematic is cells/ldx_bias.spice, written by hand.
+The start-up is three devices. While no current flows V_TH is at VSS, so the pMOS XU (pfet_01v8, w=0.42
+l=1, gate on V_TH) holds SU high and XS pulls VP down. Once the reference runs, V_TH turns XU off and XK
+(a diode unit with its gate on VN) holds SU at VSS, so XS is off. A one-device start-up, XU feeding VN
+directly, was tried and dropped. With XU at l=4, its leakage at 1.3 V raised IB1 at ff by 0.35 nA and
+brought vr_step at ff 1.3 V down to 0.3467 (schematic sweep of the w=2 draft, /tmp/nb/sw/inj4).
+Without XS the start-up bench finds the reference stuck at zero current after 1 of its 3 ramps at tt and
+after all 3 at ss, at each of the three supplies (`signoff sim` of the startup bench on a copy of the
+schematic without XS, /tmp/nb/probe). The case was probed on a copy and is not a planted fault.
+
+The schematic is cells/ldx_bias.spice, written by hand. It holds 32 devices: 18 pMOS units, 5 nMOS of the
+pair, 4 diodes, XU, XK, XS and the two resistor units. The first bias had 57 and drew 71 with its dummies.
 
 ## Layout
 
@@ -41,19 +53,28 @@ ldx_dac use (src/gruel/blocks/channel.py). Every device is in a gruel array with
 
 | array | devices | pattern | ring |
 |---|---|---|---|
-| pmos | the 18 pMOS units: P (XP2, on VP), A (VN), T (V_TH), R (V_R), H (VD), C (VC), E F G (IB1 to IB3) | DARTPHCD/DREHFGRD/DCHPTRAD | n-well, VDD |
-| nref | XN1 (A) amid XN2a to XN2h (B), the start-up's sink (C) at the ends | DCBBBBABBBBCD | ptap, VSS |
-| diodes | XT, XD, XC | DTUVD | ptap, VSS |
-| vr_diode, start | XRR; XS | R; S | ptap, VSS |
-| pullup1 to pullup3 | XU1 to XU3, one array each, because each has its source where the next has its drain | U | n-well, VDD |
-| rref | R_ref: 12 units of xhigh_po w=0.35 l=14 in series, a `gruel resbank` string | DAAAAAAAAAAAAD | ptap, VSS |
-| rv | V_R's resistor: 8 units of w=0.35 l=8 | DAAAAAAAAD | ptap, VSS |
+| rref | R_ref, two xhigh_po units in series, a `gruel resbank` string | AA | ptap, VSS |
+| nref | XN1 (A) amid XN2a to XN2d (B), one column | B/B/A/B/B | ptap, VSS |
+| diodes | XK (K), XT (T), XD (U), XC (V), XS (S), one column | K/T/U/V/S | ptap, VSS |
+| pmos_ref | XP2 (P, the diode on VP), XP1 (A, VN), XP4 (R, V_R) | AP/PA/RR/AP/PA | n-well, VDD |
+| pmos_out | XP8 (H, VD), XP5 to XP7 (E F G, IB1 to IB3), XP3 (T, V_TH), XP9 (C, VC) | CH/EF/GH/TC | n-well, VDD |
+| vr_diode | XRR | R | ptap, VSS |
+| pullup | XU | U | n-well, VDD |
 
-The resistor strings have their ports below their row, so they stand in the top row and drop into the
-channel. drc, lvs and pex pass in `signoff run signoff/ldx_channel.toml`, and `gruel check
-build/ldx_bias` passes. The area is 5630.9 um2 (ldx_bias.area_um2). The first placement, with the pMOS
-in two rows beside nref, took 7172.6 um2. The pMOS array is most of it. Each of its rows carries nine
-trunks for six units, and the area row is in danger (design review, L22).
+The resistor string sets the top row's height (35 um). The nMOS arrays are single columns and the pMOS
+arrays two columns, so that they stand as tall as the string and the row stays narrow. Only vr_diode
+(21 um wide, because of its 20 um gate) and XU are left for the bottom row. The pMOS units are w=4 and
+not w=2 because the taller units fill the same row height and lower the outputs' mismatch by about
+1.4 times (Mismatch, below). The box is 51.87 x 49.87 um, 2586.8 um2 (ldx_bias.area_um2), against 5630.9 um2 for
+the first bias (102.12 x 55.14 um).
+
+No array has dummies. Each dummy is a device that the simulator evaluates in every conversion (0.06
+CPU-s a MOS unit and 0.5 CPU-s a resistor unit, doc/speed.md), and the first bias's layout drew 14.
+The string's two units have no poly beside them, which dummies would give for matching. Here only R_ref's
+whole value counts, and the res corners move it by more. The string's ring has its via on the x of the string's VSS end, because between the two units it meets the
+RS end (`ring_via_x` in the recipe; tests/test_tile_bias.py shows the block does not route without it).
+
+drc, lvs and pex pass in `signoff run signoff/ldx_channel.toml`, and `gruel check build/ldx_bias` passes.
 
 ## Rows
 
@@ -70,59 +91,85 @@ V_TH (vd_mv). tests/test_bias_bench.py runs both benches on stand-ins with known
 
 ## Figures after extraction
 
-`signoff sim signoff/ldx_channel.toml bias -j 8 --out /tmp/b13/e1` and `... startup -j 8 --out
-/tmp/b13/e2` ("rc"; 384.2 s user CPU for both; all five rows met):
+`signoff run signoff/ldx_channel.toml` of 2026-12-23 after the redraw (nproc 8, "rc" extraction of
+ldx_bias; 321.6 s wall and 2286 s user CPU for the whole run; all five rows met). This run is called
+RUN2 in the design review.
 
 | corner | vdd | IB1 | V_TH | V_R - V_TH | supply | not started |
 |---|---|---|---|---|---|---|
-| tt | 1.1 V | 27.91 nA | 0.558 V | 0.476 step | 0.468 uA | 0 |
-| tt | 1.2 V | 28.47 nA | 0.559 V | 0.472 step | 0.504 uA | 0 |
-| tt | 1.3 V | 29.02 nA | 0.560 V | 0.468 step | 0.550 uA | 0 |
-| ss | 1.1 V | 23.75 nA | 0.572 V | 0.627 step | 0.399 uA | 0 |
-| ss | 1.2 V | 24.25 nA | 0.573 V | 0.622 step | 0.430 uA | 0 |
-| ss | 1.3 V | 24.75 nA | 0.574 V | 0.616 step | 0.471 uA | 0 |
-| ff | 1.1 V | 33.57 nA | 0.546 V | 0.352 step | 0.561 uA | 0 |
-| ff | 1.2 V | 34.21 nA | 0.547 V | 0.350 step | 0.601 uA | 0 |
-| ff | 1.3 V | 34.82 nA | 0.548 V | 0.347 step | 0.654 uA | 0 |
+| tt | 1.1 V | 29.42 nA | 0.535 V | 0.492 step | 0.467 uA | 0 |
+| tt | 1.2 V | 30.20 nA | 0.536 V | 0.483 step | 0.479 uA | 0 |
+| tt | 1.3 V | 30.96 nA | 0.537 V | 0.474 step | 0.495 uA | 0 |
+| ss | 1.1 V | 24.89 nA | 0.548 V | 0.654 step | 0.395 uA | 0 |
+| ss | 1.2 V | 25.58 nA | 0.550 V | 0.641 step | 0.406 uA | 0 |
+| ss | 1.3 V | 26.26 nA | 0.551 V | 0.628 step | 0.418 uA | 0 |
+| ff | 1.1 V | 35.59 nA | 0.523 V | 0.362 step | 0.565 uA | 0 |
+| ff | 1.2 V | 36.46 nA | 0.524 V | 0.356 step | 0.579 uA | 0 |
+| ff | 1.3 V | 37.32 nA | 0.525 V | 0.350 step | 0.599 uA | 0 |
 
-The worst of each row: bias_current 23.75 nA at ss 1.1 V (8 % over 22 nA), vth_window 0.574 V at ss
-1.3 V, vr_step 0.347 step at ff 1.3 V (0.047 inside 0.3), bias_supply 0.654 uA at ff 1.3 V. The
-extracted figures differ from the schematic's by under 0.05 %.
+VD sits within 0.19 mV of V_TH with the DAC's unit taken out of it. IB1 rises 5.2 % from 1.1 to 1.3 V at
+tt. Against the first bias (the channel's sign-off RUN of 2026-12-23, the same rows after extraction):
 
-## Figures (schematic)
+| row | first bias, worst | margin | redrawn bias, worst | margin | change of margin |
+|---|---|---|---|---|---|
+| bias_current, low end | 23.75 nA, ss 1.1 V | 1.75 nA | 24.89 nA, ss 1.1 V | 2.89 nA | grows by 1.14 nA |
+| bias_current, high end | 34.82 nA, ff 1.3 V | 5.18 nA | 37.32 nA, ff 1.3 V | 2.68 nA | shrinks by 2.50 nA |
+| vr_step, low end | 0.347 step, ff 1.3 V | 0.047 | 0.350 step, ff 1.3 V | 0.050 | grows by 0.003 |
+| vr_step, high end | 0.627 step, ss 1.1 V | 0.073 | 0.654 step, ss 1.1 V | 0.046 | shrinks by 0.027 |
+| vth_window | 0.546 to 0.574 V | 0.076 V | 0.523 to 0.551 V | 0.073 V | shrinks by 0.003 V |
+| bias_startup | 0 ramps | | 0 ramps | | none |
+| bias_supply | 0.654 uA, ff 1.3 V | 0.346 uA | 0.599 uA, ff 1.3 V | 0.401 uA | grows by 0.055 uA |
 
-`signoff sim signoff/ldx_channel.toml bias -j 8 --out /tmp/b13/s2` and `... startup -j 8 --out
-/tmp/b13/u1` (2026-12-23, nproc 8; the startup run was made before VC was added, the
-crossings below after):
+The two margins that the redraw had to keep, vr_step at ff 1.3 V and bias_current at ss 1.1 V, both grow.
+The current spreads a little more over process (1.50 against 1.47 from ss 1.1 V to ff 1.3 V), which
+was not traced further, so its high end comes nearer 40 nA and V_R - V_TH's high end nearer 0.7 step. The DAC's rows, which read IB1, VD and VC, are in doc/ldx_dac.md.
 
-| corner | vdd | IB1 | V_TH | V_R | V_R - V_TH | supply | not started |
-|---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 28.48 nA | 0.559 V | 0.694 V | 0.472 step | 0.504 uA | 0 |
-| ss | 1.1 V | 23.75 nA | 0.572 V | 0.704 V | 0.627 step | 0.399 uA | 0 |
-| ff | 1.3 V | 34.83 nA | 0.548 V | 0.686 V | 0.347 step | 0.654 uA | 0 |
+## Mismatch
 
-Over the 9 points IB1 reads 23.75 to 34.83 nA, V_TH 0.546 to 0.574 V, V_R - V_TH 0.347 to 0.627 of a
-step and the supply 0.399 to 0.654 uA. IB1 rises 4 % from 1.1 to 1.3 V at tt. VD sits within 0.16 mV of
-V_TH with the DAC's unit taken out of it. The supply exceeds the channel's goal of 0.5 uA at ff.
-The tile shares the bias among three channels.
+`signoff sim signoff/study/bias_mc.toml bias_mc --samples 40 -j 8`, outside CI, at tt 1.2 V, the three
+outputs each into 0.5 V (benches/study/bias_mc.sp):
+
+| netlist | sigma of IB1 - IB2 | sigma of IB1 - IB3 | sigma of IB1 |
+|---|---|---|---|
+| extracted "rc" (/tmp/nb/mc3) | 5.54 % (mean -1.69 %) | 6.61 % (mean 0.22 %) | 1.70 nA |
+| schematic (/tmp/nb/mc4) | 5.42 % (mean 1.28 %) | 5.56 % (mean -0.10 %) | 1.81 nA |
+
+Each output is one pfet_01v8_lvt unit of w=4 l=4 (16 um2 of gate), and the three take 3 of the 8 units
+of pmos_out, whose unit cell is 4.84 x 7.92 um (38 um2 a unit with its trunks, 115 um2 for the three).
+The means lie within their scatter of zero, so no output is offset by the layout. With units of w=2 l=4
+the same bench gave 7.94 % and 8.33 % (extracted, /tmp/nb/mc1), and design review U3 found 6.73 % for the
+first bias's units. Forty samples fix a sigma to about 11 %, and the extracted and the schematic draws
+differ because extraction renumbers the devices, so the two columns agree within their scatter. The rows
+of signoff/study/bias_mc.toml hold these sigmas against 5 % as stretch rows, printed and gating nothing.
+The gain mismatch of the tile (about 4,800 um2 of matched gate for +-5 %, the architecture's Budgets)
+stays a stretch row.
 
 ## Crossings
 
-`signoff sim signoff/crossings/ldx_bias.toml bias -j 7 --out /tmp/b13/xb2` and `... startup -j 7 --out
-/tmp/b13/xu2`, once, outside CI, extracted:
+`signoff sim signoff/crossings/ldx_bias.toml bias startup -j 4 --out /tmp/nb/x2`, once, outside CI,
+extracted:
 
-| point | IB1 | V_TH | V_R - V_TH | not started |
-|---|---|---|---|---|
-| ss 1.3 V, res and cap low | 33.55 nA | 0.588 V | 0.368 step | 0 |
-| ff 1.1 V, res and cap high | 24.78 nA | 0.532 V | 0.592 step | 0 |
-| ss -40 C 1.1 V | 18.00 nA | 0.612 V | 0.641 step | 0 |
-| ff 85 C 1.1 V | 40.96 nA | 0.516 V | 0.352 step | 0 |
+| point | IB1 | V_TH | V_R - V_TH | supply | not started |
+|---|---|---|---|---|---|
+| ss 1.3 V, res and cap low | 35.58 nA | 0.565 V | 0.389 step | 0.565 uA | 0 |
+| ff 1.1 V, res and cap high | 26.29 nA | 0.509 V | 0.588 step | 0.417 uA | 0 |
+| ss -40 C 1.1 V | 18.74 nA | 0.592 V | 0.664 step | 0.297 uA | 0 |
+| ff 85 C 1.1 V | 43.60 nA | 0.490 V | 0.356 step | 0.696 uA | 0 |
 
-At -40 C IB1 falls under the 22 nA that 20 nA in needs, and at 85 C it passes 40 nA. Both
-temperatures lie beyond the specification's 27 C (design review, L21).
+At the crossings of res and cap every row holds. At -40 C IB1 falls under the 22 nA that 20 nA in
+needs, and at 85 C it passes 40 nA, as with the first bias (18.00 and 40.96 nA). Both temperatures lie
+beyond the specification's 27 C (design review, L21). V_TH reads 0.490 V at 85 C, 40 mV inside its
+window.
+
+## Cost
+
+One 10 nA conversion of the loop (benches/study/loop_cost.sp, the comparator an XSPICE stand-in) costs
+2.84 CPU-s more with this bias than with ideal sources on the schematic, and 3.39 CPU-s more extracted
+"c" (medians of three runs), against 13.46 and 18.47 CPU-s with the first bias. The target of 3 CPU-s is
+met on the schematic and missed by 0.39 CPU-s on "c". The measurement, its commands and what would close
+the miss are in doc/speed.md, The bias's share.
 
 ## Not done yet
 
-- A tighter layout (design review, L22).
-- A current that holds I_DAC nearer 25.6 nA across process. The loop's predicted gain error is -25.5
-  to +7.1 % (doc/ldx_integ.md, Predicted codes with the measured parts).
+- A current that holds I_DAC nearer 25.6 nA across process. The loop's predicted gain error rests on
+  the first bias's currents (doc/ldx_integ.md, Predicted codes with the measured parts).

@@ -72,7 +72,8 @@ cancel (below).
 
 ## Figures (schematic)
 
-`signoff sim signoff/ldx_channel.toml dac -j 8 --out /tmp/b13/d2` (2026-12-23, nproc 8), 50 s wall:
+`signoff sim signoff/ldx_channel.toml dac -j 8 --out /tmp/b13/d2` (2026-12-23, nproc 8), 50 s wall, with
+the first bias. The redrawn bias's figures are after extraction, below.
 
 | corner | vdd | full scale | compliance | 1 after 1 | 1 after 0 | 0 after 1 | memory | event | leak |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,43 +89,47 @@ drain-switched mirror of T2 differed by 112 fC.
 
 ## Figures after extraction
 
-`signoff run signoff/ldx_channel.toml` (2026-12-23, nproc 8; "rc" extraction of ldx_dac, the bias a
-schematic copy; all seven rows met). The whole run took 355.1 s wall and 2457.9 s user CPU, and the dac
-bench alone, run as `signoff sim signoff/ldx_channel.toml dac -j 8 --out /tmp/b13/d4`, took 640.7 s
-user CPU.
+`signoff run signoff/ldx_channel.toml` (2026-12-23, nproc 8, after ldx_bias was redrawn; "rc" extraction
+of ldx_dac, the bias a schematic copy of the redrawn cell; all seven rows met). The whole run took 321.6 s
+wall and 2286 s user CPU.
 
 | corner | vdd | full scale | compliance | 1 after 1 | 1 after 0 | 0 after 1 | memory | event | leak |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.1 V | 28.01 nA | 0.35 % | 280.09 fC | 279.08 fC | 1.14 fC | -0.46 | 0.52 | 0.005 |
-| tt | 1.2 V | 28.57 nA | 0.35 % | 285.67 fC | 284.66 fC | 1.15 fC | -0.45 | 0.51 | 0.005 |
-| tt | 1.3 V | 29.11 nA | 0.35 % | 291.14 fC | 290.14 fC | 1.18 fC | -0.44 | 0.52 | 0.005 |
-| ss | 1.1 V | 23.81 nA | 0.32 % | 238.12 fC | 237.04 fC | 1.12 fC | -0.58 | 0.60 | 0.006 |
-| ss | 1.2 V | 24.32 nA | 0.32 % | 243.17 fC | 242.11 fC | 1.12 fC | -0.56 | 0.59 | 0.006 |
-| ss | 1.3 V | 24.81 nA | 0.32 % | 248.13 fC | 247.08 fC | 1.13 fC | -0.54 | 0.59 | 0.006 |
-| ff | 1.1 V | 33.71 nA | 0.38 % | 337.09 fC | 336.07 fC | 1.19 fC | -0.39 | 0.45 | 0.004 |
-| ff | 1.2 V | 34.34 nA | 0.38 % | 343.36 fC | 342.35 fC | 1.23 fC | -0.38 | 0.46 | 0.004 |
-| ff | 1.3 V | 34.95 nA | 0.38 % | 349.51 fC | 348.50 fC | 1.25 fC | -0.37 | 0.46 | 0.004 |
+| tt | 1.1 V | 29.50 nA | 0.31 % | 295.0 fC | 294.0 fC | 1.17 fC | -0.44 | 0.51 | 0.005 |
+| tt | 1.2 V | 30.27 nA | 0.31 % | 302.7 fC | 301.7 fC | 1.19 fC | -0.43 | 0.50 | 0.005 |
+| tt | 1.3 V | 31.03 nA | 0.31 % | 310.3 fC | 309.3 fC | 1.22 fC | -0.42 | 0.50 | 0.004 |
+| ss | 1.1 V | 24.94 nA | 0.29 % | 249.4 fC | 248.3 fC | 1.15 fC | -0.55 | 0.59 | 0.006 |
+| ss | 1.2 V | 25.63 nA | 0.29 % | 256.3 fC | 255.2 fC | 1.16 fC | -0.53 | 0.58 | 0.006 |
+| ss | 1.3 V | 26.31 nA | 0.29 % | 263.1 fC | 262.0 fC | 1.17 fC | -0.51 | 0.57 | 0.005 |
+| ff | 1.1 V | 35.70 nA | 0.33 % | 357.0 fC | 356.0 fC | 1.23 fC | -0.37 | 0.44 | 0.004 |
+| ff | 1.2 V | 36.57 nA | 0.33 % | 365.7 fC | 364.7 fC | 1.27 fC | -0.36 | 0.44 | 0.004 |
+| ff | 1.3 V | 37.43 nA | 0.33 % | 374.3 fC | 373.3 fC | 1.27 fC | -0.35 | 0.43 | 0.004 |
 
-The worst of each row: full scale 23.81 nA at ss 1.1 V (8 % over 22 nA), compliance 0.377 % at ff 1.1
-V, event 0.600 count at ss 1.1 V, memory -0.577 count at ss 1.1 V, leak 0.0062 count at ss 1.1 V. The
-memory and event rows each count one kind of edge alone. A run of ones has one of each, and the two
-charges cancel to within 0.25 fC (ff 1.3 V). The area is 1109.8 um2 (ldx_dac.area_um2).
+The worst of each row: full scale 24.94 nA at ss 1.1 V (13 % over 22 nA), compliance 0.334 % at ff 1.1
+V, event 0.589 count at ss 1.1 V, memory -0.549 count at ss 1.1 V, leak 0.0057 count at ss 1.1 V. With
+the first bias the same run gave 23.81 nA, 0.377 %, 0.600, -0.577 and 0.0062, so every margin grows a
+little: the redrawn bias gives more current at ss and holds VC 32 mV above V_TH. A draft of the redraw
+with VC on one unit, 22 mV lower, read 0.674 % and -0.722 (`signoff sim signoff/ldx_channel.toml bias
+startup dac -j 8 --out /tmp/nb/e1`). The memory and event rows each count one kind of edge alone. A run
+of ones has one of each, and the two charges cancel to within 0.25 fC (ff 1.3 V). The area is 1109.8
+um2 (ldx_dac.area_um2).
 
 ## Crossings
 
-`signoff sim signoff/crossings/ldx_dac.toml dac -j 7 --out /tmp/b13/xd2`, once, outside CI, on the
-extracted DAC with the bias's schematic copy:
+`signoff sim signoff/crossings/ldx_dac.toml dac -j 4 --out /tmp/nb/xd`, once, outside CI, on the
+extracted DAC with the redrawn bias's schematic copy:
 
 | point | full scale | compliance | memory | event | leak |
 |---|---|---|---|---|---|
-| ss 1.3 V, res and cap low | 33.60 nA | 0.32 % | -0.43 | 0.46 | 0.005 |
-| ff 1.1 V, res and cap high | 24.91 nA | 0.38 % | -0.49 | 0.57 | 0.006 |
-| ss -40 C 1.1 V | 17.95 nA | 0.41 % | -1.09 | 0.76 | 0.009 |
-| ff 85 C 1.1 V | 41.21 nA | 0.34 % | -0.32 | 0.39 | 0.016 |
+| ss 1.3 V, res and cap low | 35.60 nA | 0.29 % | -0.41 | 0.44 | 0.004 |
+| ff 1.1 V, res and cap high | 26.41 nA | 0.34 % | -0.47 | 0.56 | 0.005 |
+| ss -40 C 1.1 V | 18.66 nA | 0.37 % | -1.005 | 0.75 | 0.008 |
+| ff 85 C 1.1 V | 43.84 nA | 0.31 % | -0.31 | 0.38 | 0.014 |
 
 At -40 C the full scale is under 22 nA, because the bias gives less (doc/ldx_bias.md), and dac_memory
-reads -1.09 count, past its -1. The charge of a turn-on edge is nearly the same as elsewhere, but
-I_DAC x 10 us is smaller. The temperature lies beyond the specification's 27 C (design review, L21).
+reads -1.005 count, just past its -1 (the first bias gave -1.09). The charge of a turn-on edge is nearly
+the same as elsewhere, but I_DAC x 10 us is smaller. The temperature lies beyond the specification's 27
+C (design review, L21).
 
 ## Not done yet
 

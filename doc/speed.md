@@ -435,3 +435,49 @@ Against the last measurement (23.7 min and 2,722 CPU-s on 2 cores, the cells' be
 the run is 2.4 min shorter. The benches, options and cells are the same as then, and the difference
 was not looked into. The conversions of steps 7 and 8 are not in this figure yet, and they are what the budget
 of 60 minutes has to hold (Projection, above).
+
+## The bias's share
+
+benches/study/loop_cost.sp converts 10 nA once at tt 1.2 V with ldx_integ, ldx_dac and ldx_bias joined as
+their datasheets describe. The comparator is an XSPICE stand-in, an adc_bridge on V(OUT) - V(VTH) into a
+d_dff clocked by the rising CLK edge whose output drives the DAC's D and DB at VDD levels, and there is
+no counter. benches/study/loop_cost_ideal.sp is the same deck with ideal sources at the redrawn bias's
+tt 1.2 V levels and IB1 in place of ldx_bias, so the difference of the two is what the bias adds. Both
+print cpu_s (ngspice's "Total analysis time", which with one thread and a free core is the CPU time),
+timepoints, rejected, iterations (ngspice's "Transient iterations") and the code. The commands were
+
+    signoff sim signoff/study/loop_cost.toml loop_cost loop_cost_ideal --corner tt --at vdd=1.2 -j 1 [--schematic]
+    git worktree add /tmp/old850 850d8d3 && (cd /tmp/old850 && PYTHONPATH=src python3 -m gruel tile ldx_bias)
+    signoff sim signoff/study/loop_cost.toml loop_cost -D bias=/tmp/old850 --corner tt --at vdd=1.2 -j 1 [--schematic]
+
+where 850d8d3 is the last commit with the first bias. As a check of cpu_s, /usr/bin/time gave 5.26 s
+user CPU for a whole schematic run of the redrawn bias's deck whose cpu_s read 3.81 s, and 16.03 s
+against 14.57 s for the first bias's. The difference, about 1.4 s in both, is the netlist's parsing and
+the models' loading before the analysis. Each was run three times in turn on an otherwise
+idle machine (nproc 8), and the table gives the median, with the three runs in brackets. The same runs
+vary by up to 15 % from one to the next, so the medians are the figures.
+
+| netlists | bias | CPU-s | iterations | timepoints | code | the bias adds |
+|---|---|---|---|---|---|---|
+| schematic | ideal sources | 1.22 (1.20, 1.41, 1.22) | 49,335 | 15,926 | 88 | |
+| schematic | first, 57 devices | 14.68 (14.68, 16.01, 14.27) | 52,737 | 17,239 | 92 | 13.46 CPU-s |
+| schematic | redrawn, 32 devices | 4.07 (3.89, 4.07, 4.35) | 51,633 | 16,923 | 87 | 2.84 CPU-s |
+| extracted "c" | ideal sources | 1.77 (1.76, 1.96, 1.77) | 51,028 | 16,537 | 88 | |
+| extracted "c" | first, 71 devices with its dummies | 20.24 (20.24, 20.64, 18.61) | 53,444 | 17,788 | 92 | 18.47 CPU-s |
+| extracted "c" | redrawn, 32 devices | 5.15 (5.06, 5.15, 6.00) | 52,540 | 17,351 | 87 | 3.39 CPU-s |
+
+The target is that the redrawn bias adds at most 3 CPU-s. It does on the schematic (2.84 CPU-s), and
+misses by 0.39 CPU-s (13 %) extracted with "c" (3.39 CPU-s), five times less than the first bias's 18.47
+CPU-s. The iterations differ by under 5 % between the decks, so the bias costs through its own
+evaluation at each iteration, not through more iterations. Its two resistor units cost about 1.0 CPU-s
+of it: with the first bias's 20 units replaced by ideal resistors of the same value, the schematic
+conversion took 3.34 CPU-s instead of 13.74 (a probe on a copy, /tmp/lc/s3), so an xhigh_po unit costs
+0.52 CPU-s a conversion, whatever its length, and a MOS about 0.06 CPU-s. With "c" each device costs a
+little more (0.08 CPU-s a MOS), and the miss is about five MOS devices.
+
+What would close it: the bias keeps 18 pMOS units, 5 nMOS of the pair, 4 diodes, 3 start-up devices and
+2 resistor units. A one-device start-up saves two of them but leaked at 1.3 V (doc/ldx_bias.md). IB2 and
+IB3 are only used in the tile, and a bias for one channel without them would save two more. A single
+56 um resistor unit would save 0.5 CPU-s and make the cell 28 um taller. None of these was taken in this
+step. For scale, one extracted conversion of the whole loop with the first bias and the real comparator took
+74 CPU-s (the architecture's Budgets), and the comparator's share is the work of step 7 (b).
