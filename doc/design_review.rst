@@ -251,7 +251,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The bias's share is measured (doc/speed.md, The bias's share): the redrawn bias adds
        2.84 CPU-s on the schematic and 3.39 CPU-s extracted "c" to one conversion of
        benches/study/loop_cost.sp, against 13.46 and 18.47 CPU-s for the first bias, and so misses
-       the target of 3 CPU-s by 0.39 CPU-s on "c" (``budget:bias_cost``). Open: the comparator and
+       the target of 3 CPU-s by 0.39 CPU-s on "c". Open: the comparator and
        ldx_mod's cost in step 7 (b) (``ldx_channel:spec:linearity``). .ci/run on 2 cores is
        measured in doc/speed.md, CI on 2 cores.
    * - U2

@@ -136,6 +136,8 @@ the behavioural loop, and src/gruel/measure.py holds the benches' arithmetic. Wh
 
     signoff sim signoff/ldx_channel.toml integ                      # the integ bench at the 9 points, extracted
     signoff sim signoff/study/ldx_integ.toml study --schematic     # the integrator study (doc/ldx_integ.md)
+    signoff sim signoff/study/loop_cost.toml loop_cost loop_cost_ideal --corner tt --at vdd=1.2 -j 1
+                                                                    # the bias's share of a conversion (doc/speed.md)
 
 signoff/study/ and signoff/crossings/ hold configurations that are run outside CI, never in it.
 
@@ -147,7 +149,8 @@ written by
     PYTHONPATH=src .venv/bin/python -m gruel.stimulus benches/study/conv_speed.sp   # and every deck with a marker
     PYTHONPATH=src .venv/bin/python benches/make_count_bench.py                       # benches/count.sp
 
-doc/design_review.rst holds the review table, and doc/cells.md the rules carried for cells not built yet.
+doc/design_review.rst holds the review table, doc/floorplan.md the plan of ldx_channel, and doc/cells.md the
+rules carried for cells not built yet.
 
 ## Required tools
 

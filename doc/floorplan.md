@@ -10,8 +10,8 @@ corner, where the counter's own straps and the loop's meet (a star at the pins, 
 ## Parts
 
 Sizes are bounding boxes. "Drawn" sizes come from `signoff run signoff/ldx_channel.toml` of 2026-12-23
-after the bias was redrawn (the run named in doc/ldx_bias.md). "Target" sizes are what a part must
-shrink to before ldx_mod is drawn.
+after the bias was redrawn (the run named in doc/ldx_bias.md). "Target" sizes are what a part must shrink
+to before ldx_mod is drawn.
 
 | part | today | in the plan | place (lower left) | area in the plan |
 |---|---|---|---|---|
@@ -25,14 +25,14 @@ shrink to before ldx_mod is drawn.
 | **sum** | 15,025 um2 before (11,981 um2 after the redrawn bias) | | 106.5 x 81 um | **8,627 um2** |
 
 The two columns are 55 um (the folded counter) and 50 um (the integrator) wide with a 1.5 um gap, so the
-box is 106.5 um wide. The right column is 28 + 1.5 + 23 + 1.5 + 27 = 81 um tall, and sets the height.
-The left column's bias and counter take 63.4 um of it, and the straps and pins fill the rest.
+box is 106.5 um wide. The right column is 28 + 1.5 + 23 + 1.5 + 27 = 81 um tall, and sets the height. The
+left column's bias and counter take 63.4 um of it, and the straps and pins fill the rest.
 
 ## What must change
 
 - ldx_integ goes from 5,912 to 1,400 um2. The mirror's four units of w=10 l=20 are drawn in two rows of
-  two (pattern `AI/IA`, no dummies), 43.7 x 26.2 um with its ring, instead of one row of six with
-  dummies (127 um long). The MIM bank (2 x 2 units of 11 um, 25 x 25 um with its shield) moves over the
+  two (pattern `AI/IA`, no dummies), 43.7 x 26.2 um with its ring, instead of one row of six with dummies
+  (127 um long). The MIM bank (2 x 2 units of 11 um, about 26 x 26 um with its shield) moves over the
   mirror. Under the bank the mirror keeps to li and met1, because the bank's met2 shield covers it. The
   reset gate and its inverter stand beside the mirror (about 6 um). Today about 2,700 um2 of the cell are
   empty.
