@@ -56,4 +56,5 @@ left column's bias and counter take 63.4 um of it, and the straps and pins fill 
 - VDD and VSS enter at the top left. The counter's rails reach the pins on straps of their own, and the
   loop's rails run down the left edge on met5 to the rings of each cell. The two meet only at the pins,
   which design review U4 asks gruel check to prove on ldx_channel (step 8).
-- Nothing but the bank's own OUT and the VSS shield lies on met3 and met4 over the MIM bank.
+- No wire but the bank's own plates lies on met3 and met4 over the MIM bank, and its met2 shield on VSS
+  lies under it.

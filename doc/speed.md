@@ -468,7 +468,7 @@ vary by up to 15 % from one to the next, so the medians are the figures.
 
 The target is that the redrawn bias adds at most 3 CPU-s. It does on the schematic (2.84 CPU-s), and
 misses by 0.39 CPU-s (13 %) extracted with "c" (3.39 CPU-s), five times less than the first bias's 18.47
-CPU-s. The iterations differ by under 5 % between the decks, so the bias costs through its own
+CPU-s. The iterations differ by under 7 % between the decks, so the bias costs through its own
 evaluation at each iteration, not through more iterations. Its two resistor units cost about 1.0 CPU-s
 of it: with the first bias's 20 units replaced by ideal resistors of the same value, the schematic
 conversion took 3.34 CPU-s instead of 13.74 (a probe on a copy, /tmp/lc/s3), so an xhigh_po unit costs
@@ -481,3 +481,28 @@ IB3 are only used in the tile, and a bias for one channel without them would sav
 56 um resistor unit would save 0.5 CPU-s and make the cell 28 um taller. None of these was taken in this
 step. For scale, one extracted conversion of the whole loop with the first bias and the real comparator took
 74 CPU-s (the architecture's Budgets), and the comparator's share is the work of step 7 (b).
+
+### After the bias was redrawn
+
+.ci/run was run again with `taskset -c 0,1` on a clean clone of the commit with the redrawn bias
+(issue 19), with the same command. It ended green, ldx_channel at `SIGNOFF OPEN` with the same six
+spec rows open and every array at `SIGNOFF PASS`.
+
+| run | 2 cores |
+|---|---|
+| .ci/run | 1175.9 s wall (19.6 min), 2241.7 s user + 34.8 s sys CPU (make test) |
+| pytest (753 tests) | 25.3 s |
+| `signoff run signoff/ldx_channel.toml` | 1115.1 s wall, 2163.5 s user + 21.8 s sys CPU |
+
+| bench | runs | 2 cores, min | before the redraw, min |
+|---|---|---|---|
+| offset | 90 | 12.0 | 11.3 |
+| count | 9 | 10.6 | 10.5 |
+| dac | 9 | 6.1 | 7.7 |
+| startup | 9 | 1.8 | 4.9 |
+| kick | 9 | 2.7 | 2.6 |
+| comp | 9 | 2.7 | 2.5 |
+| integ, bias | 9 each | 0.2 and 0.1 | 0.1 each |
+
+The bias's own benches, and the DAC's, whose deck holds a copy of the bias, took 4.7 min less. The run
+is 1.7 min shorter than the one before.
