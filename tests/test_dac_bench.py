@@ -90,3 +90,51 @@ def test_written_bench_is_up_to_date(tmp_path):
                             text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "benches" / "dac.sp").read_text() == (ROOT / "benches" / "dac.sp").read_text()
+
+
+def dac_source(text: str, name: str) -> tuple[list[str], list[tuple[float, int]]]:
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f"{name} "))
+    card = [lines[start]]
+    while not card[-1].endswith(")"):
+        card.append(lines[start + len(card)])
+    points = re.findall(r"(\S+) \{vdd \* ([01])\}", " ".join(card))
+    return card, [(float(t), int(level)) for t, level in points]
+
+
+def level_at(points: list[tuple[float, int]], t: float) -> int:
+    return [level for time, level in points if time <= t][-1]
+
+
+def test_dac_bench_decisions():
+    text = (ROOT / "benches" / "dac.sp").read_text()
+    decisions = [int(d) for d in re.search(r"decisions one a cycle: ([01 ]+)\.", text)[1].split()]
+    (d_card, d), (db_card, db) = dac_source(text, "Vd"), dac_source(text, "Vdb")
+    assert max(len(line) for line in d_card + db_card) <= 100
+    for points in (d, db):
+        times = [t for t, _ in points]
+        assert all(b > a for a, b in zip(times, times[1:]))
+
+    # each cycle holds its decision on D and the complement on DB
+    period = 10e-6
+    for k, decision in enumerate(decisions):
+        assert (level_at(d, (k + 0.5) * period), level_at(db, (k + 0.5) * period)) == (decision, 1 - decision), k
+
+    # at each change the output going high moves first and the other one a gate delay later
+    for k in range(1, len(decisions)):
+        if decisions[k] != decisions[k - 1]:
+            rising, falling = (d, db) if decisions[k] else (db, d)
+            t = k * period
+            assert level_at(rising, t + 1.5e-9) == 1 and level_at(falling, t + 1.5e-9) == 1, k
+            assert level_at(falling, t + 2.5e-9) == 0, k
+
+    # q_2, q_3 and q_4 are a 1 after a 0, a 1 after a 1 and a 0 after a 1, each over one cycle
+    assert decisions[1:5] == [0, 1, 1, 0]
+    windows = {int(k): (float(a), float(b)) for k, a, b in re.findall(r"^meas tran q_(\d) .* from=(\S+) to=(\S+)$",
+                                                                      text, re.M)}
+    assert sorted(windows) == list(range(1, len(decisions)))
+    for k, (opens, closes) in windows.items():
+        assert opens < k * period < closes
+        assert closes - opens == pytest.approx(period)
+    stop = float(re.search(r"^tran \S+ (\S+)$", text, re.M)[1])
+    assert stop >= max(closes for _, closes in windows.values())

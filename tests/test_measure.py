@@ -38,7 +38,7 @@ def test_read_figures(tmp_path):
     assert read_figures(log, ["ro", "v(out)"]) == {"ro": 1.7e9, "v(out)": 0.125}
 
 
-def test_read_figures_skips_a_comment(tmp_path):
+def test_read_figures_reads_past_a_commented_line(tmp_path):
     log = tmp_path / "bench.log"
     log.write_text("# ro = 5 from an older run\nro = 1.7e9\n")
     assert read_figures(log, ["ro"]) == {"ro": 1.7e9}
