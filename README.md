@@ -56,7 +56,7 @@ test` prints it at the end.
 
 A green `make test` is therefore not a sign-off. Today the arrays end `SIGNOFF PASS` and ldx_channel
 ends `SIGNOFF OPEN`, because its conversion rows wait for ldx_mod and ldx_channel. `make test` took
-19.6 min on 2 cores, pytest included, after the bias was redrawn, and 11.4 min on 4 before it
+19.0 min on 2 cores, pytest included, after the bias was redrawn, and 11.4 min on 4 before it
 (doc/speed.md, CI on 2 cores, runs of 2026-12-23).
 
 | design | datasheet | sign-off | locked limits |

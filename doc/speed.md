@@ -506,3 +506,8 @@ spec rows open and every array at `SIGNOFF PASS`.
 
 The bias's own benches, and the DAC's, whose deck holds a copy of the bias, took 4.7 min less. The run
 is 1.7 min shorter than the one before.
+
+The same command was run once more on the issue's last commit (b26a76e, a test kept once instead of
+twice). It ended green with the same verdicts: .ci/run 1138.5 s wall (19.0 min) and 2164.1 s user + 35.7 s
+sys CPU for make test, 1138.5 s against the 1175.9 s above; pytest (752 tests) 27.6 s; `signoff run
+signoff/ldx_channel.toml` 1066.7 s wall and 2071.5 s user CPU.
