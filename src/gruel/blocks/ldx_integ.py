@@ -1,48 +1,60 @@
-"""ldx_integ: the pMOS mirror, the MIM bank under its shield and the reset gate, placed and routed."""
+"""ldx_integ: the pMOS mirror under the MIM bank, with the reset gate and its inverter in a column beside them."""
 
 from __future__ import annotations
 
 from .. import arrays, netlist, report
-from ..pattern import Grid, parse
-from ..route import Router
-from ..sky130 import MODELS
-from ..tiler import ArraySpec, GroupNets, tile
+from ..pattern import INPUT, Grid
+from ..route import VIA, Router
+from ..sky130 import GRID, MODELS, rule
+from ..tiler import VERT_W, ArraySpec, GroupNets, tile
 from . import Block, Part
 
 NAME = "ldx_integ"
 PORTS = ["VDD", "VSS", "IIN", "OUT", "START", "VR"]
 
 MIRROR_UNIT = (10000, 20000)  # pfet_01v8_lvt w, l
-MIRROR_PATTERN = "DADDAD"
+# The input D and the output A cross-coupled in two rows of two, no dummies. parse() reads a D at the end of
+# a row as a dummy, so the grid is given here directly.
+MIRROR_GRID = Grid(rows=((INPUT, "A"), ("A", INPUT)))
+MIRROR_PATTERN = "DA/AD"
 CAP_UNIT = (11000, 11000)
 CAP_COUNT = 4
 GATE_N = (1680, 150)  # nfet_01v8_lvt of the reset gate and of START's inverter
 GATE_P = (2520, 500)  # pfet_01v8_lvt
 
-TRACK_PITCH = 700  # met3 tracks of the channel between the mirror and the row above it
-CHANNEL_NETS = ["VDD", "VSS", "STARTB", "START", "VR", "OUT"]  # bottom track first
-ROW_GAP = 1500  # from the channel's top track to the row above, and between the parts of that row
-BANK_DROP = 1500  # the bank's OUT via stack sits this far right of its shield
+JOG_STEP = 700  # between the two jogs of the gate column's right-hand verticals
+OUT_STRAP = 1000  # met4 from the top plate out to OUT's via stack
+WIDE_M2_SPACE = 280  # m2.3b: met2 wider than 3 um to other met2
+SHIELD_TIE = 500  # VSS's met2 runs this far into the shield
 
 
-def _reset_array(kind: str) -> tuple[ArraySpec, object, object]:
-    """The reset gate's device T and START's inverter I, side by side in one ring."""
-    grid = Grid(rows=(("T", "I"),))
+def _up(v: int) -> int:
+    return v + (-v) % GRID
+
+
+def _down(v: int) -> int:
+    return v - v % GRID
+
+
+def _gate_array(kind: str) -> tuple[ArraySpec, object, object]:
+    """The reset gate's device T over START's inverter I, one column in one ring."""
+    grid = Grid(rows=(("I",), ("T",)))
+    left, right = ["VR", "START"], ["STARTB", "OUT"]
     if kind == "nmos":
         w, l = GATE_N
         nets = {"T": GroupNets(gate="START", drain="OUT", source="VR"), "I": GroupNets(gate="START", drain="STARTB", source="VSS")}
         spec = ArraySpec(model=MODELS["nfet_01v8_lvt"], w=w, l=l, grid=grid, nets=nets, rail="VSS", bottom=["VR", "VSS"],
-                         top=["START", "STARTB", "OUT"], left=["VR", "START"], right=["STARTB", "OUT"], guard="ptap")
+                         top=["START", "STARTB", "OUT"], left=left, right=right, guard="ptap")
     else:
         w, l = GATE_P
         nets = {"T": GroupNets(gate="STARTB", drain="OUT", source="VR"), "I": GroupNets(gate="START", drain="STARTB", source="VDD")}
         spec = ArraySpec(model=MODELS["pfet_01v8_lvt"], w=w, l=l, grid=grid, nets=nets, rail="VDD", bottom=["VR", "VDD"],
-                         top=["STARTB", "START", "OUT"], left=["VR", "STARTB"], right=["START", "OUT"], guard="nwell")
+                         top=["STARTB", "START", "OUT"], left=left, right=right, guard="nwell")
     sh, pl = tile(spec)
     return spec, sh, pl
 
 
-def _reset_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
+def _gate_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
     unit = {"device": spec.model.name, "w_um": float(netlist.um(spec.w)), "l_um": float(netlist.um(spec.l))}
     ring = pl.rings[0]
     guard = {"kind": ring.kind, "layer": "tap", "net": ring.net, "encloses": ["T", "I"],
@@ -51,113 +63,128 @@ def _reset_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
                         common_centroid=False)
 
 
-def build(command: str) -> Block:
-    mirror = arrays.mirror(MODELS["pfet_01v8_lvt"], *MIRROR_UNIT, parse(MIRROR_PATTERN, inner_d=True), "1:1", "nwell",
-                           "mirror", command)
-    bank = arrays.capbank(MODELS["cap_mim_m3_1"], *CAP_UNIT, CAP_COUNT, "met2", "bank", command)
-    gate_n = _reset_array("nmos")
-    gate_p = _reset_array("pmos")
+def _centre_x(box) -> int:
+    return _down((box[0] + box[2]) // 2)
 
-    # the mirror at the origin, the channel above it, then the reset gate and the bank in one row
+
+def build(command: str) -> Block:
+    mirror = arrays.mirror(MODELS["pfet_01v8_lvt"], *MIRROR_UNIT, MIRROR_GRID, "1:1", "nwell", "mirror", command)
+    bank = arrays.capbank(MODELS["cap_mim_m3_1"], *CAP_UNIT, CAP_COUNT, "met2", "bank", command)
+    gate_n = _gate_array("nmos")
+    gate_p = _gate_array("pmos")
+
+    # the mirror at the origin, the bank over it
     mb = mirror.placement.bbox
-    track_y = {net: mb[3] + ROW_GAP + k * TRACK_PITCH for k, net in enumerate(CHANNEL_NETS)}
-    row_y = track_y[CHANNEL_NETS[-1]] + 200 + ROW_GAP
-    out_x = mirror.placement.verticals["OUT"][0] + (mirror.placement.verticals["OUT"][2] - mirror.placement.verticals["OUT"][0]) // 2
+    mring = mirror.placement.rings[0]
+    out_x = _centre_x(mirror.placement.verticals["OUT"])
+    # The shield stops short of OUT's via2 pad on the mirror's vertical, by the spacing of wide met2. Its capm
+    # then keeps 1.68 um from the via stack's met3, above the 1.34 um that Magic's capm.11 asks of met3 near a MIM.
+    shield_right = _down(out_x - VIA["via2"][1] // 2 - WIDE_M2_SPACE)
     bb = bank.placement.bbox
-    bank_at = (out_x - BANK_DROP - bb[2], row_y - bb[1])
-    pb = gate_p[2].bbox
-    p_at = (bank_at[0] + bb[0] - ROW_GAP - pb[2], row_y - pb[1])
-    nb = gate_n[2].bbox
-    n_at = (p_at[0] + pb[0] - ROW_GAP - nb[2], row_y - nb[1])
+    bank_at = (shield_right - bb[2], mb[1] - bb[1])
+
+    # The gate column right of the mirror, both arrays on one x, so that their left verticals line up. The ptap
+    # ring keeps diff/tap.11 from the mirror's n-well, and the pMOS ring's nsdm clears the mirror ring's by
+    # nsdm.1.
+    nb, pb = gate_n[2].bbox, gate_p[2].bbox
+    n_outer, p_outer = gate_n[2].rings[0].outer, gate_p[2].rings[0].outer
+    sdm = rule("sdm_enc_diff")
+    col_x = _up(max(mb[2] + rule("nwell_ptap_space") - n_outer[0],
+                    mring.outer[2] + 2 * sdm + rule("nsdm_space") - p_outer[0]))
+    n_at = (col_x, mb[1] - nb[1])
+    p_at = (col_x, mb[3] - pb[3])
 
     bank_names = {f"T{i}": "OUT" for i in range(CAP_COUNT)} | {"B": "VSS", "SH": "VSS"}
     parts = [
         Part("mirror", mirror.shapes, mirror.placement, mirror.report, (0, 0), {"IN": "IIN", "OUT": "OUT", "VDD": "VDD"}),
         Part("bank", bank.shapes, bank.placement, bank.report, bank_at, bank_names),
-        Part("gate_n", gate_n[1], gate_n[2], _reset_report("gate_n", command, gate_n[0], gate_n[2]), n_at, {}),
-        Part("gate_p", gate_p[1], gate_p[2], _reset_report("gate_p", command, gate_p[0], gate_p[2]), p_at, {}),
+        Part("gate_n", gate_n[1], gate_n[2], _gate_report("gate_n", command, gate_n[0], gate_n[2]), n_at, {}),
+        Part("gate_p", gate_p[1], gate_p[2], _gate_report("gate_p", command, gate_p[0], gate_p[2]), p_at, {}),
     ]
     block = Block(NAME, command, PORTS, parts)
+    # The two n-wells would stand closer than nwell.2a, so they are drawn as one across the gap.
+    block.shapes.box("nwell", mring.outer[2], p_at[1] + pb[1], p_at[0] + p_outer[0], p_at[1] + pb[3])
     router = Router(block.shapes)
     block.own_port_metal(router)
 
-    _route_bank(block, router, bank, bank_at, out_x, track_y)
-    _route_gates(block, router, gate_n, n_at, gate_p, p_at, track_y)
-    _route_supplies(block, router, mirror, gate_n, n_at, gate_p, p_at, track_y, bank, bank_at)
-    _route_tracks(block, router, track_y)
+    _join_gates(block, router)
+    _route_out(block, router, bank, bank_at, out_x)
+    _route_vss(block, router, bank, bank_at, gate_n[2], n_at, shield_right)
+    _route_vdd(router, mring, gate_p[2], p_at)
 
     # port labels the parts do not carry
     for net, ring, at in (("VSS", gate_n[2].rings[0], n_at), ("VDD", gate_p[2].rings[0], p_at)):
         x = at[0] + ring.inner[0] + ring.width
-        block.shapes.label("met1", net, x - x % 5, at[1] + (ring.inner[1] - ring.width // 2) // 5 * 5)
+        block.shapes.label("met1", net, _down(x), at[1] + _down(ring.inner[1] - ring.width // 2))
     for net in ("START", "VR"):
-        x0, x1 = block.track_span[net]
-        block.shapes.label("met3", net, (x0 + x1) // 2 // 5 * 5, track_y[net])
+        box = block.port_box("gate_n", "met2", net)
+        block.shapes.label("met2", net, _centre_x(box), _down((box[1] + box[3]) // 2))
     block.spice = _spice(command)
     return block
 
 
-def _centre(box) -> tuple[int, int]:
-    return ((box[0] + box[2]) // 2 // 5 * 5, (box[1] + box[3]) // 2 // 5 * 5)
+def _join_gates(block: Block, router: Router) -> None:
+    """Each vertical of the nMOS array up to its twin in the pMOS array, on met2 across the gap between them."""
+    gap_lo = block.part("gate_n").moved(block.part("gate_n").placement.bbox)[3]
+    gap_hi = block.part("gate_p").moved(block.part("gate_p").placement.bbox)[1]
+    # the right-hand verticals sit further out in the pMOS array; OUT, the outer one, steps across first
+    jogs = {"OUT": gap_lo + (gap_hi - gap_lo - JOG_STEP) // 2, "STARTB": gap_lo + (gap_hi - gap_lo + JOG_STEP) // 2}
+    for net in ("VR", "START", "STARTB", "OUT"):
+        low = block.port_box("gate_n", "met2", net)
+        high = block.port_box("gate_p", "met2", net)
+        x0, x1 = _centre_x(low), _centre_x(high)
+        if x0 == x1:
+            points = [(x0, low[3] - VERT_W), (x0, high[1] + VERT_W)]
+        else:
+            y = _down(jogs[net])
+            points = [(x0, low[3] - VERT_W), (x0, y), (x1, y), (x1, high[1] + VERT_W)]
+        router.path(net, "met2", points, VERT_W)
 
 
-def _drop(block: Block, router: Router, net: str, x: int, y_from: int, track_y: dict[str, int]) -> None:
-    """A met2 drop from (x, y_from) to the net's track, with the via2 onto it."""
-    router.path(net, "met2", [(x, y_from), (x, track_y[net])])
-    router.via(net, x, track_y[net], "met2", "met3")
-    block.on_track(net, x)
-
-
-def _route_bank(block: Block, router: Router, bank, at, out_x: int, track_y: dict[str, int]) -> None:
+def _route_out(block: Block, router: Router, bank, at, out_x: int) -> None:
     # one met4 plate over all four top plates: straps between them left notches that Magic's met4.5a flags
     ux = sorted({int(u["x"]) for u in bank.placement.units})
     uy = sorted({int(u["y"]) for u in bank.placement.units})
     half = (ux[-1] - ux[0] + CAP_UNIT[0]) // 2
     centre = (at[0] + (ux[0] + ux[-1]) // 2, at[1] + (uy[0] + uy[-1]) // 2)
     router.path("OUT", "met4", [centre, centre], 2 * half)
-    strap = 1000
-    y_out = at[1] + uy[0]
-    router.path("OUT", "met4", [(at[0] + ux[-1], y_out), (out_x, y_out)], strap)
-    router.via("OUT", out_x, y_out, "met2", "met4")
-    mirror_out = block.port_box("mirror", "met2", "OUT")
-    router.path("OUT", "met2", [(out_x, y_out), (out_x, _centre(mirror_out)[1])])
-    router.via("OUT", out_x, track_y["OUT"], "met2", "met3")
-    block.on_track("OUT", out_x)
 
-    # the bottom plate to its shield, and the shield down to the VSS track
+    # a via stack on the mirror's OUT vertical where it runs beside the pMOS array's, and met3 across to that
+    mirror_out = block.port_box("mirror", "met2", "OUT")
+    gate_out = block.port_box("gate_p", "met2", "OUT")
+    y = _down((max(mirror_out[1], gate_out[1]) + min(mirror_out[3], gate_out[3])) // 2)
+    router.path("OUT", "met4", [(centre[0], y), (out_x, y)], OUT_STRAP)
+    router.via("OUT", out_x, y, "met2", "met4")
+    gate_x = _centre_x(gate_out)
+    router.path("OUT", "met3", [(out_x, y), (gate_x, y)])
+    router.via("OUT", gate_x, y, "met2", "met3")
+
+
+def _route_vss(block: Block, router: Router, bank, at, gate_pl, gate_at, shield_right: int) -> None:
+    # the bottom plate to its shield by via2 in the plate's margin
     b = bank.placement.plates["B"]
     cap = min(int(u["x"]) for u in bank.placement.units) - CAP_UNIT[0] // 2  # capm's left edge
-    x = at[0] + (b[0] + cap) // 2 // 5 * 5
-    for y in uy:
+    x = at[0] + _down((b[0] + cap) // 2)
+    for y in sorted({int(u["y"]) for u in bank.placement.units}):
         router.via("VSS", x, at[1] + y, "met2", "met3")
-    sh = bank.placement.plates["SH"]
-    _drop(block, router, "VSS", at[0] + ux[0], at[1] + sh[1] + 200, track_y)
+
+    # the shield across to the ptap ring's lower left corner, where no trunk of the array comes near
+    ring = gate_pl.rings[0]
+    ring_x = _down(gate_at[0] + ring.inner[0] - ring.width // 2)
+    y = _down(gate_at[1] + ring.inner[1] - ring.width // 2)
+    router.via("VSS", ring_x, y, "met1", "met2")
+    router.path("VSS", "met2", [(shield_right - SHIELD_TIE, y), (ring_x, y)])
 
 
-def _route_gates(block: Block, router: Router, gate_n, n_at, gate_p, p_at, track_y) -> None:
-    for (spec, sh, pl), at in ((gate_n, n_at), (gate_p, p_at)):
-        for net, box in pl.verticals.items():
-            x, y = _centre(box)
-            _drop(block, router, net, at[0] + x, at[1] + box[1], track_y)
-
-
-def _route_supplies(block: Block, router: Router, mirror, gate_n, n_at, gate_p, p_at, track_y, bank, bank_at) -> None:
-    # a via on the middle of a ring's bottom side (top side for the mirror), then met2 to the track
-    for net, ring, at, side in (("VSS", gate_n[2].rings[0], n_at, "bottom"), ("VDD", gate_p[2].rings[0], p_at, "bottom"),
-                                ("VDD", mirror.placement.rings[0], (0, 0), "top")):
-        x = at[0] + (ring.inner[0] + ring.inner[2]) // 2 // 5 * 5
-        y = at[1] + (ring.inner[1] - ring.width // 2 if side == "bottom" else ring.inner[3] + ring.width // 2) // 5 * 5
-        router.via(net, x, y, "met1", "met2")
-        _drop(block, router, net, x, y, track_y)
-
-
-def _route_tracks(block: Block, router: Router, track_y: dict[str, int]) -> None:
-    for net, xs in block.track_points.items():
-        x0, x1 = min(xs), max(xs)
-        if x0 == x1:
-            raise ValueError(f"track {net} joins one point only")
-        router.path(net, "met3", [(x0, track_y[net]), (x1, track_y[net])])
-        block.track_span[net] = (x0, x1)
+def _route_vdd(router: Router, mring, gate_pl, gate_at) -> None:
+    # met1 from the mirror ring's top right corner to the pMOS ring's top left one, clear of both arrays' trunks
+    ring = gate_pl.rings[0]
+    y = _down(mring.inner[3] + mring.width // 2)
+    x0 = _down(mring.inner[2] + mring.width // 2)
+    x1 = _down(gate_at[0] + ring.inner[0] - ring.width // 2)
+    if gate_at[1] + ring.inner[3] != mring.inner[3]:
+        raise ValueError("the mirror's ring and the pMOS array's ring do not share their top side")
+    router.path("VDD", "met1", [(x0, y), (x1, y)])
 
 
 def _spice(command: str) -> str:
@@ -175,6 +202,5 @@ def _spice(command: str) -> str:
                 netlist.Device("M4n", ("STARTB", "START", "VSS", "VSS"), nf, gn),
                 netlist.Device("M4p", ("STARTB", "START", "VDD", "VDD"), pf, gp)]
     header = [f"{NAME}: the integrator block, written by gruel's netlister from", f"  {command}",
-              f"Mirror units {MIRROR_PATTERN} (2 dummies drawn and not listed), {CAP_COUNT} MIM units, the reset gate."]
+              f"Mirror units {MIRROR_PATTERN} (input D, output A, no dummies), {CAP_COUNT} MIM units over them, the reset gate."]
     return netlist.subckt(NAME, PORTS, devices, header)
-

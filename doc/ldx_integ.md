@@ -264,101 +264,142 @@ and the names its nets take in the block. The recipe places four gruel arrays:
 
 | array | built as | nets in the block |
 |---|---|---|
-| mirror | `gruel mirror --unit pfet_01v8_lvt:w=10,l=20 --ratio 1:1 --pattern DADDAD --guard nwell`, n-tap ring | IN is IIN, OUT, VDD |
+| mirror | gruel's pMOS mirror of pfet_01v8_lvt w = 10 l = 20, ratio 1:1, rows `DA/AD` (D the input, A the output), no dummies, n-tap ring | IN is IIN, OUT, VDD |
 | bank | `gruel capbank --unit cap_mim_m3_1:w=11,l=11 --count 4 --shield met2` | T0 to T3 are OUT, B and SH are VSS |
-| gate_n | M3n and M4n (T and I), one row in a ptap ring | OUT, START, STARTB, VR, VSS |
-| gate_p | M3p and M4p (T and I), one row in an n-tap ring | OUT, START, STARTB, VR, VDD |
+| gate_n | M4n (I) under M3n (T), one column in a ptap ring | OUT, START, STARTB, VR, VSS |
+| gate_p | M4p (I) under M3p (T), one column in an n-tap ring | OUT, START, STARTB, VR, VDD |
 
-The mirror lies along the bottom. Above it runs a channel of six met3 tracks (VDD, VSS, STARTB, START,
-VR and OUT, 0.7 um apart), and above that the two reset arrays and the bank sit in one row. Every pin of
-an array is a short met2 vertical, and each drops straight down (or up, for the mirror) on met2 at its
-own x to its net's track, with a via2 there. The bank's four top plates are one met4 plate. OUT leaves
-it 1.5 um right of the shield, comes down a via stack to met2 and runs straight down to the mirror's OUT
-vertical, crossing the channel on the way. The bottom plate is tied to the shield by via2 in its margin.
-src/gruel/route.py draws every route and refuses one that would cross, touch or come closer than the
-layer's spacing to metal of another net, or to array metal the recipe has not named.
+The pattern grammar reads a D at the end of a row as a dummy, so `gruel mirror` cannot be asked for
+`DA/AD` from the command line. The recipe hands the same grid to gruel's mirror builder directly, and the
+pattern check of `gruel check` sees both groups on the array's centre.
 
-The first drawing had the mirror's IN and OUT trunks side by side along the 125 um array. Extraction gave
+The cell is 49.77 x 25.84 um, inside the floorplan's 50 x 28 um box. The parts lie as follows (each
+box with its ring, implant and n-well):
+
+| part | x | y |
+|---|---|---|
+| mirror | -1.53 to 42.94 um | -1.47 to 24.36 um |
+| bank, to the edge of its shield | 15.62 to 41.46 um | -1.47 to 24.37 um |
+| gate_n | 43.27 to 47.84 um | -1.47 to 8.42 um |
+| gate_p | 43.21 to 48.24 um | 12.59 to 24.36 um |
+
+The mirror's two rows of two units take 44.47 x 25.83 um with the ring and the n-well. The bank
+(25.84 um square with its shield) lies over the right part of the mirror, level with its bottom edge.
+The shield stops 0.28 um (m2.3b, for met2 wider than 3 um) short of the via pad on the mirror's OUT
+vertical, and the mirror's two met2 verticals, IN at the left end and OUT at the right, stay outside
+it. Under the bank the mirror has only li and met1, and no via1 lies under the shield. The reset column
+stands right of the mirror: gate_n at the bottom, gate_p at the top, both on one x, so that their left
+verticals (VR and START) line up. The nMOS ring keeps 0.13 um (diff/tap.11) from the mirror's n-well,
+and the pMOS ring's nsdm keeps 0.38 um (nsdm.1) from the mirror ring's. The two n-wells would then
+stand 0.27 um apart, under nwell.2a's 1.27 um, so the recipe draws one n-well box across the gap.
+
+Wiring:
+- VR, START, STARTB and OUT run from each vertical of gate_n straight up to its twin in gate_p on met2.
+  STARTB and OUT sit 0.35 um further out in gate_p, and they step across in the gap between the two
+  arrays, OUT first.
+- OUT: the bank's four top plates are one met4 plate. A 1 um met4 strap leads to a via stack on the
+  mirror's OUT vertical, and met3 runs from there across to gate_p's OUT vertical. The stack's met3
+  keeps 1.68 um from the nearest capm (Magic's capm.11 asks 1.34 um).
+- VSS: the bottom plate is tied to the shield by via2 in its margin, and the shield by met2 to the
+  lower left corner of gate_n's ring, below the lower end of the mirror's OUT vertical.
+- VDD: a met1 bridge joins the top right corner of the mirror's ring to the top left corner of
+  gate_p's ring, where no trunk of either array comes near.
+
+The ports are labelled in the top cell: IIN and OUT on the mirror's verticals, VDD on both n-tap rings,
+VSS on the ptap ring, the shield and the bottom plate, START and VR on gate_n's verticals. OUT is also
+labelled on the bank's met4, where ldx_dac's wire will come down from above. src/gruel/route.py draws
+every route and refuses one that would cross, touch or come closer than the layer's spacing to metal of
+another net, or to array metal the recipe has not named.
+
+An earlier drawing had the mirror's IN and OUT trunks side by side along a 125 um array. Extraction gave
 13.8 fF from OUT to IIN, and the ramp's charge through it moved IIN, so the extracted ramp bent more than
 the model and bend_ratio fell to 0.55 to 0.61 (6 of the 9 points under model_bend's 0.6). A pMOS mirror
-now draws a VDD trunk between IN and OUT. The coupling fell to 1.2 fF, and bend_ratio came back to 0.75
-to 0.89. The change is in gruel mirror itself, so pmir carries it too.
+now draws a VDD trunk between IN and OUT, and pmir carries it too.
 
 | figure | value |
 |---|---|
-| area | 5912 um2 (signoff figure ldx_integ.area_um2), 59 % of the channel's 10,000 um2 |
-| bounding box | 127.8 x 46.3 um; about 2700 um2 of it, above the mirror and left of the reset gates, holds nothing |
-| wiring | 374 fF in all (pex figure ldx_integ.wiring_fF); C at OUT is 97 fF more than on the schematic |
+| bounding box | 49.77 x 25.84 um, from (-1.53, -1.47) to (48.24, 24.37) um |
+| area | 1286.1 um2 (signoff figure ldx_integ.area_um2), against 5912 um2 before and the floorplan's 1,400 um2 |
+| wiring | 317 fF in all (pex figure ldx_integ.wiring_fF, 374 fF before); C at OUT is 92 fF more than on the schematic at tt |
+| OUT to IIN | 1.73 fF, summed over the "rc" netlist (1.20 fF before) |
 | parasitics | "rc", as the channel's configuration asks, so that rail resistance is in every run |
 
 The parasitics setting is "rc" because the channel's rows must see the counter's current through the
 same rail resistance as the analog cells. For ldx_integ alone the extraction gives no resistor, since
-every net carries nA. C after extraction is 1.096 pF at tt (0.971 pF at ff, 1.231 pF at ss), so one
-DAC step at 25.6 nA is 0.234 V at tt and V_R - V_TH = 0.128 V is 0.55 of a step, inside the 0.3 to 0.7
+every net carries nA. C after extraction is 1.091 pF at tt (0.966 pF at ff, 1.225 pF at ss), so one
+DAC step at 25.6 nA is 0.235 V at tt and V_R - V_TH = 0.128 V is 0.55 of a step, inside the 0.3 to 0.7
 that ldx_bias must hold.
 
-The area is the block's bounding box, and the mirror's 20 um long units set its width. The empty corner
-above the mirror can take other cells only when ldx_mod is laid out (step 7), so the area row of the
-channel is at risk. This is listed in the design review (L11).
-
-Sign-off run of the layout: `signoff run signoff/ldx_channel.toml` on 2026-12-23 gave drc, lvs and pex
-PASS (SIGNOFF OPEN for the cells not built). The tools' own commands, rerun under /usr/bin/time from the
-scripts the run left in build/signoff/ldx_channel:
-
-| step | wall | CPU |
-|---|---|---|
-| drc, KLayout deck | 4.38 s | 4.00 s user + 0.37 s sys |
-| drc, Magic full rules | 1.03 s | 0.92 s user + 0.11 s sys |
-| extraction for lvs and "c" (Magic) | 0.43 s | 0.35 s user + 0.07 s sys |
-| lvs (Netgen) | 0.04 s | 0.01 s user + 0.02 s sys |
-| extraction "rc" (Magic) | 0.76 s | 0.68 s user + 0.08 s sys |
-| lvs of the "rc" netlist (Netgen) | 0.04 s | 0.03 s user + 0.01 s sys |
-
-The whole `signoff run signoff/ldx_channel.toml` took 4.72 s wall and 15.34 s user + 1.74 s sys CPU,
-with the 9 points of the integ bench on 3 of the 8 cores.
+Sign-off of the layout: `signoff run signoff/ldx_channel.toml --only drc,lvs,pex` on 2026-12-24 gave
+drc, lvs and pex PASS for all five cells (SIGNOFF PARTIAL, since the other groups were left out). It
+took 5.12 s wall and 13.72 s user + 1.51 s sys CPU. `gruel check build/ldx_integ` passes its 13 lines.
+The full `signoff run` and the tools' own timings were not rerun for this drawing.
 
 ### Rows after extraction
 
-Run: `signoff sim signoff/ldx_channel.toml integ -j 3 --out /tmp/ext9` (2026-12-23), beside the schematic
-run `signoff sim signoff/ldx_channel.toml integ --schematic -j 3 --out /tmp/sch9` of the same cell. Each
-extracted point's ngspice run took 1.23 to 2.04 s user CPU (ngspice -b on the deck it wrote), 15.6 s for
-the 9 points.
+Run: `signoff sim signoff/ldx_channel.toml integ -j 4 --out /tmp/wi/integ_ext` (2026-12-24, 4.67 s wall
+and 9.54 s user CPU for the 9 points, extraction included). The same command on the earlier drawing, run
+the same day into /tmp/wi/integ_before, gave the "before" columns. The schematic columns are those of the
+integ bench section. Each point's deck, rerun with `ngspice -b run.sp`, took 0.86 to 0.98 s user CPU on
+the new drawing and 1.03 to 1.15 s on the earlier one.
 
-| corner | vdd | model_err_pct, schematic | extracted | bend_ratio, schematic | extracted | leak, extracted | reset, extracted |
-|---|---|---|---|---|---|---|---|
-| tt | 1.1 V | 0.183 % | 0.234 % | 0.820 | 0.795 | 5.02 pA | 0.0031 step |
-| tt | 1.2 V | 0.111 % | 0.173 % | 0.900 | 0.856 | 5.39 pA | 0.0031 step |
-| tt | 1.3 V | 0.083 % | 0.148 % | 0.931 | 0.881 | 5.76 pA | 0.0015 step |
-| ss | 1.1 V | 0.143 % | 0.197 % | 0.850 | 0.815 | 4.16 pA | 0.0087 step |
-| ss | 1.2 V | 0.091 % | 0.150 % | 0.913 | 0.865 | 4.54 pA | 0.0099 step |
-| ss | 1.3 V | 0.069 % | 0.130 % | 0.938 | 0.887 | 4.92 pA | 0.0053 step |
-| ff | 1.1 V | 0.285 % | 0.306 % | 0.734 | 0.747 | 16.6 pA | 0.0015 step |
-| ff | 1.2 V | 0.142 % | 0.209 % | 0.879 | 0.841 | 17.0 pA | 0.0013 step |
-| ff | 1.3 V | 0.102 % | 0.175 % | 0.921 | 0.871 | 17.3 pA | 0.0005 step |
+| corner | vdd | model_err_pct, schematic | before | after | bend_ratio, schematic | before | after | leak, after | reset, after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.1 V | 0.183 % | 0.234 % | 0.269 % | 0.820 | 0.795 | 0.778 | 5.05 pA | 0.0031 step |
+| tt | 1.2 V | 0.111 % | 0.173 % | 0.207 % | 0.900 | 0.856 | 0.839 | 5.42 pA | 0.0031 step |
+| tt | 1.3 V | 0.083 % | 0.148 % | 0.181 % | 0.931 | 0.881 | 0.866 | 5.79 pA | 0.0015 step |
+| ss | 1.1 V | 0.143 % | 0.197 % | 0.226 % | 0.850 | 0.815 | 0.799 | 4.19 pA | 0.0087 step |
+| ss | 1.2 V | 0.091 % | 0.150 % | 0.179 % | 0.913 | 0.865 | 0.848 | 4.57 pA | 0.0099 step |
+| ss | 1.3 V | 0.069 % | 0.130 % | 0.157 % | 0.938 | 0.887 | 0.870 | 4.95 pA | 0.0052 step |
+| ff | 1.1 V | 0.285 % | 0.306 % | 0.348 % | 0.734 | 0.747 | 0.728 | 16.6 pA | 0.0015 step |
+| ff | 1.2 V | 0.142 % | 0.209 % | 0.246 % | 0.879 | 0.841 | 0.824 | 17.0 pA | 0.0013 step |
+| ff | 1.3 V | 0.102 % | 0.175 % | 0.210 % | 0.921 | 0.871 | 0.856 | 17.3 pA | 0.0005 step |
 
-The worst model_err_pct after extraction is 0.306 % at ff 1.1 V, against 0.285 % on the schematic. The
-leakage and the reset residue moved by under 1 pA and under 0.001 step. No figure moved by more than
-the study's margins (3 % for the model, 50 pA, 0.1 step and the band of model_bend).
+Each row's worst point, before and after the redraw:
+
+| row | limit | before | after |
+|---|---|---|---|
+| integrator_model | <= 3 % | 0.306 % at ff 1.1 V | 0.348 % at ff 1.1 V |
+| mirror_leakage | <= 50 pA | 17.31 pA at ff 1.3 V | 17.35 pA at ff 1.3 V |
+| reset | <= 0.1 step | 0.0099 step at ss 1.2 V | 0.0099 step at ss 1.2 V |
+| model_bend | 0.6 to 1.3 | 0.747 at ff 1.1 V | 0.728 at ff 1.1 V |
+
+All four rows hold at the 9 points. The leakage and the reset residue moved by under 0.05 pA and under
+0.0002 step. bend_ratio fell by 0.015 to 0.019 at every point and model_err_pct rose by 0.027 to 0.042
+points. The coupling from OUT to IIN is the likely cause. With the four OUT to IIN capacitors taken out
+of the extracted netlist of ff 1.1 V (an edited copy of that point's deck, run with `ngspice -b` and
+benches/integ.py), bend_ratio came back to 0.765 and model_err_pct to 0.264 %, both better than the
+earlier drawing's with its 1.20 fF. We did not find where in the drawing the extra 0.53 fF comes from.
+A second VDD trunk above OUT in every row of the mirror was tried, and it changed nothing (0.729 at ff
+1.1 V), so it was not kept. model_bend still catches r_o off by a factor of 2 on the new runs. With r_o
+halved, bend_ratio is 1.43 at ff 1.1 V and 1.71 at ss 1.3 V, and with r_o doubled it is 0.37 and 0.44.
 
 ## Crossings (outside CI)
 
 The integ bench was run once at the crossings that the specification's ranges allow, with the
-configuration signoff/crossings/ldx_integ.toml, on the extracted netlist and on the schematic:
+configuration signoff/crossings/ldx_integ.toml, on the extracted netlist of the new drawing
+(2026-12-24):
 
-    signoff sim signoff/crossings/ldx_integ.toml integ --corner ss_1v3_rclow --at vdd=1.3 -j 1 --out /tmp/crossings/integ_ext_ss_1v3_rclow
-    signoff sim signoff/crossings/ldx_integ.toml integ --corner ff_1v1_rchigh --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ext_ff_1v1_rchigh
-    signoff sim signoff/crossings/ldx_integ.toml integ --corner ss_cold --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ext_ss_cold
-    signoff sim signoff/crossings/ldx_integ.toml integ --corner ff_hot --at vdd=1.1 -j 1 --out /tmp/crossings/integ_ext_ff_hot
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ss_1v3_rclow --at vdd=1.3 -j 1 --out /tmp/wi/crossings/integ_ext_ss_1v3_rclow
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ff_1v1_rchigh --at vdd=1.1 -j 1 --out /tmp/wi/crossings/integ_ext_ff_1v1_rchigh
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ss_cold --at vdd=1.1 -j 1 --out /tmp/wi/crossings/integ_ext_ss_cold
+    signoff sim signoff/crossings/ldx_integ.toml integ --corner ff_hot --at vdd=1.1 -j 1 --out /tmp/wi/crossings/integ_ext_ff_hot
 
-and the same four with `--schematic`. Each extracted command took 3.8 to 4.9 s wall and 4.0 to 5.0 s
-user CPU (extraction included), each schematic one 1.1 to 1.5 s wall and 1.6 to 2.0 s user CPU.
+and the same four with `--schematic` (into /tmp/wi/crossings/integ_sch_*), which gave the figures of the
+earlier runs again. Each extracted command took 2.69 to 2.73 s wall and 2.30 to 2.67 s user CPU,
+extraction included. The crossings configuration holds only the locked integrator_model row, so the other
+three figures were compared with their limits by hand.
 
 | crossing | process | res/cap | vdd | temp | model_err_pct, schematic / extracted | bend_ratio | leak | reset | status |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1v3_rclow | ss | low | 1.3 V | 27 C | 0.103 % / 0.176 % | 0.922 / 0.873 | 4.93 / 4.92 pA | 0.0037 / 0.0042 step | met |
-| ff_1v1_rchigh | ff | high | 1.1 V | 27 C | 0.151 % / 0.202 % | 0.836 / 0.807 | 16.6 / 16.6 pA | 0.0018 / 0.0020 step | met |
-| ss_cold | ss | high | 1.1 V | -40 C | 0.133 % / 0.186 % | 0.887 / 0.856 | 1.67 / 1.66 pA | 0.061 / 0.067 step | information, met |
-| ff_hot | ff | low | 1.1 V | 85 C | 50.98 % / 36.21 % | 0.022 / 0.024 | 2478 / 2478 pA | 0.0011 / 0.0013 step | information, missed |
+| ss_1v3_rclow | ss | low | 1.3 V | 27 C | 0.103 % / 0.209 % | 0.922 / 0.857 | 4.93 / 4.95 pA | 0.0037 / 0.0041 step | met |
+| ff_1v1_rchigh | ff | high | 1.1 V | 27 C | 0.151 % / 0.233 % | 0.836 / 0.790 | 16.6 / 16.6 pA | 0.0018 / 0.0019 step | met |
+| ss_cold | ss | high | 1.1 V | -40 C | 0.133 % / 0.216 % | 0.887 / 0.840 | 1.67 / 1.69 pA | 0.061 / 0.066 step | information, met |
+| ff_hot | ff | low | 1.1 V | 85 C | 50.98 % / 37.77 % | 0.022 / 0.024 | 2478 / 2478 pA | 0.0011 / 0.0013 step | information, missed |
+
+On the earlier drawing the extracted figures were 0.176 % and 0.873 (ss_1v3_rclow), 0.202 % and 0.807
+(ff_1v1_rchigh), 0.186 % and 0.856 (ss_cold) and 36.21 % and 0.024 (ff_hot), with leak and reset as
+above to within 0.03 pA and 0.001 step.
 
 The first try of ss_cold, with M3 at nfet 0.42/0.5 and pfet 0.42/0.5, left OUT 46 mV above V_R after
 one START period, 0.20 DAC step. We then widened M3 to its present size: the pMOS carries the reset near
