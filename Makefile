@@ -1,5 +1,5 @@
 # gruel: the exact commands that build the example arrays and run the sign-off.
-#   make            set-up (venv), build the example arrays and the channel's cells ldx_integ, ldx_count, ldx_comp, ldx_dac and ldx_bias (the main job)
+#   make            set-up (venv), build the example arrays and the channel's cells ldx_integ, ldx_count, ldx_comp, ldx_dac, ldx_bias and ldx_mod (the main job)
 #   make test       set-up, pytest, then the sign-off configurations side by side (one make job each, up to
 #                   nproc), each with its builds and gruel check; their outputs in turn; then the pending list
 #   make check-mir8 build mir8, run gruel check build/mir8, then its sign-off (signoff run signoff/mir8.toml);
@@ -18,14 +18,14 @@ export PDK ?= sky130A
 export PYTHONPATH := src
 
 DESIGNS := mir8 pair capbank pmir resbank
-CHANNEL_CELLS := ldx_integ ldx_count ldx_comp ldx_dac ldx_bias
+CHANNEL_CELLS := ldx_integ ldx_count ldx_comp ldx_dac ldx_bias ldx_mod
 RUNS := $(DESIGNS) ldx_channel
 NPROC := $(shell nproc)
 
 .PHONY: all setup test pytest clean
 all: build/mir8/mir8.gds build/pair/pair.gds build/capbank/capbank.gds build/pmir/pmir.gds build/resbank/resbank.gds \
      build/ldx_integ/ldx_integ.gds build/ldx_count/ldx_count.gds build/ldx_comp/ldx_comp.gds \
-     build/ldx_dac/ldx_dac.gds build/ldx_bias/ldx_bias.gds
+     build/ldx_dac/ldx_dac.gds build/ldx_bias/ldx_bias.gds build/ldx_mod/ldx_mod.gds
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -69,6 +69,9 @@ build/ldx_dac/ldx_dac.gds: $(VENV)/.done $(SRC)
 
 build/ldx_bias/ldx_bias.gds: $(VENV)/.done $(SRC)
 	gruel tile ldx_bias
+
+build/ldx_mod/ldx_mod.gds: $(VENV)/.done $(SRC)
+	gruel tile ldx_mod
 
 pytest: $(VENV)/.done
 	python -m pytest -q

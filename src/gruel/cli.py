@@ -239,7 +239,7 @@ def build_parser() -> argparse.ArgumentParser:
     t = sub.add_parser("tile", help="a cell of the modulator from its recipe",
                        description="Build a cell of the modulator from its recipe (src/gruel/blocks/CELL.py): "
                                    "its arrays placed and routed, with SPICE, GDS and a placement report.")
-    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ, ldx_count, ldx_comp, ldx_dac or ldx_bias")
+    t.add_argument("cell", metavar="CELL", help="the cell to build: ldx_integ, ldx_count, ldx_comp, ldx_dac, ldx_bias or ldx_mod")
     t.add_argument("-o", help="output folder; its name is the cell name (default build/CELL)")
     t.set_defaults(func=tile_block)
     k = sub.add_parser("check", help="gruel's own layout checks of a built folder",

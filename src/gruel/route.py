@@ -70,6 +70,14 @@ class Router:
                     what = f"net {owner}" if owner else "another net"
                     raise RouteError(f"route {net} on {layer} at {_box_text(box)} would cross {what} at {_box_text(other)}")
 
+    def fits(self, layer: str, box: tuple[int, int, int, int], net: str) -> bool:
+        """Whether `box` of `net` could be drawn on `layer` now, without drawing it."""
+        try:
+            self._clear(layer, tuple(box), net)
+        except RouteError:
+            return False
+        return True
+
     def _add(self, layer: str, box: tuple[int, int, int, int], net: str) -> None:
         if layer in SPACE:
             self._clear(layer, box, net)

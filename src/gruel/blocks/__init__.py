@@ -9,7 +9,7 @@ from ..devices import Shapes, _ring_boxes
 from ..tiler import Placement
 
 BLOCK_FORMAT = "gruel-block-1"
-RECIPES = ("ldx_integ", "ldx_count", "ldx_comp", "ldx_dac", "ldx_bias")
+RECIPES = ("ldx_integ", "ldx_count", "ldx_comp", "ldx_dac", "ldx_bias", "ldx_mod")
 
 
 @dataclass
@@ -41,6 +41,7 @@ class Block:
     track_points: dict[str, list[int]] = field(default_factory=dict)
     track_span: dict[str, tuple[int, int]] = field(default_factory=dict)
     instances: list = field(default_factory=list)  # kit cells placed as instances (kit.Instance)
+    metal: dict = field(default_factory=dict)  # (layer, box) -> net of the metal its router drew or owned
 
     def __post_init__(self):
         for part in self.parts:
@@ -61,6 +62,8 @@ class Block:
 
     def own_port_metal(self, router) -> None:
         """Tell the router the nets of the parts' verticals, rings and plates."""
+        # the router's own table, so that a block placing this one can find each net's metal afterwards
+        self.metal = router.nets
         for p in self.parts:
             for net, box in p.placement.verticals.items():
                 router.own("met2", p.moved(box), p.net(net))
