@@ -28,7 +28,7 @@ UNKNOWN = "?"
 class Landing:
     """How a grid point joins a pin's metal: a jog on the point's layer, then a via3 cut where the layers differ."""
 
-    jog: tuple[tuple[int, int], ...]
+    jog: tuple[int, int, int, int]  # a box from the point's wire end to the metal
     cut: tuple[int, int] | None
     planar: bool  # the wire must run in on the point's own layer, for area
 
@@ -53,12 +53,18 @@ class Maze:
         return self.x0 + i * PITCH, self.y0 + j * PITCH
 
     def mark(self, layer: str, box, net: str) -> None:
-        """Points whose wire would come within SPACE of `box` are near its net."""
+        """Points whose wire would come within SPACE of `box` are near its net.
+
+        A point that would come close to the box without touching it is barred to every net, its own
+        too: a wire there would leave a gap under m3.2 or m4.2 inside one net.
+        """
         near = self.near[LAYERS.index(layer)]
         i0, i1, j0, j1 = self._span(box, HALF + SPACE)
         for i in range(i0, i1 + 1):
             for j in range(j0, j1 + 1):
-                near.setdefault((i, j), set()).add(net)
+                x, y = self.point(i, j)
+                touches = max(box[0] - x, x - box[2]) <= HALF and max(box[1] - y, y - box[3]) <= HALF
+                near.setdefault((i, j), set()).add(net if touches else UNKNOWN)
 
     def keep_out(self, box) -> None:
         for layer in LAYERS:
@@ -152,11 +158,11 @@ class Maze:
         # Unless the metal joined is on the point's layer and big enough by itself, the wire must run in
         # on that layer: a via right before the landing would leave a piece under m3.6 or m4.4a.
         planar = cut or (box[2] - box[0]) * (box[3] - box[1]) < MIN_AREA
-        for corner in ((q[0], p[1]), (p[0], q[1])):
-            jog = _dedupe([p, corner, q])
-            if all(self.router.fits(own, b, net) for b in _path_boxes(jog, HALF)):
-                return Landing(tuple(jog), q if cut else None, planar)
-        return None
+        # the jog is the box over both wire ends, so that it leaves no notch against the wire it ends
+        jog = (min(p[0], q[0]) - HALF, min(p[1], q[1]) - HALF, max(p[0], q[0]) + HALF, max(p[1], q[1]) + HALF)
+        if not self.router.fits(own, jog, net):
+            return None
+        return Landing(jog, q if cut else None, planar)
 
     def _reachable(self, net: str, shapes) -> bool:
         return bool(self.landings(net, shapes))
@@ -226,7 +232,7 @@ class Maze:
         for key, table in ((first, sources), (last, targets)):
             landing = table[key]
             if landing is not None:
-                self._wire(net, LAYERS[key[0]], list(landing.jog))
+                self._box(net, LAYERS[key[0]], landing.jog)
                 if landing.cut:
                     self._cut(net, *landing.cut)
         run = [path[0]]
@@ -251,6 +257,13 @@ class Maze:
         for box in _path_boxes(points, HALF):
             self.mark(layer, box, net)
         self.router.path(net, layer, points, 2 * HALF)
+
+    def _box(self, net: str, layer: str, box) -> None:
+        if not self.router.fits(layer, box, net):
+            raise RouteError(f"route {net} on {layer}: its landing at {box} meets another net")
+        self.mark(layer, box, net)
+        self.router.shapes.box(layer, *box)
+        self.router.own(layer, box, net)
 
     def _cut(self, net: str, x: int, y: int) -> None:
         half = CUT // 2
