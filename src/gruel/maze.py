@@ -43,6 +43,7 @@ class Maze:
         self.nx = (area[2] - HALF - self.x0) // PITCH + 1
         self.ny = (area[3] - HALF - self.y0) // PITCH + 1
         self.near: list[dict[tuple[int, int], set[str]]] = [{} for _ in LAYERS]
+        self.drawn: dict[str, list[tuple[str, tuple]]] = {}  # net -> the met3 and met4 boxes drawn for it
         for k, layer in enumerate(LAYERS):
             for box in router.shapes.boxes.get(layer, []):
                 self.mark(layer, box, router.nets.get((layer, box), UNKNOWN))
@@ -104,7 +105,7 @@ class Maze:
                 continue
             if not (self.router.fits("met2", pad, net) and self.router.fits("met3", square, net)):
                 continue
-            if not self._reachable(net, [("met3", square)]):
+            if not self.landings(net, [("met3", square)]):
                 continue
             if stub:
                 self.router.path(net, "met2", [(cx, cy), (x, y)], width)
@@ -163,9 +164,6 @@ class Maze:
         if not self.router.fits(own, jog, net):
             return None
         return Landing(jog, q if cut else None, planar)
-
-    def _reachable(self, net: str, shapes) -> bool:
-        return bool(self.landings(net, shapes))
 
     # -----------------------------------------------------------------------------------------
     # nets
@@ -256,6 +254,7 @@ class Maze:
             points = [points[0], points[0]]
         for box in _path_boxes(points, HALF):
             self.mark(layer, box, net)
+            self.drawn.setdefault(net, []).append((layer, box))
         self.router.path(net, layer, points, 2 * HALF)
 
     def _box(self, net: str, layer: str, box) -> None:
@@ -264,6 +263,7 @@ class Maze:
         self.mark(layer, box, net)
         self.router.shapes.box(layer, *box)
         self.router.own(layer, box, net)
+        self.drawn.setdefault(net, []).append((layer, box))
 
     def _cut(self, net: str, x: int, y: int) -> None:
         half = CUT // 2

@@ -70,7 +70,7 @@ class Cell:
 
 def build(command: str) -> Block:
     cells = {short: recipe(name).build(command) for short, (name, _) in CELLS.items()}
-    placed = _place(cells)
+    placed, column = _place(cells)
     block = Block(NAME, command, PORTS, [])
     block.parts = [part for cell in placed.values() for part in _parts(cell)]
     block.shapes = _compose(placed)
@@ -86,7 +86,7 @@ def build(command: str) -> Block:
 
     right, top = _extent(block.shapes)
     bias_top = placed["bias"].moved(_extent_box(placed["bias"].block))[3]
-    left = placed["integ"].at[0] + _extent_box(placed["integ"].block)[0] - GAP
+    left = column - GAP
     top = max(top, bias_top + GAP + COUNTER + GAP + 2 * STRAP + rule("m4_space"))
     supplies = _supplies(router, left, top)
 
@@ -131,8 +131,8 @@ def _extent(shapes: Shapes) -> tuple[int, int]:
     return max(b[2] for b in boxes), max(b[3] for b in boxes)
 
 
-def _place(cells: dict[str, Block]) -> dict[str, Cell]:
-    """The bias at the origin; integrator, DAC and comparator stacked in the right column."""
+def _place(cells: dict[str, Block]) -> tuple[dict[str, Cell], int]:
+    """The bias at the origin; integrator, DAC and comparator stacked in the right column, and its x."""
     boxes = {short: _extent_box(block) for short, block in cells.items()}
     bias = boxes["bias"]
     out = {"bias": Cell("bias", cells["bias"], (-bias[0], -bias[1]), CELLS["bias"][1])}
@@ -142,7 +142,7 @@ def _place(cells: dict[str, Block]) -> dict[str, Cell]:
         box = boxes[short]
         out[short] = Cell(short, cells[short], (x - box[0], y - box[1]), CELLS[short][1])
         y += box[3] - box[1] + GAP
-    return out
+    return out, x
 
 
 def _parts(cell: Cell) -> list[Part]:

@@ -66,12 +66,12 @@ ends `SIGNOFF OPEN`, because its conversion rows wait for ldx_mod and ldx_channe
 | capbank | doc/capbank.md | signoff/capbank.toml | signoff/capbank.limits.toml |
 | pmir | doc/pmir.md | signoff/pmir.toml | none, its rows are the project's own |
 | resbank | doc/resbank.md | signoff/resbank.toml | none, its rows are the project's own |
-| ldx_integ, ldx_count, ldx_comp, ldx_dac, ldx_bias | doc/ldx_integ.md and the others by cell name | signoff/ldx_channel.toml | signoff/ldx_channel.limits.toml |
+| ldx_integ, ldx_count, ldx_comp, ldx_dac, ldx_bias, ldx_mod | doc/ldx_integ.md and the others by cell name | signoff/ldx_channel.toml | signoff/ldx_channel.limits.toml |
 | ldx_channel_x3 (not built yet) | | | signoff/ldx_channel_x3.limits.toml |
 
 `make check-NAME` builds NAME, runs `gruel check build/NAME`, then `signoff run signoff/NAME.toml`,
-for mir8, pair, capbank, pmir and resbank. The five channel cells share one configuration, so `make
-check-ldx_channel` builds and checks all five before `signoff run signoff/ldx_channel.toml`, and `make
+for mir8, pair, capbank, pmir and resbank. The six channel cells share one configuration, so `make
+check-ldx_channel` builds and checks all six before `signoff run signoff/ldx_channel.toml`, and `make
 check-CELL` for one of them checks that cell and runs the same whole configuration.
 
 After `make`, `signoff run signoff/NAME.toml` also works as typed in a fresh shell. The planted layout

@@ -1,0 +1,122 @@
+# ldx_mod: the one-bit sigma-delta loop
+
+ldx_mod is the channel without its counter. The photodiode's current into IIN charges the integrating
+node OUT in ldx_integ, ldx_comp compares OUT with V_TH at each rising CLK, and while the decision BS is 1
+ldx_dac takes I_DAC out of OUT for the cycle. ldx_bias sets V_TH, V_R, the DAC's bias current IB and its
+two rails VD and VC. While START is high the integrator holds OUT at V_R. The code of a conversion is
+the number of ones on BS, which ldx_channel's counter will count.
+
+The schematic is cells/ldx_mod.spice, written by hand. It only places the four cells, whose
+subcircuits come from their own schematics. The layout is built by `gruel tile ldx_mod`.
+
+| port | direction | use |
+|---|---|---|
+| VDD | supply | 1.2 V, pin at the top left |
+| VSS | supply | ground, pin at the top left |
+| CLK | input | the comparator's clock |
+| START | input | high for the reset before a conversion |
+| IIN | input | the photodiode's current |
+| BS | output | the held decision, 1 while OUT was above V_TH at the last rising CLK |
+
+Nets inside the block, named alike in the schematic and in the layout's labels where they have one:
+
+| net | joins |
+|---|---|
+| OUT | ldx_integ OUT, ldx_dac OUT, ldx_comp INP (labelled) |
+| VTH | ldx_bias VTH, ldx_comp INN (labelled) |
+| VR | ldx_bias VR, ldx_integ VR (labelled) |
+| VD, VC | ldx_bias VD and VC, ldx_dac VD and VC |
+| IB | ldx_bias IB1, ldx_dac IB |
+| DB | ldx_comp OUTN, ldx_dac DB |
+
+IB2 and IB3 of the bias feed the other channels of the three-channel tile. In a single channel they
+are tied to VDD, so their output devices carry no current. A testbench can probe the labelled nets as
+`v(xmod.vth)`, `v(xmod.vr)` and `v(xmod.out)`.
+
+## Layout
+
+The recipe (src/gruel/blocks/ldx_mod.py) builds the four cells in the same process and places them by
+their bounding boxes, as doc/floorplan.md plans. No coordinate of today's cells is written in it, so it
+will place the redrawn integrator and comparator without change.
+
+| part | place of its lower left corner |
+|---|---|
+| ldx_bias | (0, 0) |
+| ldx_integ | x = max(55 um, bias width) + 1.5 um, y = 0 |
+| ldx_dac | the same x, 1.5 um above the integrator |
+| ldx_comp | the same x, 1.5 um above the DAC |
+| counter's place | the left column above the bias, kept empty (12 um planned, 1.5 um from the bias) |
+
+Every shape of the cells is copied into the top cell, and the comparator's kit cells stay instances,
+moved with it. The placement report lists each cell's arrays as `bias.pmos_out`, `comp.pair` and so on,
+on ldx_mod's nets, so `gruel check build/ldx_mod` checks every array's pattern, ring and shield. Of the
+cells' own labels only those on a ring's met1 and on the bank's shield are kept, because gruel check
+reads a ring's net there. All others are dropped, since many of them would name the wrong net here
+(ldx_comp's OUTP is BS, the bias's IB2 is VDD).
+
+### Supplies
+
+VSS runs 2 um wide on met4 down the left edge and along the top of the left column, and VDD runs
+just inside it. The two straps end in the top left corner, where the pins are labelled, and where the
+counter's own straps will meet them. Each cell's VDD and VSS tracks are joined to the straps by the
+grid router below, so each cell has one feed on each supply and its own routing does the rest.
+
+### Signals
+
+The router (src/gruel/maze.py) works on a 0.7 um grid over the whole block with 0.4 um wires, met3
+along x and met4 along y, and bare via3 cuts where they meet. It knows every net's metal in the cells,
+so a wire only touches its own net, and it keeps out of two places: the counter's place and the MIM
+bank (nothing but the bank's own plates lies on met3 or met4 over it). A pin that exists only on met2
+(the comparator's INP and INN, the DAC's OUT and VD, the bias's IB1 to IB3) gets a via2, on the pin or
+on a short met2 stub beside it, and the wire lands on its met3. The nets are routed in this order,
+so that OUT takes the shortest way:
+
+| net | from, to | today (met3 + met4) |
+|---|---|---|
+| OUT | DAC's OUT, the integrator's OUT track, the comparator's INP | 88 + 63 um |
+| BS | comparator's OUTP track, the DAC's D track | 24 + 30 um |
+| DB | comparator's OUTN track, the DAC's DB track | 27 + 32 um |
+| VTH | bias's VTH track, the comparator's INN | 8 + 72 um |
+| VD | bias's VD track, the DAC's VD | 64 + 45 um |
+| VC | bias's VC track, the DAC's VC track | 15 + 51 um |
+| IB | bias's IB1, the DAC's IB track | 18 + 25 um |
+| VR | bias's VR track, the integrator's VR track | 107 + 11 um |
+| VDD | the straps, then the bias, integrator and comparator, and IB2 and IB3 | 141 + 94 um |
+| VSS | the straps, then the bias, integrator, DAC and comparator | 144 + 78 um |
+
+OUT leaves the DAC's switch on its right side and goes up on met4 over the comparator's latch, then
+across the input pair on met3 to INP. It goes down to the integrator's OUT track on met4 to the right
+of the DAC, over the integrator's own top row, so it crosses no other cell. V_TH and VD leave the
+bias's tracks and go up on met4 in the gap between the columns, and VC goes up over the left edge of
+the integrator and the DAC. V_R stays low and runs on met3 to the integrator's reset gate.
+
+CLK, START and IIN are not routed inside ldx_mod. They are labelled on the cells' own metal: CLK on
+the comparator's clock inverter's pin, START on the integrator's START track and IIN on its mirror's
+input. BS is labelled on the comparator's OUTP track, V_TH and V_R on the bias's tracks, OUT on the
+bank's top plate.
+
+### Size
+
+With today's cells ldx_mod is 184.33 x 102.615 um, 18,915 um2, against the floorplan's 106.5 x 81 um
+(8,627 um2). The integrator's 127.8 um sets the width and the right column's 46.25 + 23.0 + 30.37 um and
+two gaps set the height. Once the integrator (about 50 x 28 um) and the comparator (about 45 x 27 um)
+arrive, the right column will be about 50 um wide and 81 um tall. We tried the recipe on smaller
+stand-ins (the integrator's mirror in two rows of two, the comparator's pair with no dummies, the DAC's
+mirror without dummies) and it placed and routed them, and the KLayout and Magic rules passed on each.
+
+## Verification
+
+| command | result |
+|---|---|
+| `make` | builds build/ldx_mod with the other cells, whose GDS keep their bytes |
+| `gruel check build/ldx_mod` | PASS: pattern, guard and shield of all 22 arrays, and the 6 ports |
+| `signoff run signoff/ldx_channel.toml --only drc,lvs,pex` | drc, lvs and pex pass on all six cells |
+| `signoff extract signoff/ldx_channel.toml ldx_mod` | flat netlist with the nets vth, vr, out, vd, vc, ib and db |
+| `python -m pytest -q tests/test_tile_mod.py` | labels, floorplan order, gruel check, same bytes twice |
+
+LVS matches the 83 devices and the 6 ports. The extracted netlist has parasitics "c" only (1,110 fF of
+wiring), because the loop's conversion benches will run on it.
+
+When the redrawn ldx_integ and ldx_comp are merged, `make`, `gruel check build/ldx_mod` and the sign-off
+must be run again, and the size and route lengths above read off again. The recipe needs no change for
+the sizes. If a route can't be made, `gruel tile ldx_mod` stops with one line naming the net.
