@@ -58,3 +58,6 @@ left column's bias and counter take 63.4 um of it, and the straps and pins fill 
   which design review U4 asks gruel check to prove on ldx_channel (step 8).
 - No wire but the bank's own plates lies on met3 and met4 over the MIM bank, and its met2 shield on VSS
   lies under it.
+
+ldx_mod is drawn to this plan by `gruel tile ldx_mod`, with today's cells, and doc/ldx_mod.md gives its
+places, routes and size. It is 184.33 x 102.615 um until the integrator and the comparator shrink.
