@@ -1,36 +1,36 @@
-* ldx_comp: clocked differential latch comparator with a set-reset latch, written by hand apart from the layout
+* ldx_comp: clocked latch comparator with an nMOS input pair and a set-reset latch, written by hand apart from the layout
 .subckt ldx_comp VDD VSS CLK INP INN OUTP OUTN
 
 * OUTP is high while INP was above INN at the last rising CLK edge
-Xclkb CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
 
-* tail, on while CLK is high: a small switch, then a long device held on to set the current; the switch
-* keeps the clock's edge off TAIL
-XMs SW CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMt TAIL VSS SW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8
+* tail switch, on while CLK is high
+XMt TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 
 * input pair, two units a side
-XM1a X1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
-XM1b X1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
-XM2a X2 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
-XM2b X2 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+XM1a X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2
+XM1b X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2
+XM2a X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2
+XM2b X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2
 
-* regenerative latch; the side whose input is lower charges first, so LP wins when INP is above INN
-XM3 LN LP X1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XM4 LP LN X2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XM5 LN LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-XM6 LP LN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+* One unit a side with its source and drain on CLK. Its channel vanishes as the pair's forms at the rising
+* edge, so the gate charge that the pair takes from INP and INN is given back (about 3 mV on 1 pF without it).
+XK1 CLK INP CLK VSS sky130_fd_pr__nfet_01v8 w=3 l=2
+XK2 CLK INN CLK VSS sky130_fd_pr__nfet_01v8 w=3 l=2
 
-* reset to VSS while CLK is low
-XR1 X1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XR2 X2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XR3 LN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XR4 LP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+* latch; LN falls first when INP is above INN
+XM3 LN LP X1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM4 LP LN X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM5 LN LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XM6 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 
-* equal loads on both latch nodes whatever the last decision, then a set-reset latch that holds it
-Xbufp LP VSS VSS VDD VDD SB sky130_fd_sc_hd__inv_1
-Xbufn LN VSS VSS VDD VDD RB sky130_fd_sc_hd__inv_1
-Xset SB OUTN VSS VSS VDD VDD OUTP sky130_fd_sc_hd__nand2_1
-Xclr RB OUTP VSS VSS VDD VDD OUTN sky130_fd_sc_hd__nand2_1
+* reset to VDD while CLK is low; X1 and X2 follow through XM3 and XM4
+XR1 LN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XR2 LP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+
+* equal loads on both latch nodes, then a set-reset latch that holds the decision
+Xbn LN VSS VSS VDD VDD SN sky130_fd_sc_hd__inv_1
+Xbp LP VSS VSS VDD VDD SP sky130_fd_sc_hd__inv_1
+Xset SN OUTP VSS VSS VDD VDD OUTN sky130_fd_sc_hd__nor2_1
+Xclr SP OUTN VSS VSS VDD VDD OUTP sky130_fd_sc_hd__nor2_1
 
 .ends ldx_comp

@@ -28,19 +28,18 @@ def test_files_and_netlist_match_the_cell(block):
 def test_report_records_each_array_and_cell(block):
     rep = json.loads((block / "ldx_comp.placement.json").read_text())
     arrays = {a["name"]: a for a in rep["arrays"]}
-    assert sorted(arrays) == ["latch_n", "latch_p", "pair", "reset_l", "reset_x", "switch", "tail"]
+    assert sorted(arrays) == ["latch_n", "latch_p", "pair"]
     pair = arrays["pair"]
-    assert pair["nets"]["GA"] == "INP" and pair["nets"]["GB"] == "INN" and pair["nets"]["NW"] == "VDD"
-    assert pair["report"]["unit"] == {"device": "pfet_01v8_lvt", "w_um": 8.0, "l_um": 4.0}
-    assert [g["kind"] for g in pair["report"]["guards"]] == ["nwell"]
-    assert arrays["latch_n"]["report"]["unit"]["device"] == "nfet_01v8"
-    assert arrays["tail"]["report"]["unit"] == {"device": "pfet_01v8", "w_um": 0.42, "l_um": 8.0}
+    assert pair["report"]["unit"] == {"device": "nfet_01v8", "w_um": 3.0, "l_um": 2.0}
+    assert [g["kind"] for g in pair["report"]["guards"]] == ["ptap"]
+    assert arrays["latch_n"]["report"]["unit"] == {"device": "nfet_01v8", "w_um": 1.0, "l_um": 0.5}
+    assert arrays["latch_p"]["report"]["unit"] == {"device": "pfet_01v8", "w_um": 1.0, "l_um": 0.5}
     cells = sorted(c["cell"].split("__")[1] for c in rep["cells"])
-    assert cells == ["inv_1"] * 3 + ["nand2_1"] * 2 + ["tapvpwrvgnd_1"] * 2
+    assert cells == ["inv_1"] * 2 + ["nor2_1"] * 2 + ["tapvpwrvgnd_1"] * 2
 
 
 def test_regular_vt_arrays_carry_no_lvtn(block):
-    # lvtn over a regular device would extract it as low-Vt; only the pair and the latch's pMOS are low-Vt
+    # lvtn over a regular device would extract it as low-Vt; every device of the comparator is regular-Vt
     rep = json.loads((block / "ldx_comp.placement.json").read_text())
     layout = kdb.Layout()
     layout.read(str(block / "ldx_comp.gds"))
@@ -63,11 +62,11 @@ def test_same_bytes_twice(block, tmp_path):
     same_tile_twice(block, tmp_path)
 
 
-def test_nand_pin_drops_keep_their_spacing():
-    # the nand2_1 pins' met2 drops at the recipe's places and width clear m2.2; 0.3 um drops would not
+def test_nor_pin_drops_keep_their_spacing():
+    # the nor2_1 pins' met2 drops at the recipe's places and width clear m2.2; 0.3 um drops would not
     for width, ok in ((channel.PIN_DROP, True), (300, False)):
         router = Router(Shapes())
-        pins = ldx_comp.PINS[ldx_comp.NAND]
+        pins = ldx_comp.PINS[ldx_comp.NOR]
         try:
             for pin, (x, y) in pins.items():
                 router.via(pin, x, y, "met1", "met2")
@@ -87,7 +86,7 @@ def test_missing_kit_fails(tmp_path):
 
 def test_each_pair_lies_between_quiet_tracks():
     # no net that switches at the rising edge runs beside X1, X2, LN or LP
-    quiet = {"VDD", "VSS", "SB", "RB", "OUTP", "OUTN"}
+    quiet = {"VDD", "VSS", "SN", "SP", "OUTP", "OUTN"}
     tracks = ldx_comp.TRACKS
     for a, b in ldx_comp.PAIRS:
         i, j = tracks.index(a), tracks.index(b)
@@ -100,7 +99,7 @@ def test_a_net_with_no_track_is_refused():
     rows = channel.Rows("ldx_comp", "", [], {}, [], [], ldx_comp.TRACKS)
     with pytest.raises(ValueError, match="nets NEW have no track in ldx_comp.TRACKS"):
         channel._tracks(rows, {"X1": [0, 1000], "NEW": [0, 2000]})
-    assert channel._tracks(rows, {"VSS": [0, 1000], "X1": [0, 1000]}) == {"VSS": [2, 5, 8], "X1": [3]}
+    assert channel._tracks(rows, {"VSS": [0, 1000], "X1": [0, 1000]}) == {"VSS": [1, 4, 7], "X1": [2]}
 
 
 def test_pair_tracks_span_alike():
