@@ -185,6 +185,8 @@ def _route_vdd(router: Router, mring, gate_pl, gate_at) -> None:
     if gate_at[1] + ring.inner[3] != mring.inner[3]:
         raise ValueError("the mirror's ring and the pMOS array's ring do not share their top side")
     router.path("VDD", "met1", [(x0, y), (x1, y)])
+    # a met2 pad on the bridge, where a block placing this one takes VDD
+    router.via("VDD", _down((x0 + x1) // 2), y, "met1", "met2")
 
 
 def _spice(command: str) -> str:

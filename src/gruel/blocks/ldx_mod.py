@@ -16,6 +16,7 @@ GAP = 1500  # between the parts, and between the columns
 LEFT_COLUMN = 55000  # the folded counter's width; the right column starts past it or past the bias
 COUNTER = 12000  # the counter's planned height, kept empty above the bias
 STRAP = 2000  # VDD and VSS on met4, down the left edge and along the top
+WIDE_SPACE = 400  # m3.3d and m4.3d (wide metal)
 
 # each cell's ports on the nets of ldx_mod, in the order of cells/ldx_mod.spice
 CELLS = {
@@ -94,9 +95,10 @@ def build(command: str) -> Block:
     # the counter's place and the straps beside it stay clear of the loop's wiring
     maze.keep_out((0, bias_top, left, top))
     # nothing but the bank's own plates lies on met3 or met4 over a MIM bank
-    for part in block.parts:
-        if part.placement.plates:
-            maze.keep_out(part.moved(part.placement.bbox))
+    banks = [part.moved(part.placement.bbox) for part in block.parts if part.placement.plates]
+    # the bank's met3 bottom plate is wider than 3 um, so m3.3d wants 0.4 um of space around it
+    for box in banks:
+        maze.keep_out((box[0] - WIDE_SPACE, box[1] - WIDE_SPACE, box[2] + WIDE_SPACE, box[3] + WIDE_SPACE))
 
     for net, pins in ROUTES:
         shapes = []
@@ -105,7 +107,9 @@ def build(command: str) -> Block:
                 shapes.append(supplies[port])
                 continue
             cell = placed[short]
-            found = cell.metal(port, ("met3", "met4"))
+            # metal under a bank's keep-out (its bottom plate) cannot be reached from the grid
+            found = [(layer, box) for layer, box in cell.metal(port, ("met3", "met4"))
+                     if not any(_overlap(box, bank) for bank in banks)]
             if not found:
                 met2 = max((b for _, b in cell.metal(port, ("met2",))), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
                 found = [maze.access(net, met2)]
@@ -178,6 +182,10 @@ def _on_ring_or_shield(block: Block, layer: str, x: int, y: int) -> bool:
             if layer == shield["layer"] and "SH" in p.placement.plates and _inside(p.moved(p.placement.plates["SH"]), x, y):
                 return True
     return False
+
+
+def _overlap(a, b) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 def _inside(box, x: int, y: int) -> bool:
