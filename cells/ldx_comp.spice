@@ -23,9 +23,11 @@ XM4 LP LN X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XM5 LN LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 XM6 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 
-* reset to VDD while CLK is low; X1 and X2 follow through XM3 and XM4
+* reset to VDD while CLK is low
 XR1 LN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 XR2 LP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XR3 X1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XR4 X2 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 
 * equal loads on both latch nodes, then a set-reset latch that holds the decision
 Xbn LN VSS VSS VDD VDD SN sky130_fd_sc_hd__inv_1

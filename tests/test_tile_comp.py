@@ -28,7 +28,7 @@ def test_files_and_netlist_match_the_cell(block):
 def test_report_records_each_array_and_cell(block):
     rep = json.loads((block / "ldx_comp.placement.json").read_text())
     arrays = {a["name"]: a for a in rep["arrays"]}
-    assert sorted(arrays) == ["latch_n", "latch_p", "pair"]
+    assert sorted(arrays) == ["latch_n", "latch_p", "pair", "reset_x", "tail"]
     pair = arrays["pair"]
     assert pair["report"]["unit"] == {"device": "nfet_01v8", "w_um": 3.0, "l_um": 2.0}
     assert [g["kind"] for g in pair["report"]["guards"]] == ["ptap"]

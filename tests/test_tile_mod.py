@@ -79,9 +79,11 @@ def test_report_carries_every_array_and_kit_cell(block):
     rep = json.loads((block / "ldx_mod.placement.json").read_text())
     cells = {a["name"].split(".")[0] for a in rep["arrays"]}
     assert cells == {"bias", "integ", "dac", "comp"}
-    pair = next(a for a in rep["arrays"] if a["name"] == "comp.pair")
-    assert pair["nets"]["GA"] == "OUT" and pair["nets"]["GB"] == "VTH"
-    assert [c["name"] for c in rep["cells"]][:2] == ["comp.tap0", "comp.bufp"] and len(rep["cells"]) == 7
+    mirror = next(a for a in rep["arrays"] if a["name"] == "integ.mirror")
+    assert mirror["nets"]["IN"] == "IIN" and mirror["nets"]["OUT"] == "OUT"
+    dac = next(a for a in rep["arrays"] if a["name"] == "dac.mirror")
+    assert dac["nets"]["IN"] == "IB"
+    assert [c["name"] for c in rep["cells"]][:2] == ["comp.tap0", "comp.bn"] and len(rep["cells"]) == 6
 
 
 def test_gruel_check_passes(block):

@@ -1,7 +1,7 @@
-mod_cost: one 10 nA conversion of ldx_mod, the loop as one block
+mod_cost: one conversion of ldx_mod, the loop as one block, at 10 nA unless iin is given
 * The code is the number of decisions of 1: BS is held for a whole period from a few ns after each rising
 * CLK edge, so its integral over the 256 periods, in periods, rounds to the count.
-.param tclk=10u
+.param tclk=10u iin=10n
 
 .options method=gear reltol=1e-3 bypass=1 klu
 
@@ -167,7 +167,7 @@ Vclk clk 0 pwl(
 Vstart start 0 pwl(0 {vdd} {tclk - 1n} {vdd} {tclk} 0)
 
 * photodiode
-Iph pd 0 10n
+Iph pd 0 {iin}
 Xpd 0 pd sky130_fd_pr__photodiode area=40000 perim=800
 
 Xmod vdd 0 clk start pd bs ldx_mod

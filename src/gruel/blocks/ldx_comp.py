@@ -16,8 +16,8 @@ LATCH_UNIT = (1000, 500)  # nfet_01v8 below (with the tail switch), pfet_01v8 ab
 
 # K A B B A L: the pair in common centroid, the neutralising units K (INP) and L (INN) at the ends
 PAIR_PATTERN = "KABBAL"
-# XM3 (A), the tail switch (T) between, XM4 (B)
-LATCH_N_PATTERN = "ATB"
+# XM3 (A), XM4 (B)
+LATCH_N_PATTERN = "AB"
 # XR1 (Y), XM5 (A), XM6 (B), XR2 (Z)
 LATCH_P_PATTERN = "YABZ"
 
@@ -41,30 +41,37 @@ CELLS = [
 
 
 def _specs() -> dict[str, ArraySpec]:
-    """Every array; group names follow the hand-written cell's devices."""
+    """Every array; group names follow the hand-written cell's devices. Each array's trunks and verticals
+    lie alike about its two sides, and CLK lies beside no node of a pair but through a supply or the other
+    side's CLK, so that the clock's edges pull on both sides of the latch alike."""
     return {
         "pair": channel.array_spec("nfet_01v8", PAIR_UNIT, PAIR_PATTERN,
                       {"A": GroupNets(gate="INP", drain="X1", source="TAIL"), "B": GroupNets(gate="INN", drain="X2", source="TAIL"),
                        "K": GroupNets(gate="INP", drain="CK", source="CLK"), "L": GroupNets(gate="INN", drain="CK", source="CLK")},
-                      "VSS", ["TAIL", "VSS", "CLK"], ["INP", "INN", "X1", "X2", "CK"], ["INP", "X1", "TAIL", "CK"], ["INN", "X2", "CLK"]),
+                      "VSS", ["TAIL", "VSS", "CLK"], ["X1", "INP", "CK", "INN", "X2"], ["INP", "X1", "CK", "TAIL"],
+                      ["INN", "X2", "CLK"]),
         "latch_n": channel.array_spec("nfet_01v8", LATCH_UNIT, LATCH_N_PATTERN,
-                         {"A": GroupNets(gate="LP", drain="LN", source="X1"), "B": GroupNets(gate="LN", drain="LP", source="X2"),
-                          "T": GroupNets(gate="CLK", drain="TAIL", source="VSS")},
-                         "VSS", ["X1", "X2", "VSS"], ["LP", "LN", "CLK", "TAIL"], ["X1", "LN", "TAIL"], ["X2", "LP", "CLK"]),
+                         {"A": GroupNets(gate="LP", drain="LN", source="X1"), "B": GroupNets(gate="LN", drain="LP", source="X2")},
+                         "VSS", ["X2", "VSS", "X1"], ["LP", "LN"], ["X1", "LN"], ["X2", "LP"]),
+        "tail": channel.array_spec("nfet_01v8", LATCH_UNIT, "T", {"T": GroupNets(gate="CLK", drain="TAIL", source="VSS")},
+                      "VSS", ["VSS"], ["CLK", "TAIL"], ["CLK"], ["TAIL"]),
+        "reset_x": channel.array_spec("pfet_01v8", LATCH_UNIT, "WX",
+                         {"W": GroupNets(gate="CLK", drain="X1", source="VDD"), "X": GroupNets(gate="CLK", drain="X2", source="VDD")},
+                         "VDD", ["VDD"], ["CLK", "VDD", "X1", "X2", "VDD"], ["CLK"], ["X1", "X2"]),
         "latch_p": channel.array_spec("pfet_01v8", LATCH_UNIT, LATCH_P_PATTERN,
                          {"A": GroupNets(gate="LP", drain="LN", source="VDD"), "B": GroupNets(gate="LN", drain="LP", source="VDD"),
                           "Y": GroupNets(gate="CLK", drain="LN", source="VDD"), "Z": GroupNets(gate="CLK", drain="LP", source="VDD")},
-                         "VDD", ["VDD"], ["CLK", "LP", "LN"], ["CLK", "LN"], ["LP"]),
+                         "VDD", ["VDD"], ["CLK", "VDD", "LP", "LN", "VDD"], ["CLK"], ["LP", "LN"]),
     }
 
 
 ROLES = {"pair": {"A": "input", "B": "input", "K": "neutraliser", "L": "neutraliser"},
-         "latch_n": {"A": "latch", "B": "latch", "T": "tail"},
-         "latch_p": {"A": "latch", "B": "latch", "Y": "reset", "Z": "reset"}}
+         "latch_n": {"A": "latch", "B": "latch"}, "tail": {"T": "tail"},
+         "latch_p": {"A": "latch", "B": "latch", "Y": "reset", "Z": "reset"}, "reset_x": {"W": "reset", "X": "reset"}}
 
 
-BOTTOM = ["pair", "latch_n"]  # left to right, verticals up into the channel
-TOP = ["latch_p"]  # left to right, verticals down into the channel; the kit cells follow
+BOTTOM = ["pair", "latch_n", "tail"]  # left to right, verticals up into the channel
+TOP = ["latch_p", "reset_x"]  # left to right, verticals down into the channel; the kit cells follow
 
 
 # The channel's tracks, bottom first. Each pair of the latch's nodes lies on adjacent tracks between quiet
@@ -97,9 +104,9 @@ def _spice(command: str) -> str:
                 netlist.Device("M5", ("LN", "LP", "VDD", "VDD"), reg_p, channel.sizes(LATCH_UNIT)),
                 netlist.Device("M6", ("LP", "LN", "VDD", "VDD"), reg_p, channel.sizes(LATCH_UNIT))]
     devices += [netlist.Device(f"R{k + 1}", (d, "CLK", "VDD", "VDD"), reg_p, channel.sizes(LATCH_UNIT))
-                for k, d in enumerate(("LN", "LP"))]
+                for k, d in enumerate(("LN", "LP", "X1", "X2"))]
     header = [f"{NAME}: the clocked latch comparator, written by gruel's netlister from", f"  {command}",
-              f"Input pair {PAIR_PATTERN}, latch {LATCH_N_PATTERN} and {LATCH_P_PATTERN}, no dummies."]
+              f"Input pair {PAIR_PATTERN}, latch {LATCH_N_PATTERN} and {LATCH_P_PATTERN}, tail T, reset WX, no dummies."]
     text = netlist.subckt(NAME, PORTS, devices, header)
     lines = [f"Xbn LN VSS VSS VDD VDD SN {INV}", f"Xbp LP VSS VSS VDD VDD SP {INV}",
              f"Xset SN OUTP VSS VSS VDD VDD OUTN {NOR}", f"Xclr SP OUTN VSS VSS VDD VDD OUTP {NOR}"]

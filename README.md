@@ -35,6 +35,7 @@ installed from the project itself. A fresh shell does not have `gruel` on its PA
     gruel tile ldx_comp
     gruel tile ldx_dac
     gruel tile ldx_bias
+    gruel tile ldx_mod
 
 The last part of the `-o` folder is the cell's name (NAME below), and `gruel tile CELL` builds into
 build/CELL. Each build folder holds NAME.spice (the netlister's subcircuit), NAME.gds (the layout) and
@@ -123,8 +124,8 @@ ends, for example
 
 ## The channel
 
-The modulator's cells are written by hand in cells/ (ldx_integ, ldx_count, ldx_comp, ldx_bias and
-ldx_dac so far) and signed off in signoff/ldx_channel.toml, which `make test` runs beside the arrays.
+The modulator's cells are written by hand in cells/ (ldx_integ, ldx_count, ldx_comp, ldx_bias,
+ldx_dac and ldx_mod, the loop drawn as one block, so far) and signed off in signoff/ldx_channel.toml, which `make test` runs beside the arrays.
 Each cell's layout is built by `gruel tile CELL` from a recipe in src/gruel/blocks/, which places
 gruel's own arrays and joins their ports with src/gruel/route.py. The hand-written cell is the
 schematic that LVS compares it with, and `gruel check build/CELL` checks each array of the block and
@@ -138,6 +139,8 @@ the behavioural loop, and src/gruel/measure.py holds the benches' arithmetic. Wh
     signoff sim signoff/study/ldx_integ.toml study --schematic     # the integrator study (doc/ldx_integ.md)
     signoff sim signoff/study/loop_cost.toml loop_cost loop_cost_ideal --corner tt --at vdd=1.2 -j 1
                                                                     # the bias's share of a conversion (doc/speed.md)
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner tt --at vdd=1.2 -j 1
+                                                                    # one conversion of ldx_mod on "c" (doc/speed.md)
 
 signoff/study/ and signoff/crossings/ hold configurations that are run outside CI, never in it.
 

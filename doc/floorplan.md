@@ -9,20 +9,20 @@ corner, where the counter's own straps and the loop's meet (a star at the pins, 
 
 ## Parts
 
-Sizes are bounding boxes. "Drawn" sizes come from `signoff run signoff/ldx_channel.toml` of 2026-12-23
-after the bias was redrawn (the run named in doc/ldx_bias.md). "Target" sizes are what a part must shrink
-to before ldx_mod is drawn.
+Sizes are bounding boxes. "Drawn" sizes come from `signoff run signoff/ldx_channel.toml --only
+drc,lvs,pex` of 2026-12-24, after the bias, the integrator and the comparator were redrawn. "Target"
+sizes are what a part must shrink to before ldx_channel is drawn.
 
 | part | today | in the plan | place (lower left) | area in the plan |
 |---|---|---|---|---|
 | ldx_bias | 51.87 x 49.87 um, drawn | as drawn | (0, 0) | 2,587 um2 |
 | ldx_count | 107.1 x 5.91 um, drawn | 55 x 12 um, target | (0, 51.4) | 660 um2 |
-| ldx_integ | 127.83 x 46.25 um, drawn | 50 x 28 um, target | (56.5, 0) | 1,400 um2 |
+| ldx_integ | 49.77 x 25.84 um, drawn (127.83 x 46.25 um before) | 50 x 28 um | (56.5, 0) | 1,400 um2 |
 | ldx_dac | 48.25 x 23.0 um, drawn | 35 x 23 um, target | (56.5, 29.5) | 805 um2 |
-| ldx_comp | 57.27 x 30.37 um, drawn | 45 x 27 um, target | (56.5, 54) | 1,215 um2 |
+| ldx_comp | 35.975 x 26.07 um, drawn (57.27 x 30.37 um before) | 45 x 27 um | (56.5, 54) | 1,215 um2 |
 | straps and pins | | VDD and VSS, 2 um wide, met4 and met5 | left column, y 63.4 to 81 | 968 um2 |
 | channel routing | | the 1.5 um gaps between parts, and met4 over the cells | between the parts | 992 um2 |
-| **sum** | 15,025 um2 before (11,981 um2 after the redrawn bias) | | 106.5 x 81 um | **8,627 um2** |
+| **sum** | 15,025 um2 before, 6,554 um2 as drawn now | | 106.5 x 81 um | **8,627 um2** |
 
 The two columns are 55 um (the folded counter) and 50 um (the integrator) wide with a 1.5 um gap, so the
 box is 106.5 um wide. The right column is 28 + 1.5 + 23 + 1.5 + 27 = 81 um tall, and sets the height. The
@@ -59,5 +59,6 @@ left column's bias and counter take 63.4 um of it, and the straps and pins fill 
 - No wire but the bank's own plates lies on met3 and met4 over the MIM bank, and its met2 shield on VSS
   lies under it.
 
-ldx_mod is drawn to this plan by `gruel tile ldx_mod`, with today's cells, and doc/ldx_mod.md gives its
-places, routes and size. It is 184.33 x 102.615 um until the integrator and the comparator shrink.
+ldx_mod is drawn to this plan by `gruel tile ldx_mod`, and doc/ldx_mod.md gives its places, routes and
+size: 106.27 x 77.91 um (8,279.5 um2). The DAC kept its drawn width, which fits the right column, and
+the counter is the one part still to fold.

@@ -1,15 +1,14 @@
 # ldx_comp: the clocked latch comparator
 
 ldx_comp decides at each rising CLK edge whether INP (the integrator's node) is above INN (V_TH), and
-holds the decision on OUTP and OUTN for the whole cycle. It is a clocked latch with a pMOS input pair,
-since the inputs sit near 0.5 V on a 1.1 to 1.3 V supply. While CLK is low, four nMOS switches hold the
-pair's drains (X1, X2) and the latch nodes (LP, LN) at VSS and the tail is off. At the rising edge a
-small switch turns the tail on through a long pMOS held on (w=0.42, l=8), whose current charges X1 and
-X2. The side whose input is lower charges first, and the cross-coupled latch (pMOS from X1 and X2,
-nMOS to VSS) regenerates, so LP wins when INP is above INN. Two kit inverters give LP and LN equal loads
-whatever the last decision was, and a set-reset latch of two kit nand2 holds the result through the
-reset phase. Once the latch has settled no current flows, so the supply current is the charge of its
-nodes. The schematic is cells/ldx_comp.spice, written by hand.
+holds the decision on OUTP and OUTN for the whole cycle. It is a StrongARM latch with an nMOS input
+pair. While CLK is low the tail switch is off and two pMOS switches hold the latch nodes LN and LP at
+VDD, and the pair's drains X1 and X2 follow them through the latch's nMOS to about VDD less a threshold.
+At the rising edge the tail switch pulls the pair's common source to VSS. The side whose input is higher
+discharges its X node first, and the cross-coupled latch regenerates, so LN falls when INP is above INN.
+Two kit inverters give LN and LP equal loads, and a set-reset latch of two kit nor2 holds the result
+through the reset phase. Once the latch has settled no current flows, so the supply current is the
+charge of its nodes. The schematic is cells/ldx_comp.spice, written by hand.
 
 | port | direction | use |
 |---|---|---|
@@ -21,74 +20,112 @@ nodes. The schematic is cells/ldx_comp.spice, written by hand.
 
 | device | size | note |
 |---|---|---|
-| input pair | pfet_01v8_lvt w=8 l=4, two units a side | sets the offset (below) |
-| tail | pfet_01v8 w=0.42 l=0.15 switch, then w=0.42 l=8 held on | the switch keeps the clock's edge off TAIL |
-| latch | pfet_01v8_lvt and nfet_01v8, w=2 l=1 | |
-| reset switches | nfet_01v8 w=0.5 l=0.15 | |
-| CLKB, buffers, set-reset latch | sky130_fd_sc_hd inv_1 (3) and nand2_1 (2) | kit cells |
+| input pair (XM1a, XM1b, XM2a, XM2b) | nfet_01v8 w=3 l=2, two units a side | sets the offset (below) |
+| neutralising units (XK1 on INP, XK2 on INN) | nfet_01v8 w=3 l=2, source and drain on CLK | cancel the pair's gate charge (below) |
+| tail switch (XMt) | nfet_01v8 w=1 l=0.5, gate on CLK | |
+| latch (XM3 to XM6) | nfet_01v8 and pfet_01v8, w=1 l=0.5 | |
+| reset (XR1, XR2) | pfet_01v8 w=1 l=0.5, gate on CLK | |
+| buffers, set-reset latch | sky130_fd_sc_hd inv_1 (2) and nor2_1 (2) | kit cells |
+
+The cell holds 13 transistors of its own and 12 in the kit cells, every one regular-Vt. It needs no
+inverted clock: the tail switch is an nMOS and the reset devices are pMOS, both on CLK.
+
+## Why it was redrawn
+
+The first comparator had a pMOS pair of w=8 l=4 units, a tail current set by a long device, a reset of
+the latch nodes to VSS, and a set-reset latch of two nand2 behind three inverters. It met its six rows,
+but it was the costliest part of a conversion and it upset the bias:
+
+- Its latch regenerated over hundreds of ns on a few tens of nA of tail current, and each clock edge
+  took about 150 Newton iterations more than the same loop with an ideal comparator. A 10 nA conversion
+  of the loop's schematics (benches/study/loop_cost.sp with the stand-in replaced by ldx_comp, a copy
+  kept outside the project) took 102,140 iterations against 51,633 with the stand-in.
+- At the falling edge its pair's drains fell from VDD to VSS while the common source was still at VDD.
+  The inversion charge of 64 um2 of gate a side left through INN and dropped V_TH by 330 mV for about
+  50 ns. That turned on the bias's start-up device (its gate is on V_TH), which pulled VP down and ran
+  every output of the bias high for about a microsecond, so the DAC took more charge in each cycle. The
+  loop read 71 at 10 nA instead of the 87 it read with the stand-in or with V_TH driven by an ideal
+  source at the comparator (design review, L23).
+
+The nMOS pair sits in weak inversion at V_TH, so its channel charge, and with it the kick, is small,
+and the kit's mismatch coefficient for nfet_01v8 (sw_mm_vth0, 3.36 mV um) is a third of pfet_01v8_lvt's
+(10.89 mV um), so the pair needs a fifth of the gate area for the same offset. The latch decides in tens
+of ns and draws no current once decided.
+
+Trials on the way, each a schematic conversion of the loop at tt 1.2 V and the comparator's benches on
+its schematic (runs in /tmp/w20, not kept):
+
+| trial | iterations, 10 nA | code | what it showed |
+|---|---|---|---|
+| first comparator | 102,140 | 71 | V_TH kicked, the bias's start-up fired |
+| first comparator, V_TH ideal at its INN | 173,421 | 87 | the code comes back; the cost does not fall |
+| nMOS StrongARM, nfet_01v8_lvt pair w=4 l=2, nand2 straight on the latch | 101,971 | 88 | 9 wrong decisions at 1 mV: a nand2 input's load depends on the held state |
+| the same with two inverters and nor2 | 76,204 | 88 | mean offset +12.5 mV (pair's gate charge), row missed at 19.7 mV |
+| switches at the pair's drains, no tail | 57,838 | 88 | the drains' charge flattened X1 and X2 in 1 ns, 8 wrong decisions |
+| nfet_01v8 pair w=3 l=1, no reset of X1 and X2 | 66,296 | 87 | offset 3.9 mV mean, 9.68 mV worst: 0.32 mV of margin |
+| nfet_01v8 pair w=3 l=2 with one neutralising unit a side | 79,350 | 87 | offset 0.8 mV mean, 4.85 mV worst |
+| the cell as drawn (reset devices w=1) | 80,461 | 87 | |
+
+The iterations of a run vary by about 10 % with small changes that do nothing to the circuit (the
+trials of the reset's and the tail's lengths read 85,716 to 134,740), so only the large steps in this
+table are findings. The cost of the block as drawn is in doc/speed.md (The loop as one block).
+
+## Offset and its neutralisation
+
+The offset bench holds INP on 1 pF through 1 TOhm and INN on a source, as the integrator and the bias
+do, so any charge that the pair's gate draws from INP before the decision is part of the offset. At the
+rising edge the common source falls by about 0.35 V, a channel forms under the pair's gates, and INP
+drops by a few mV while the latch decides. On the schematic without mismatch the offset was +2.8 mV with
+a pair of w=3 l=1 units and +5.9 mV with w=3 l=2, about 0.9 mV a um2 of gate a side, so a larger pair
+would have bought less sigma than it cost in mean.
+
+A unit of the pair's size with its source and drain on CLK gives that charge back. While CLK is low its
+gate at V_TH sees its channel at VSS, and as CLK rises the channel vanishes just as the pair's forms.
+One unit a side (half the pair's area) brought the offset without mismatch to -0.38 mV at tt, -0.34 mV
+at ss and -0.40 mV at ff with the w=3 l=1 pair, and to 0.08, 0.11 and 0.08 mV with the w=3 l=2 pair. The
+units sit at the ends of the pair's array (pattern `KABBAL`), where dummies would stand.
+
+Hand check of the mismatch: one w=3 l=2 unit has sigma(Vt) = 3.356 / sqrt(6) = 1.37 mV, two units a
+side 0.97 mV, and the difference of the two sides 1.37 mV. The 30 samples read 1.53 mV on the schematic
+and 1.59 to 1.60 mV extracted; the latch's devices add the rest.
 
 ## Layout
 
-`gruel tile ldx_comp` runs src/gruel/blocks/ldx_comp.py. Every transistor is in a gruel array with its
-own guard ring: an n-well ring for the pMOS arrays and a p-tap ring for the nMOS arrays.
+`gruel tile ldx_comp` runs src/gruel/blocks/ldx_comp.py with the two-row builder of the channel's cells
+(src/gruel/blocks/channel.py). Every transistor is in a gruel array with its own guard ring.
 
-| array | devices | pattern | nets (trunks) |
+| array | devices | pattern | trunks, verticals |
 |---|---|---|---|
-| pair | XM1a, XM1b (A), XM2a, XM2b (B) | DABBAD, a `gruel pair` array | GA INP, GB INN, DA X1, DB X2, S TAIL, NW VDD |
-| latch_p | XM3 (A), XM4 (B) | DABD | sources X1 and X2, drains LN and LP, gates crossed |
-| latch_n | XM5 (A), XM6 (B) | DABD | drains LN and LP, gates crossed, sources VSS |
-| reset_x | XR1 (W), XR2 (X) | WX | gates CLKB; drains X1, X2 |
-| reset_l | XR3 (Y), XR4 (Z) | YZ | gates CLKB; drains LN, LP |
-| switch | XMs (S) | S | gate CLKB, drain SW |
-| tail | XMt (T) | T | gate VSS, drain TAIL, source SW |
+| pair | XM1a, XM1b (A), XM2a, XM2b (B), XK1 (K), XK2 (L) | KABBAL | top X1, INP, CK, INN, X2; bottom TAIL, VSS, CLK; verticals X1, INP, TAIL, CK left and X2, INN, CLK right |
+| latch_n | XM3 (A), XM4 (B) | AB | top LP, LN; bottom X1, VSS, X2 |
+| tail | XMt (T) | T | |
+| latch_p | XR1 (Y), XM5 (A), XM6 (B), XR2 (Z) | YABZ | CLK, VDD, LP, LN, VDD, so a supply lies between CLK and the latch nodes |
 
-The pair, latch_p and latch_n stand in a bottom row. The switch, tail, reset_x, reset_l and the kit
-cells (a tap, bufp, bufn, set, clr, clkb, a tap) stand in a top row. Between the rows runs a channel of
-met3 tracks. Each array's met2 verticals drop into the channel and meet their net's track through a
-via2, and so do the kit cells' pins (an mcon and a 0.32 um met1 pad, then a via to met2). The kit cells
-are read from $PDK_ROOT at build time and placed as instances. Each ring reaches the VDD or VSS track
-from the middle of the side that faces the channel. The kit rails reach the tracks through the first
-tap (VGND) and the last (VPWR). The top row moves right in 0.25 um steps until no drop from it meets one
-from below. nfet_01v8 and pfet_01v8 arrays get no lvtn, so that they extract as the devices of the
-schematic. gruel's tiler gained these two regular-Vt devices for this cell.
+The pair, latch_n and tail stand in the bottom row. latch_p and the kit cells (a tap, bn, bp, set, clr,
+a tap) stand in the top row. The channel's tracks are, bottom first, TAIL, VSS, X1, X2, VSS, LN, LP, VSS,
+VDD, SN, SP, OUTP, OUTN, CLK: both pairs of the latch's nodes lie between VSS tracks, and the nets that
+switch at the rising edge lie at the ends. The neutralising units' drains have a trunk of their own (CK)
+above the pair, joined to CLK in the channel.
 
-The tracks were laid out for the latch's balance (design review, L19). A latch that decides on 1 mV is thrown by a few fF
-more on one of its nodes, or by a clock edge that couples into one side only:
+The latch decides on a few mV, so the layout was balanced by reading the extracted netlist's coupling
+capacitors on each pair of nodes (fF, sums of the wiring capacitors between the two nets):
 
-- The order of the tracks is fixed, bottom first: TAIL, VDD, VSS, X1, X2, VSS, LN, LP, VSS, SB, RB,
-  OUTP, OUTN, SW, CLKB. Each pair lies between two VSS tracks. The nets that switch at the rising
-  edge (TAIL, SW, CLKB) lie at the channel's ends. The three VSS tracks are joined by a met2 jumper
-  left of every drop.
-- Both tracks of a pair span the same x, for equal loads.
-- The reset switches are two arrays. In each, CLKB's vertical stands alone on one side, and VSS trunks
-  lie between the CLKB trunk and the pair's trunks.
-- CLK has no track. Its port is a short met2 stub below the kit row, clear of the channel.
+| layout | X1 to CLK | X2 to CLK | LN to CLK | LP to CLK | offset, 30 samples, tt |
+|---|---|---|---|---|---|
+| first placement: CK trunk beside X2, tail in the latch's array | 0.51 | 2.46 | 1.95 | 2.20 | mean -5.7 mV, -10.80 mV worst, 7 wrong decisions at every point |
+| symmetric trunks, tail on its own, CK vertical beside X1 | 0.97 | 0.69 | 0.49 | 0.57 | mean -2.4 mV, -7.31 mV worst, met |
+| X1 and X2 verticals nearest the array, CK and CLK outermost (kept) | 0.43 | 0.40 | 0.49 | 0.57 | see below |
 
-The probe below was run after each step, outside CI. It is the offset bench with INP held by its source
-(1 Ohm in place of 1 TOhm), so it reads the latch's own offset with no kickback, at tt 1.2 V and with no
-mismatch. The schematic reads -0.003 mV.
-
-| layout | latch's own offset | what changed | run |
-|---|---|---|---|
-| first placement (tracks shared, left edge first) | -3.14 mV | CLKB coupled 4.32 fF into X1 and 0.08 fF into X2 | /tmp/c12/o0 |
-| tracks in a fixed order, reset in two arrays | -0.17 mV | X1 and X2 off CLKB (0.18 fF each) | /tmp/c12/o1 |
-| a second VSS track, on the other side of LN and LP | +2.66 mV | X2 now ran beside VSS, X1 beside VDD; X2 carried 2.35 fF more | /tmp/c12/o2 |
-| three VSS tracks | -0.40 mV | X1 29.11 fF and X2 29.65 fF of wire | /tmp/c12/o3 |
-| the pair beside the latch (kept) | -0.23 mV (ss 1.1 V -0.17, ff 1.3 V -0.34) | X1 21.93 fF and X2 22.40 fF of wire | /tmp/c12/var/ro.xo |
-
-Each run is `signoff sim signoff/ldx_channel.toml offset --samples 0 -j 8 --out RUN` on that layout. Its
-decks were then run again by plain ngspice with Rlevel at 1 Ohm. The schematic's figure comes from
-/tmp/c12/osch.
-
-The fF are the sums of the extracted netlist's capacitors on each net (its wiring only; the devices'
-own capacitance is in their models).
+The second layout met every row at the 9 points but read 2 wrong decisions at ff, 85 C, 1.1 V (a 1 mV
+cycle after 100 mV). At that point the rising edge lifted X1 by 30 mV more than X2, which the pair's
+weaker gain at 85 C did not overcome. The third layout keeps the CLK drops away from X1 and X2.
 
 | figure | value |
 |---|---|
-| area | 1739 um2 (signoff figure ldx_comp.area_um2), 17.4 % of the channel's 10,000 um2 |
-| drc, lvs, pex | pass in `signoff run signoff/ldx_channel.toml` (2026-12-23) |
+| size | 35.975 x 26.07 um, 937.87 um2 (signoff figure ldx_comp.area_um2), against 45 x 27 um in the floorplan and 1739 um2 before |
+| drc, lvs, pex | pass (`signoff run signoff/ldx_channel.toml --only drc,lvs,pex`, 2026-12-24) |
 | parasitics | "rc" |
-| gruel check build/ldx_comp | passes: the pattern and guard ring of each of the 7 arrays, and the 7 ports |
+| gruel check build/ldx_comp | passes: the pattern and guard ring of each of the 4 arrays, and the 7 ports |
 
 ## Rows
 
@@ -104,71 +141,33 @@ channel tolerates.
 | kickback_above, kickback_below | benches/kick.sp | -0.25 to 0.25 fC a cycle | 1 fC a cycle is one count at 0 nA; zero_code has a margin of one count |
 
 benches/comp.sp and benches/kick.sp are written by benches/make_comp_bench.py and
-benches/make_kick_bench.py. The decision bench runs with reltol=1e-4. With the conversion benches'
-1e-3, a ramp of INP on the first sizes decided at random within about +-0.9 mV, since the latch races in
-tens of ns. The offset bench decides once a step from the operating point and bisects INP less V_TH 14
-times over +-50 mV. INP sits on 1 pF fed through 1 TOhm, as on the integrator, so the pair's own
-kickback is part of the offset. tests/test_comp_bench.py runs the decision bench on a behavioural
-comparator with a known offset and delay.
+benches/make_kick_bench.py. The decision bench runs with reltol=1e-4. The offset bench decides once a
+step from the operating point and bisects INP less V_TH 14 times over +-50 mV. tests/test_comp_bench.py
+runs the decision bench on a behavioural comparator with a known offset and delay.
 
 ## Figures after extraction
 
-`signoff run signoff/ldx_channel.toml` (2026-12-23, nproc 8; "rc" extraction; all six rows met). The
-peak on INP is the kick bench's own figure, printed but not a row:
-
-| corner | vdd | decision_errors | decision_time | supply | kickback above / below | peak on INP |
-|---|---|---|---|---|---|---|
-| tt | 1.1 V | 0 | 1026.0 ns | 22.0 nA | -0.0027 / -0.0026 fC | 21.1 mV |
-| tt | 1.2 V | 0 | 543.0 ns | 30.0 nA | -0.0046 / -0.0046 fC | 37.8 mV |
-| tt | 1.3 V | 0 | 340.1 ns | 39.7 nA | -0.0138 / -0.0133 fC | 58.4 mV |
-| ss | 1.1 V | 0 | 1332.5 ns | 18.3 nA | -0.0006 / -0.0006 fC | 11.4 mV |
-| ss | 1.2 V | 0 | 708.1 ns | 24.1 nA | -0.0027 / -0.0026 fC | 23.0 mV |
-| ss | 1.3 V | 0 | 438.5 ns | 32.2 nA | -0.0045 / -0.0050 fC | 39.8 mV |
-| ff | 1.1 V | 0 | 831.8 ns | 27.9 nA | -0.0047 / -0.0049 fC | 34.7 mV |
-| ff | 1.2 V | 0 | 445.5 ns | 38.3 nA | -0.0125 / -0.0114 fC | 55.9 mV |
-| ff | 1.3 V | 0 | 280.1 ns | 49.8 nA | -0.0215 / -0.0224 fC | 78.9 mV |
-
-- decision_time, worst 1332.5 ns at ss 1.1 V against 2500 ns. It is 2.7 times the schematic's, because
-  X1 and X2 carry about 22 fF of wire each. Their wire charges from the long tail device's few tens of
-  nA before the latch starts.
-- comp_supply, worst 49.8 nA at ff 1.3 V against 100 nA.
-- kickback, worst -0.0224 fC a cycle at ff 1.3 V against +-0.25 fC. In counts at the 0 nA code that is
-  Q / (I_DAC x 10 us) x 256 = 0.0224 fC / (25.6 nA x 10 us) x 256 = 0.022 count a cycle.
-- comp_offset, mean +- 3 sigma over the 30 samples at tt: -8.29 to 4.28 mV at 1.1 V, -8.85 to 3.68 mV
-  at 1.2 V, -9.48 to 3.12 mV at 1.3 V (mean -3.18 mV, sigma 2.10 mV). The worst, -9.48 mV, leaves
-  0.52 mV to the limit. The margin is thin, and 30 samples fix sigma only to about 13 %. The
-  extracted netlist lists its devices in another order than the schematic, so its mismatch draws
-  differ from the schematic's too. An earlier placement of the same circuit read -8.30 mV with sigma
-  1.78 mV (`signoff sim signoff/ldx_channel.toml offset -j 8 --out /tmp/c12/om3`).
-
-Offset, hand calculation: the kit's sw_mm_vth0 for pfet_01v8_lvt is 10.89 mV um, so one unit of
-8 x 4 um has sigma(Vt) = 10.89 / sqrt(32) = 1.93 mV. Two units a side give 1.36 mV and the difference
-of the two sides 1.93 mV. The 30 samples read 2.09 to 2.10 mV, and the latch's own devices add the rest.
+EXTRACTED_TABLE
 
 ## Figures (schematic)
 
-These were read before the layout, with the decision bench's first cycle at 100 mV.
-`signoff sim signoff/ldx_channel.toml comp -j 8 --out /tmp/comp/s7`, `... kick -j 8 --out
-/tmp/comp/k10` and `... offset -j 8 --out /tmp/comp/o7` (2026-12-23, nproc 8):
+`signoff sim signoff/ldx_channel.toml comp kick --schematic -j 2 --out /tmp/w20/sfin` and `... offset
+--schematic -j 2 --out /tmp/w20/sfo` (2026-12-24, nproc 8):
 
 | corner | vdd | decision_errors | decision_time | supply | kickback above / below | peak on INP |
 |---|---|---|---|---|---|---|
-| tt | 1.1 V | 0 | 376.6 ns | 12.7 nA | -0.0043 / -0.0038 fC | 20.5 mV |
-| tt | 1.2 V | 0 | 207.4 ns | 19.6 nA | -0.0058 / -0.0062 fC | 37.0 mV |
-| tt | 1.3 V | 0 | 136.5 ns | 28.3 nA | -0.0141 / -0.0143 fC | 57.5 mV |
-| ss | 1.1 V | 0 | 488.5 ns | 9.0 nA | -0.0012 / 0.0001 fC | 10.5 mV |
-| ss | 1.2 V | 0 | 267.7 ns | 13.8 nA | -0.0035 / -0.0035 fC | 22.0 mV |
-| ss | 1.3 V | 0 | 169.9 ns | 20.9 nA | -0.0056 / -0.0057 fC | 38.9 mV |
-| ff | 1.1 V | 0 | 315.2 ns | 18.6 nA | -0.0072 / -0.0077 fC | 34.7 mV |
-| ff | 1.2 V | 0 | 175.0 ns | 27.5 nA | -0.0153 / -0.0152 fC | 55.3 mV |
-| ff | 1.3 V | 0 | 121.9 ns | 37.8 nA | -0.0304 / -0.0311 fC | 78.2 mV |
+| tt | 1.1 V | 0 | 59.1 ns | 4.16 nA | 0.0027 / 0.0024 fC | 5.5 mV |
+| tt | 1.2 V | 0 | 56.1 ns | 4.43 nA | 0.0026 / 0.0024 fC | 5.5 mV |
+| tt | 1.3 V | 0 | 58.5 ns | 4.77 nA | 0.0028 / 0.0024 fC | 5.5 mV |
+| ss | 1.1 V | 0 | 98.5 ns | 3.96 nA | 0.0028 / 0.0026 fC | 5.1 mV |
+| ss | 1.2 V | 0 | 90.5 ns | 4.20 nA | 0.0026 / 0.0023 fC | 5.2 mV |
+| ss | 1.3 V | 0 | 92.4 ns | 4.47 nA | 0.0027 / 0.0024 fC | 5.2 mV |
+| ff | 1.1 V | 0 | 42.1 ns | 4.43 nA | 0.0027 / 0.0025 fC | 5.8 mV |
+| ff | 1.2 V | 0 | 35.4 ns | 4.80 nA | 0.0029 / 0.0026 fC | 5.8 mV |
+| ff | 1.3 V | 0 | 40.9 ns | 5.58 nA | 0.0028 / 0.0024 fC | 5.9 mV |
 
-The worst kickback, -0.031 fC a cycle, is 0.03 count at 0 nA. Offset over 30 samples at tt: -5.73 to
-0.64 mV at 1.1 V, -6.28 to 0.21 mV at 1.2 V and -6.85 to -0.28 mV at 1.3 V, sigma 1.78 mV. The row's
-worst is -8.45 mV (mean - 3 sigma at 1.3 V). Without mismatch the offset is -2.0 mV at tt 1.2 V, -1.4 mV at
-ss 1.1 V and -2.8 mV at ff 1.3 V (`--samples 0`), the kickback that reaches INP before the latch decides.
-The first sizes (pair w=4 l=0.5) gave sigma 7.4 mV, and l=2 and l=4 gave 3.6 and 2.5 mV, so the pair sets
-the offset. Larger latch devices changed nothing.
+Offset over 30 samples at tt: -3.10 to 3.85 mV at 1.1 V, -3.04 to 3.86 mV at 1.2 V, -2.98 to 3.84 mV at
+1.3 V (sigma 1.53 mV); the worst, 4.66 mV, leaves 5.34 mV to the limit.
 
 What offset costs was taken from the behavioural loop (`PYTHONPATH=src python3
 benches/study/offset_cost.py`, model.py's loop with the comparator's threshold moved, tt 1.2 V):
@@ -181,63 +180,19 @@ benches/study/offset_cost.py`, model.py's loop with the comparator's threshold m
 | +32 mV | 1 | 27 | 103 | 202 |
 | +64 mV | 1 | 26 | 102 | 202 |
 
-The peak on INP is the input pair's gate charge. While CLK is high it lifts INP on its 1 pF, and the
-reset gives it back, so the net charge is near zero. As a check, the kit model's gate charge of one
-input device (w=8, l=4, bulk at VDD) is 133.0 fC in the reset state (source 0.711 V, drain 0 V, gate
-0.51 V) and 155.5 fC at the end of evaluation (source and drain at 1.2 V), read with `op` and
-`@m...[qg]`. Two devices give 45.0 fC. On 1 pF plus the pair's 0.37 pF that is 33 mV. The bench read a
-rise of 33.3 mV at tt 1.2 V, 10 mV above V_TH, over the high phase, which is 45.6 fC.
+## Kick at large overdrive
+
+In the loop OUT sits up to a DAC step (about 0.25 V) away from V_TH at a decision. The kick bench's
+deck, run on copies with INP 250 mV above and below V_TH (plain ngspice on the extracted runs of
+/tmp/w20/cx2, 2026-12-24), read a peak on INP of 14.4 mV above and 4.9 mV below at tt 1.2 V, 13.9 and
+4.6 mV at ss 1.1 V and 14.9 and 5.2 mV at ff 1.3 V, with a net charge of at most 0.005 fC a cycle. The
+first comparator lifted OUT by 72 to 90 mV in the same place in a deck of the joined cells. In ldx_mod
+the V_TH node moves by LOOP_VTH at the edges of a 10 nA conversion (doc/ldx_mod.md).
 
 ## Crossings
 
-Run once outside CI on the extracted netlist, from signoff/crossings/ldx_comp.toml:
-`signoff sim signoff/crossings/ldx_comp.toml comp -j 7 --out /tmp/c12/xc3` (122.5 s user CPU),
-`... offset --samples 0 -j 7 --out /tmp/c12/xo3` (55.1 s) and `... kick -j 4 --out /tmp/c12/xk2`.
-The decision bench is the shortest. Temperatures other than 27 C are beyond the specification, for
-information.
-
-| point | decision_errors | decision_time | supply | offset, no mismatch | kickback above / below | peak on INP |
-|---|---|---|---|---|---|---|
-| ss 1.3 V, res and cap low | 0 | 438.5 ns | 32.2 nA | -3.23 mV | -0.0045 / -0.0050 fC | 39.8 mV |
-| ff 1.1 V, res and cap high | 0 | 831.8 ns | 27.9 nA | -2.51 mV | -0.0047 / -0.0049 fC | 34.7 mV |
-| ss -40 C 1.1 V | 0 | 3307 ns | 13.7 nA | none: no decision 3 us after the edge | -0.0011 / -0.0010 fC | 2.6 mV |
-| ff 85 C 1.1 V | 0 | 567.5 ns | 44.4 nA | -3.51 mV | -0.0127 / -0.0122 fC | 57.3 mV |
-
-The comparator holds no kit resistor or capacitor, so res and cap move nothing but the extraction.
-At ss -40 C and 1.1 V it broke two things:
-
-- decision_time reads 3307 ns, over the row's 2500 ns. The decision still comes 1.7 us before the
-  reset at 5 us, and all 21 decisions are right.
-- The offset bench reads the decision 3 us after the edge. At -14.8 mV the latch had not settled by
-  then (OUTP 0.70 V, OUTN 0.72 V), so the bench stopped with "no decision".
-
-Probed at that point (cycle 2, 1 mV; plain ngspice on a copy of /tmp/c12/var/ro.comp's ss_cold deck): X1 and X2 reach 0.43 V 1 us after the edge and 0.66 V after 1.5
-us. Only then do LN and LP leave 0 V, and the latch has split fully at 3.5 us. The long tail device
-sets this pace. Trials with the same layout otherwise (copies of the project under /tmp/c12/var, runs
-`comp` and `offset` as above):
-
-| tail device | latch nMOS | decision_time, ss -40 C 1.1 V | comp_offset worst | runs |
-|---|---|---|---|---|
-| w=0.42 l=8 (kept) | nfet_01v8 | 3307 ns | -9.48 mV, met | /tmp/c12/xc3; `signoff run` |
-| w=0.42 l=8, with three VSS tracks but before the pair moved beside the latch | nfet_01v8_lvt | 3436 ns (3588 ns with nfet_01v8) | not run | /tmp/c12/var/lvt.comp (/tmp/c12/xc1) |
-| w=0.42 l=4 | nfet_01v8 | 2527 ns | -10.96 mV, missed | /tmp/c12/var/ro4.comp, ro4.om |
-| w=0.42 l=2, the same earlier placement | nfet_01v8 | 1801 ns | -13.58 mV, missed (sigma 2.31 mV, mean -4.95 mV at tt 1.2 V) | /tmp/c12/var/l2.comp, l2.om, l2.xo |
-
-A stronger tail speeds the latch but raises the offset: with l=2 both its mean (the kick that reaches
-INP before the decision) and its sigma grew. Why each grows was not taken apart. At 27 C every row
-holds with l=8, so l=8 stays. The cold case is kept as design review L18.
-
-## The first decision after the operating point (L16)
-
-On the schematic, a 1 mV first decision read wrong at tt and ff 1.3 V. On the extracted netlist a first
-cycle of +1 mV and of -1 mV read right at all 9 points. That was a probe of 18 plain ngspice runs on
-copies of /tmp/c12/s3's decision decks, with the first level edited. The edited bench's
-own run, `signoff sim signoff/ldx_channel.toml comp` inside `signoff run` (2026-12-23), reads 0 errors
-at the 9 points too. The bench's first cycle is now 1 mV straight after the operating point, so decision_errors
-covers the case.
+CROSSINGS
 
 ## Not done yet
 
-- The peak kick on the integrator's node (design review, L17) waits for the channel's benches (step 7).
-- The offset's margin: -9.48 mV against -10 mV (above; design review, L20).
 - The slow decision at ss, -40 C and 1.1 V (Crossings; design review, L18).

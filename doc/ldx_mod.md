@@ -71,52 +71,49 @@ bank (nothing but the bank's own plates lies on met3 or met4 over it). A pin tha
 on a short met2 stub beside it, and the wire lands on its met3. The nets are routed in this order,
 so that OUT takes the shortest way:
 
-| net | from, to | today (met3 + met4) |
+| net | from, to | about (met3 + met4) |
 |---|---|---|
-| OUT | DAC's OUT, the integrator's OUT track, the comparator's INP | 88 + 63 um |
-| BS | comparator's OUTP track, the DAC's D track | 24 + 30 um |
-| DB | comparator's OUTN track, the DAC's DB track | 27 + 32 um |
-| VTH | bias's VTH track, the comparator's INN | 8 + 72 um |
-| VD | bias's VD track, the DAC's VD | 64 + 45 um |
-| VC | bias's VC track, the DAC's VC track | 15 + 51 um |
-| IB | bias's IB1, the DAC's IB track | 18 + 25 um |
-| VR | bias's VR track, the integrator's VR track | 107 + 11 um |
-| VDD | the straps, then the bias, integrator and comparator, and IB2 and IB3 | 141 + 94 um |
-| VSS | the straps, then the bias, integrator, DAC and comparator | 144 + 78 um |
+| OUT | DAC's OUT, the integrator's OUT, the comparator's INP | 45 + 35 um |
+| BS | comparator's OUTP track, the DAC's D track | 2 + 25 um |
+| DB | comparator's OUTN track, the DAC's DB track | 6 + 27 um |
+| VTH | bias's VTH track, the comparator's INN | 28 + 48 um |
+| VD | bias's VD track, the DAC's VD | 63 + 28 um |
+| VC | bias's VC track, the DAC's VC track | 15 + 31 um |
+| IB | bias's IB1, the DAC's IB track | 18 + 5 um |
+| VR | bias's VR track, the integrator's VR | 68 + 35 um |
+| VDD | the straps, then the bias, integrator and comparator, and IB2 and IB3 | 103 + 81 um |
+| VSS | the straps, then the bias, integrator, DAC and comparator | 75 + 52 um |
 
-OUT leaves the DAC's switch on its right side and goes up on met4 over the comparator's latch, then
-across the input pair on met3 to INP. It goes down to the integrator's OUT track on met4 to the right
-of the DAC, over the integrator's own top row, so it crosses no other cell. V_TH and VD leave the
-bias's tracks and go up on met4 in the gap between the columns, and VC goes up over the left edge of
-the integrator and the DAC. V_R stays low and runs on met3 to the integrator's reset gate.
+The lengths are the sums of the wires' lengths as the router drew them for the block as it stands
+(2026-12-24). OUT joins the DAC's switch, the integrator's OUT and the comparator's INP in the right
+column and crosses no other cell. V_TH, VD and VC leave the bias's tracks and go up on met4 in the gap
+between the columns, and V_R runs low on met3 to the integrator's reset gate.
 
 CLK, START and IIN are not routed inside ldx_mod. They are labelled on the cells' own metal: CLK on
-the comparator's clock inverter's pin, START on the integrator's START track and IIN on its mirror's
+the comparator's CLK track, START on the integrator's START track and IIN on its mirror's
 input. BS is labelled on the comparator's OUTP track, V_TH and V_R on the bias's tracks, OUT on the
 bank's top plate.
 
 ### Size
 
-With today's cells ldx_mod is 184.33 x 102.615 um, 18,915 um2, against the floorplan's 106.5 x 81 um
-(8,627 um2). The integrator's 127.8 um sets the width and the right column's 46.25 + 23.0 + 30.37 um and
-two gaps set the height. Once the integrator (about 50 x 28 um) and the comparator (about 45 x 27 um)
-arrive, the right column will be about 50 um wide and 81 um tall. We tried the recipe on smaller
-stand-ins (the integrator's mirror in two rows of two, the comparator's pair with no dummies, the DAC's
-mirror without dummies) and it placed and routed them, and the KLayout and Magic rules passed on each.
+ldx_mod is 106.27 x 77.91 um, 8,279.5 um2 (signoff figure ldx_mod.area_um2), against the floorplan's
+106.5 x 81 um (8,627 um2). The bias is 51.87 x 49.87 um at the origin. The right column starts at
+x = 56.5 um and holds the integrator (49.77 x 25.84 um), the DAC (48.25 x 23.0 um) and the comparator
+(35.975 x 26.07 um) with 1.5 um between them, 77.91 um in all against the plan's 81 um. The DAC keeps
+its drawn size, since 48.25 um fits the column's 50 um; the plan's 35 um is not needed for the box.
+The left column above the bias, about 28 um tall less the two straps, is kept for the counter, which
+needs 12 um once folded.
 
 ## Verification
 
 | command | result |
 |---|---|
-| `make` | builds build/ldx_mod with the other cells, whose GDS keep their bytes |
-| `gruel check build/ldx_mod` | PASS: pattern, guard and shield of all 22 arrays, and the 6 ports |
+| `make` | builds build/ldx_mod with the other cells |
+| `gruel check build/ldx_mod` | PASS: pattern, guard and shield of all 19 arrays, and the 6 ports |
 | `signoff run signoff/ldx_channel.toml --only drc,lvs,pex` | drc, lvs and pex pass on all six cells |
 | `signoff extract signoff/ldx_channel.toml ldx_mod` | flat netlist with the nets vth, vr, out, vd, vc, ib and db |
 | `python -m pytest -q tests/test_tile_mod.py` | labels, floorplan order, gruel check, same bytes twice |
 
-LVS matches the 83 devices and the 6 ports. The extracted netlist has parasitics "c" only (1,110 fF of
-wiring), because the loop's conversion benches will run on it.
-
-When the redrawn ldx_integ and ldx_comp are merged, `make`, `gruel check build/ldx_mod` and the sign-off
-must be run again, and the size and route lengths above read off again. The recipe needs no change for
-the sizes. If a route can't be made, `gruel tile ldx_mod` stops with one line naming the net.
+These were run again on 2026-12-24 with the compact integrator and the lean comparator. The extracted
+netlist has parasitics "c" only, because the loop's conversion benches run on it; the conversion's cost
+on "c" and on "rc" is in doc/speed.md (The loop as one block).
