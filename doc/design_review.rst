@@ -11,7 +11,8 @@ on the kit's combined models, as recorded in the design review of the plan. Thos
 Every other figure names the run that made it. RUN stands for ``signoff run signoff/ldx_channel.toml``
 of 2026-12-23, after extraction at the 9 points (tt, ss and ff, each at 1.1, 1.2 and 1.3 V, 27 C).
 RUN2 is the same command on the same day after ldx_bias was redrawn (issue 19). Its other cells and
-their figures are unchanged from RUN.
+their figures are unchanged from RUN. RUN3 is the same command on 2026-12-24 after the comparator and
+the integrator were redrawn and ldx_mod was drawn (issue 20).
 
 That sign-off runs DRC in both decks (KLayout and Magic), LVS (Magic and Netgen), extraction and the
 rows of the specification. It does not run the antenna rules, and it runs the density rules only on
@@ -251,9 +252,12 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - The bias's share is measured (doc/speed.md, The bias's share): the redrawn bias adds
        2.84 CPU-s on the schematic and 3.39 CPU-s extracted "c" to one conversion of
        benches/study/loop_cost.sp, against 13.46 and 18.47 CPU-s for the first bias, and so misses
-       the target of 3 CPU-s by 0.39 CPU-s on "c". Open: the comparator and
-       ldx_mod's cost in step 7 (b) (``ldx_channel:spec:linearity``). .ci/run on 2 cores is
-       measured in doc/speed.md, CI on 2 cores.
+       the target of 3 CPU-s by 0.39 CPU-s on "c". One 10 nA conversion of ldx_mod, the redrawn
+       comparator and integrator included, takes 9.59 CPU-s on "c" at tt (doc/speed.md, The loop as
+       one block), against 74 CPU-s in the Budgets: the target of 10 CPU-s is met. The same run with
+       bypass=0 takes 18.81 CPU-s (L24). Open: the configuration's whole cost with conv and zero in
+       step 7 (c) (``ldx_channel:spec:linearity``). .ci/run on 2 cores is measured in doc/speed.md,
+       CI on 2 cores.
    * - U2
      - bypass=1 moves a rippled code by up to 3 counts. On the schematic integrator with stand-ins,
        whose true ripple shift is 0, the rippled codes read 105 to 107 against 102 to 104 clean at
@@ -442,53 +446,53 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - Open: ``ldx_channel:spec:ripple`` (step 8); doc/speed.md, Findings for other files.
    * - L16
      - A 1 mV decision as the first one after the operating point read wrong at tt and ff 1.3 V
-       (+1 mV read 0) on the schematic, while the same input after any earlier cycle read right.
+       (+1 mV read 0) on the first comparator's schematic, while the same input after any earlier
+       cycle read right.
      - breaks a binding row
-     - No fix was needed in the layout: on the extracted netlist a first cycle of +1 mV and of -1 mV
-       read right at all 9 points. Why the schematic differs was not found. The decision bench now
-       starts with that case.
-     - decision_errors (RUN), whose first cycle is 1 mV straight after the operating point
+     - The decision bench starts with that case. The redrawn comparator reads it right at the 9 points
+       on its schematic and extracted.
+     - decision_errors (RUN3), whose first cycle is 1 mV straight after the operating point
        (doc/ldx_comp.md).
    * - L17
-     - The input pair's gate charge lifts INP, on the integrator's 1 pF, by up to 78.9 mV while CLK is
-       high (ff 1.3 V, extracted). The net charge a cycle is -0.022 fC at worst, and the offset bench
-       with no mismatch reads about -2 to -4 mV of it at the decision.
+     - The first comparator's pair lifted INP, on the integrator's 1 pF, by up to 78.9 mV while CLK was
+       high, and by 72 to 90 mV in a deck of the joined cells with OUT 0.15 to 0.35 V under V_TH. The
+       redrawn comparator's INN jumps V_TH by up to 85 mV for a few ns at each edge, and V_TH sits 10
+       to 28 mV low while the pair's drains fall, so the loop decides about 15 mV under V_TH.
      - misleads a user
-     - None yet. The offset bench includes the kick, and the conversions of ldx_mod (step 7) will
-       show whether the excursion moves a code. A smaller pair trades it against offset.
-     - The net charge is held by kickback_above and kickback_below, both met at the 9 points (RUN,
-       -0.0215 and -0.0224 fC at worst). Open: the excursion's effect on the codes, step 7
-       (``ldx_channel:spec:linearity``); doc/ldx_comp.md.
+     - The nMOS pair in weak inversion draws a fifth of the charge, and a neutralising unit a side gives
+       it back. Within 32 mV no code moves by more than one count (doc/ldx_comp.md).
+     - kickback_above and kickback_below (RUN3); the peak on INP is 8.3 mV at +-10 mV and 15.1 mV at
+       250 mV (doc/ldx_comp.md, Kick at large overdrive). Open: the codes of conv at the 9 points in
+       step 7 (c) (``ldx_channel:spec:linearity``).
    * - L18
-     - At ss, -40 C and 1.1 V the extracted comparator takes 3307 ns to decide at 1 mV, over
-       decision_time's 2500 ns, and at -14.8 mV it has not decided 3 us after the edge, so the offset
-       bench stops with no decision. The temperature is beyond the specification's 27 C.
+     - At ss, -40 C and 1.1 V the extracted comparator takes 2923 ns to decide at 1 mV (the first one
+       took 3307 ns), over decision_time's 2500 ns, and at -0.4 mV it has not decided 3 us after the
+       edge, so the offset bench stops with no decision. The temperature is beyond the specification's
+       27 C.
      - misleads a user
-     - None: a shorter tail device (l=4 or l=2) decides in 2527 or 1801 ns there, but comp_offset
-       then misses at tt 1.3 V (-10.96 or -13.58 mV). The decision still comes 1.7 us before the reset,
-       and all 21 decisions are right.
+     - None: the regular-Vt pair sits deep in weak inversion there, and its X nodes carry about 17 fF of
+       wiring (the schematic decides in 737 ns). All 21 decisions are right and come 2 us before the
+       reset.
      - doc/ldx_comp.md, Crossings (``signoff sim signoff/crossings/ldx_comp.toml``, run once outside
        CI).
    * - L19
-     - The latch decides on 1 mV, so a few fF of wiring more on one of X1, X2, LN or LP, or a clock net
-       beside one of them, moves its offset by mV. The first placement of ldx_comp read -3.14 mV with
-       no mismatch and no kickback, and decision_errors failed at all 9 points (7 wrong).
+     - The latch decides on 1 mV, so a few tenths of a fF more on one of X1, X2, LN or LP, or a clock
+       net beside one of them, moves its offset by mV. The first placement of each comparator failed
+       decision_errors at all 9 points (7 wrong), and a placement of the redrawn one whose X nodes were
+       not reset read 2 wrong at ss 1.1 V, or at ff, 85 C in another.
      - breaks a binding row
-     - The channel's tracks keep a fixed order, each pair between VSS tracks and the switching nets
-       at the ends, both tracks of a pair span alike, and CLKB stands apart in the reset arrays
-       (doc/ldx_comp.md, Layout). The latch's own offset is -0.17 to -0.34 mV after extraction.
-     - decision_errors (RUN); tests/test_tile_comp.py holds the track order and the equal spans.
+     - Both pairs of nodes between VSS tracks with equal spans, CLK kept from X1 and X2 by supplies,
+       the latch's sources in mirrored order, and X1 and X2 reset to VDD, so that the pair's gain carries
+       the decision (doc/ldx_comp.md, Layout). The extracted offset without mismatch is -0.58 mV at tt.
+     - decision_errors (RUN3); tests/test_tile_comp.py holds the track order and the equal spans.
    * - L20
-     - comp_offset's worst, -9.48 mV at tt 1.3 V, is 0.52 mV inside its limit, and 30 samples fix sigma
-       only to about 13 %. The extracted netlist lists its devices in its own order, so a change of
-       layout redraws the mismatch: an earlier placement read -8.30 mV.
+     - The first comparator's comp_offset was -9.48 mV at tt 1.3 V, 0.52 mV inside its limit, most of
+       its mean (-3.18 mV) being the pair's kick on INP against an ideal INN. 30 samples fix sigma only
+       to about 13 %, and a change of layout redraws the extracted mismatch.
      - breaks a binding row
-     - None yet. The mean (-3.18 mV) is the pair's kick on INP against an ideal INN. ldx_bias is
-       built, but the offset bench still drives INN from an ideal source, so whether V_TH from the
-       bias takes an equal kick shows only in the loop's codes (step 7). A larger pair lowers sigma
-       but raises the kick.
-     - comp_offset (RUN, -9.48 mV at tt 1.3 V); doc/ldx_comp.md. Open: step 7
-       (``ldx_channel:spec:linearity``).
+     - The redrawn pair (nfet_01v8, 12 um2 a side, sigma 1.5 mV) with its neutralising units reads a
+       mean of -0.2 mV, and its worst is -5.00 mV, 5.00 mV inside the limit.
+     - comp_offset (RUN3); doc/ldx_comp.md.
    * - L21
      - ldx_bias's current goes as 1 / R_ref and with temperature. With the redrawn bias, at ss, -40 C
        and 1.1 V IB1 is 18.74 nA, under the 22 nA that 20 nA in needs, and at ff, 85 C and 1.1 V it is
@@ -507,11 +511,26 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
        10,000 um2. Each is a box around two rows with space left in it. ldx_bias's pMOS array carries nine
        trunks a row for six units.
      - breaks a binding row
-     - ldx_bias is redrawn in 2586.8 um2 (RUN2), its arrays as tall as its resistor string and with
-       its outputs in an array of their own, so the cells now add up to 11,981 um2. The floorplan
-       (doc/floorplan.md) places them in 106.5 x 81 um, 8,627 um2, with targets for the others:
-       ldx_integ 1,400 um2 (the mirror in two rows of two, the MIM bank over it), ldx_dac 805 um2,
-       ldx_comp 1,215 um2, and ldx_count folded into two rows of 660 um2.
-     - The floorplan and the bias: doc/floorplan.md, doc/ldx_bias.md (RUN2). Open: the other cells'
-       targets in step 7 (b), the counter's fold, and ``ldx_channel:spec:area`` (step 8).
-
+     - ldx_bias is redrawn in 2586.8 um2 (RUN2), ldx_integ in 1286.1 um2 with the MIM bank over its
+       mirror and ldx_comp in 937.87 um2 (RUN3). The floorplan (doc/floorplan.md) places them in 106.5
+       x 81 um, and ldx_mod is drawn in 106.27 x 77.91 um (8,279.5 um2) with the counter's place kept.
+     - The floorplan, doc/ldx_mod.md and the cells' datasheets (RUN3). Open: the counter's fold and
+       ``ldx_channel:spec:area`` (step 8).
+   * - L23
+     - The first comparator's pair kicked V_TH down by 330 mV for about 50 ns at each falling edge. The
+       bias's start-up device, whose gate is on V_TH, turned on, pulled VP down and ran every output of
+       the bias high for about a microsecond, so the DAC took more charge each cycle: the loop's
+       schematics read 71 at 10 nA, where the comparator's stand-in and the same deck with V_TH ideal at
+       the comparator read 87. The same cells extracted "c" read 87.
+     - breaks a binding row
+     - The comparator is redrawn with an nMOS pair of a fifth of the gate area and neutralising units
+       (doc/ldx_comp.md, Why it was redrawn). ldx_mod extracted reads 86 at 10 nA.
+     - doc/speed.md, The loop as one block; doc/ldx_mod.md, A first look at the loop. Open: conv at
+       the 9 points in step 7 (c) (``ldx_channel:spec:linearity``).
+   * - L24
+     - bypass=0, which the conversion benches must use (U2), takes ldx_mod's 10 nA conversion from 9.59
+       to 18.81 CPU-s on "c", twice rather than the 30 % more that the Budgets assumed.
+     - costs time
+     - None yet: the cost is in the device evaluations that bypass skips, not in more iterations.
+     - doc/speed.md, The loop as one block. Open: the configuration's cost with conv and zero in step 7
+       (c) (``ldx_channel:spec:linearity``).

@@ -117,3 +117,24 @@ needs 12 um once folded.
 These were run again on 2026-12-24 with the compact integrator and the lean comparator. The extracted
 netlist has parasitics "c" only, because the loop's conversion benches run on it; the conversion's cost
 on "c" and on "rc" is in doc/speed.md (The loop as one block).
+
+## A first look at the loop
+
+Outside CI, on ldx_mod extracted "c" as drawn, with benches/study/mod_cost.sp (2026-12-24):
+
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner tt --at vdd=1.2 --at iin=0,2.5n,5n,10n,15n,20n -j 6
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner ss --at vdd=1.1 --at iin=0,10n,20n -j 3
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner ff --at vdd=1.3 --at iin=0,10n,20n -j 3
+
+| point | 0 nA | 2.5 nA | 5 nA | 10 nA | 15 nA | 20 nA |
+|---|---|---|---|---|---|---|
+| tt 1.2 V | 1 | 23 | 44 | 86 | 129 | 172 |
+| ss 1.1 V | 1 | | | 104 | | 205 |
+| ff 1.3 V | 1 | | | 71 | | 141 |
+
+At tt the codes lie within 0.6 count of the line through 0 and 20 nA (0.23 % of 256), at 8.55 counts a
+nA against the ideal 10, because I_DAC is about 29.9 nA there rather than 25.6 nA. The 10 nA code lies
+1 count above that line at ss 1.1 V (0.39 % of 256) and on it at ff 1.3 V. The first deck of the joined
+cells read the ss 10 nA code 3 counts above its line. Every 0 nA code is 1, as V_R half a step above
+V_TH sets it. These codes are not the sign-off's: conv and zero (step 7, part c) measure them with the
+benches' own options.

@@ -511,3 +511,52 @@ The same command was run once more on the issue's last commit (b26a76e, a test k
 twice). It ended green with the same verdicts: .ci/run 1138.5 s wall (19.0 min) and 2164.1 s user + 35.7 s
 sys CPU for make test, 1138.5 s against the 1175.9 s above; pytest (752 tests) 27.6 s; `signoff run
 signoff/ldx_channel.toml` 1066.7 s wall and 2071.5 s user CPU.
+
+## The loop as one block
+
+benches/study/mod_cost.sp converts once on ldx_mod, the loop drawn as one block (doc/ldx_mod.md), with
+the photodiode at IIN and the same clock, START and options as the loop-cost decks (`method=gear
+reltol=1e-3 bypass=1 klu`, the options of the architecture's Budgets table). It prints the code, the
+number of decisions of 1 in the 256 periods (the integral of BS over them, in periods), and ngspice's
+cpu_s, timepoints, rejected and iterations. signoff/study/mod_cost.toml extracts ldx_mod with "c"
+unless `-D parasitics=rc` is given; the four cells are listed without layouts so that LVS finds their
+subcircuits. `.param iin` sets the input (10 nA unless `--at iin=...`).
+
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner tt --at vdd=1.2 -j 1 --out DIR
+    signoff sim signoff/study/mod_cost.toml mod_cost -D parasitics=rc --corner tt --at vdd=1.2 -j 1 --out DIR
+
+The figure before the redraw joins the cells of 849dc45 (the redrawn bias, the first comparator, the
+first integrator), each extracted "c", in a copy of the same deck with the four cells placed side by
+side (a deck and configuration kept outside the project, /tmp/w20/before.sp and before.toml), run from
+a worktree of that commit. Each row is one thread on an otherwise idle machine (nproc 8), 2026-12-24;
+"c" rows were run three times in turn and give the median with the three runs in brackets.
+
+| netlists | CPU-s | iterations | timepoints | rejected | code |
+|---|---|---|---|---|---|
+| the architecture's Budgets: first bias, first comparator, "c" | 74 | | 35,700 | | 91 or 92 |
+| cells of 849dc45 joined, "c" | 16.19 (14.48, 16.19, 16.46) | 93,360 | 20,152 | 2,569 | 87 |
+| comparator's stand-in, redrawn bias, "c" (The bias's share) | 5.15 | 52,540 | 17,351 | | 87 |
+| **ldx_mod, "c"** | **9.59** (9.59, 9.58, 10.16) | 76,220 | 17,866 | 2,201 | 86 |
+| ldx_mod, "rc" | 63.09 | 74,120 | 17,292 | 2,033 | 86 |
+| ldx_mod, "c", bypass=0 | 18.81 | 76,662 | 17,876 | 2,211 | 86 |
+
+The conversion of ldx_mod on "c" takes 9.59 CPU-s, which meets the target of 10 CPU-s with 0.41 CPU-s
+to spare, against 74 CPU-s in the Budgets and 16.19 CPU-s for the cells before this step. The
+comparator (with the compact integrator) now adds 4.4 CPU-s and 23,700 iterations to the stand-in's
+5.15 CPU-s and 52,540 iterations, where the first comparator added 11.0 CPU-s and 40,800 iterations. user CPU from /usr/bin/time was 12.0 to 12.9 s for
+the whole command, the rest being the extraction and the netlist's parsing.
+
+The "rc" conversion is the second simulation of the "c" choice: it reads the same code, 86, in 63.09
+CPU-s, 6.6 times the cost. The loop's nets carry nA, where wire resistance moves nothing, so the
+conversion benches keep "c" for ldx_mod.
+
+bypass=0, which the conversion benches must use (design review U2), doubles the cost: 18.81 CPU-s
+against 9.59, where the Budgets assumed about 30 % more. The iterations stay the same, so the extra
+cost is the device evaluations that bypass skips. That is a copy of the "c" run folder with the
+option changed, run by plain ngspice with signoff's .spiceinit. At 18.8 CPU-s a conversion, conv, zero
+and ripple's ldx_mod conversion at the 9 points (99 conversions) come to about 31 CPU-min, so step 7
+(c) must measure the whole configuration against the Budgets' 100 CPU-min before it settles the
+options.
+
+The cost of the comparator's redraw was read on the loop's schematics while designing it
+(doc/ldx_comp.md, Why it was redrawn).
