@@ -56,9 +56,9 @@ or `ERROR` is not. signoff/pending lists every figure not met and every part not
 test` prints it at the end.
 
 A green `make test` is therefore not a sign-off. Today the arrays end `SIGNOFF PASS` and ldx_channel
-ends `SIGNOFF OPEN`, because its conversion rows wait for ldx_mod and ldx_channel. `make test` took
-19.0 min on 2 cores, pytest included, after the bias was redrawn, and 11.4 min on 4 before it
-(doc/speed.md, CI on 2 cores, runs of 2026-12-23).
+ends `SIGNOFF OPEN`, because its conversion rows wait for their benches on ldx_mod and for
+ldx_channel. `make test` took 18.9 min on 2 cores, pytest included, after the comparator and the
+integrator were redrawn (doc/speed.md, CI on 2 cores, run of 2026-12-24).
 
 | design | datasheet | sign-off | locked limits |
 |---|---|---|---|

@@ -560,3 +560,32 @@ options.
 
 The cost of the comparator's redraw was read on the loop's schematics while designing it
 (doc/ldx_comp.md, Why it was redrawn).
+
+### After the comparator and the integrator were redrawn
+
+.ci/run was run with `taskset -c 0,1` on a clean clone of 3b8b636 (issue 20), with the same command as
+above. It ended green, ldx_channel at `SIGNOFF OPEN` with the same six spec rows open and every array at
+`SIGNOFF PASS`.
+
+| run | 2 cores |
+|---|---|
+| .ci/run | 1131.7 s wall (18.9 min), 2139.0 s user + 39.4 s sys CPU (make test) |
+| pytest (770 tests) | 43.0 s |
+| `signoff run signoff/ldx_channel.toml` | 1042.6 s wall, 2030.6 s user + 23.3 s sys CPU |
+
+The bench minutes are the sums of each run's time, from the writing of its deck to the last write of
+its log, in the run's folder:
+
+| bench | runs | run-min | after the bias's redraw |
+|---|---|---|---|
+| offset | 90 | 9.5 | 12.0 |
+| count | 9 | 12.6 | 10.6 |
+| dac | 9 | 6.1 | 6.1 |
+| startup | 9 | 1.9 | 1.8 |
+| kick | 9 | 1.9 | 2.7 |
+| comp | 9 | 1.6 | 2.7 |
+| integ, bias | 9 each | 0.2 and 0.1 | 0.2 and 0.1 |
+
+The comparator's three benches took 4.4 run-min less. The counter's bench, whose cell did not change,
+took 2 run-min more, which is the spread of runs that share two cores. ldx_mod adds its drc, lvs and
+pex, and no bench yet.
