@@ -303,7 +303,8 @@ Wiring:
 - VSS: the bottom plate is tied to the shield by via2 in its margin, and the shield by met2 to the
   lower left corner of gate_n's ring, below the lower end of the mirror's OUT vertical.
 - VDD: a met1 bridge joins the top right corner of the mirror's ring to the top left corner of
-  gate_p's ring, where no trunk of either array comes near.
+  gate_p's ring, where no trunk of either array comes near. A via1 and a met2 pad in its middle are
+  where ldx_mod's router takes VDD.
 
 The ports are labelled in the top cell: IIN and OUT on the mirror's verticals, VDD on both n-tap rings,
 VSS on the ptap ring, the shield and the bottom plate, START and VR on gate_n's verticals. OUT is also
@@ -333,7 +334,10 @@ that ldx_bias must hold.
 Sign-off of the layout: `signoff run signoff/ldx_channel.toml --only drc,lvs,pex` on 2026-12-24 gave
 drc, lvs and pex PASS for all five cells (SIGNOFF PARTIAL, since the other groups were left out). It
 took 5.12 s wall and 13.72 s user + 1.51 s sys CPU. `gruel check build/ldx_integ` passes its 13 lines.
-The full `signoff run` and the tools' own timings were not rerun for this drawing.
+The tools' own timings were not rerun for this drawing. The full `signoff run
+signoff/ldx_channel.toml` of 2026-12-24 after ldx_mod was drawn (RUN3 in the design review, with the
+met2 pad above) gave the same worst points as the table below, with integrator_model at 0.347 %,
+mirror_leakage at 17.35 pA, reset at 0.0099 step and model_bend at 0.728.
 
 ### Rows after extraction
 
