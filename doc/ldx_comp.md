@@ -178,7 +178,7 @@ figure, printed but not a row:
 | comp_supply | 49.8 nA, ff 1.3 V | 13.9 nA, ff 1.3 V | 86.1 nA |
 | comp_offset | -9.48 mV, tt 1.3 V | -5.00 mV, tt 1.3 V | 5.00 mV |
 | kickback_above | -0.0215 fC, ff 1.3 V | 0.0019 fC, ss 1.3 V | 0.248 fC |
-| kickback_below | -0.0224 fC, ff 1.3 V | 0.0014 fC, ss 1.2 V | 0.249 fC |
+| kickback_below | -0.0224 fC, ff 1.3 V | 0.0014 fC, ff 1.1 V | 0.249 fC |
 
 comp_offset over the 30 samples at tt: -2.89 to 2.96 mV at 1.1 V, -2.97 to 2.63 mV at 1.2 V, -3.05 to
 2.36 mV at 1.3 V (sigma 1.45 to 1.53 mV). Without mismatch it reads -0.58 mV at tt, -0.49 mV at ss and
