@@ -589,3 +589,9 @@ its log, in the run's folder:
 The comparator's three benches took 4.4 run-min less. The counter's bench, whose cell did not change,
 took 2 run-min more, which is the spread of runs that share two cores. ldx_mod adds its drc, lvs and
 pex, and no bench yet.
+
+The same command was run once more on 8c3690c, the issue's last change to a file that CI reads (a
+datasheet line). It ended green with the same verdicts: .ci/run 942.9 s wall (15.7 min) and 1768.0 s
+user + 33.3 s sys CPU for make test; pytest (770 tests) 39.1 s; `signoff run signoff/ldx_channel.toml`
+864.2 s wall and 1673.6 s user CPU. The two runs differ by 17 %, with nothing else of ours on cores 0
+and 1 during either.
