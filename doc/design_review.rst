@@ -531,6 +531,7 @@ binding row or breaks a stretch row (the row fails a good design or passes a fau
      - bypass=0, which the conversion benches must use (U2), takes ldx_mod's 10 nA conversion from 9.59
        to 18.81 CPU-s on "c", twice rather than the 30 % more that the Budgets assumed.
      - costs time
-     - None yet: the cost is in the device evaluations that bypass skips, not in more iterations.
+     - None yet. The iterations stay the same (76,662 against 76,220), so the extra time is not in
+       more Newton steps; where it goes inside ngspice was not measured.
      - doc/speed.md, The loop as one block. Open: the configuration's cost with conv and zero in step 7
        (c) (``ldx_channel:spec:linearity``).

@@ -205,6 +205,13 @@ def same_tile_twice(block: Path, tmp_path: Path) -> None:
         assert (again / path.name).read_bytes() == path.read_bytes(), path.name
 
 
+def assert_gruel_check_passes(block: Path, ports: int) -> None:
+    """gruel check passes on a built block, its last line the ports of the block's cell."""
+    result = gruel_process(["check", str(block)], Path(__file__).resolve().parents[1])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1].startswith(f"PASS ports: {ports} ports of .subckt {block.name}")
+
+
 def assert_block_is_cell(block: Path, ports: str) -> None:
     """A built block's four files, and its netlist's instances equal to those of the hand-written cell."""
     cell = block.name

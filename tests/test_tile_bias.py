@@ -3,12 +3,10 @@
 from __future__ import annotations
 
 import json
-from pathlib import Path
 
 import pytest
-from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, assert_gruel_check_passes, same_tile_twice, tile_folder
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -59,9 +57,7 @@ def test_every_pmos_is_one_unit_size(block):
 
 
 def test_gruel_check_passes(block):
-    result = gruel_process(["check", str(block)], ROOT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1].startswith("PASS ports: 9 ports of .subckt ldx_bias")
+    assert_gruel_check_passes(block, 9)
 
 
 def test_same_bytes_twice(block, tmp_path):

@@ -3,17 +3,15 @@
 from __future__ import annotations
 
 import json
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, assert_gruel_check_passes, gruel_process, same_tile_twice, tile_folder
 
 from gruel.blocks import channel, ldx_comp
 from gruel.devices import Shapes
 from gruel.route import RouteError, Router
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -53,9 +51,7 @@ def test_regular_vt_arrays_carry_no_lvtn(block):
 
 
 def test_gruel_check_passes(block):
-    result = gruel_process(["check", str(block)], ROOT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1].startswith("PASS ports: 7 ports of .subckt ldx_comp")
+    assert_gruel_check_passes(block, 7)
 
 
 def test_same_bytes_twice(block, tmp_path):

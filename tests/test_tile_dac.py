@@ -3,15 +3,13 @@
 from __future__ import annotations
 
 import json
-from pathlib import Path
 
 import pytest
-from conftest import assert_block_is_cell, gruel_process, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, assert_gruel_check_passes, same_tile_twice, tile_folder
 
 from gruel.devices import mos_unit
 from gruel.sky130 import rule
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -32,9 +30,7 @@ def test_the_mirror_is_a_gruel_mirror_with_its_input_drain_apart(block):
 
 
 def test_gruel_check_passes(block):
-    result = gruel_process(["check", str(block)], ROOT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1].startswith("PASS ports: 7 ports of .subckt ldx_dac")
+    assert_gruel_check_passes(block, 7)
 
 
 def test_same_bytes_twice(block, tmp_path):

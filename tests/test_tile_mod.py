@@ -4,17 +4,15 @@ from __future__ import annotations
 
 import json
 from collections import Counter
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import assert_block_is_cell, gruel_process, labels, same_tile_twice, tile_folder
+from conftest import assert_block_is_cell, assert_gruel_check_passes, gruel_process, labels, same_tile_twice, tile_folder
 
 from gruel.devices import Shapes
 from gruel.maze import Maze
 from gruel.route import RouteError, Router
 
-ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["VDD", "VSS", "CLK", "START", "IIN", "BS"]
 MET1_LABEL, MET2_LABEL, MET4_LABEL = (68, 5), (69, 5), (71, 5)
 
@@ -87,9 +85,7 @@ def test_report_carries_every_array_and_kit_cell(block):
 
 
 def test_gruel_check_passes(block):
-    result = gruel_process(["check", str(block)], ROOT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1].startswith("PASS ports: 6 ports of .subckt ldx_mod")
+    assert_gruel_check_passes(block, 6)
 
 
 def test_same_bytes_twice(block, tmp_path):

@@ -72,3 +72,14 @@ def boxes(layout, cell: str, layer: tuple[int, int]) -> list[tuple[int, int, int
         out.append(tuple(round(v * scale) for v in (b.left, b.bottom, b.right, b.top)))
         iterator.next()
     return out
+
+
+def metal(layout, instances) -> list[tuple[str, tuple[int, int, int, int], str | None]]:
+    """Every met1 and met2 box of the placed cells, moved, with VSS or VDD for a met1 rail and None otherwise."""
+    out = []
+    for inst in instances:
+        for layer, gds in (("met1", (68, 20)), ("met2", (69, 20))):
+            for b in boxes(layout, inst.cell, gds):
+                rail = {0: "VSS", ROW_HEIGHT: "VDD"}.get((b[1] + b[3]) // 2) if layer == "met1" else None
+                out.append((layer, (b[0] + inst.x, b[1] + inst.y, b[2] + inst.x, b[3] + inst.y), rail))
+    return out

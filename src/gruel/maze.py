@@ -6,7 +6,7 @@ import heapq
 from dataclasses import dataclass
 
 from .route import VIA, RouteError, Router
-from .sky130 import GRID, rule
+from .sky130 import rule, snap_down, snap_up
 
 LAYERS = ("met3", "met4")
 PITCH = 700
@@ -38,8 +38,8 @@ class Maze:
 
     def __init__(self, router: Router, area: tuple[int, int, int, int]):
         self.router = router
-        self.x0 = _up(area[0] + HALF)
-        self.y0 = _up(area[1] + HALF)
+        self.x0 = snap_up(area[0] + HALF)
+        self.y0 = snap_up(area[1] + HALF)
         self.nx = (area[2] - HALF - self.x0) // PITCH + 1
         self.ny = (area[3] - HALF - self.y0) // PITCH + 1
         self.near: list[dict[tuple[int, int], set[str]]] = [{} for _ in LAYERS]
@@ -83,18 +83,18 @@ class Maze:
     def access(self, net: str, box) -> tuple[str, tuple[int, int, int, int]]:
         """A via2 up from a met2 pin, on it or on a short met2 stub away from it; the met3 pad it leaves."""
         x0, y0, x1, y1 = box
-        cx, cy = _snap((x0 + x1) // 2), _snap((y0 + y1) // 2)
+        cx, cy = snap_down((x0 + x1) // 2), snap_down((y0 + y1) // 2)
         width = min(x1 - x0, y1 - y0) // 10 * 10
         tall = y1 - y0 >= x1 - x0
         tries = [(cx, cy, True)]
         if tall:
-            tries += [(cx, _snap(y), True) for y in _spread(cy, y0 + 300, y1 - 300)]
+            tries += [(cx, snap_down(y), True) for y in _spread(cy, y0 + 300, y1 - 300)]
         for step in range(ACCESS_STEP, ACCESS_REACH + 1, ACCESS_STEP):
             tries += [(cx, y1 - 160 + step, True), (cx, y0 + 160 - step, True),
                       (x0 + 160 - step, cy, False), (x1 - 160 + step, cy, False)]
         _, across, along = VIA["via2"]
         for x, y, vertical in tries:
-            x, y = _snap(x), _snap(y)
+            x, y = snap_down(x), snap_down(y)
             w, h = (across, along) if vertical else (along, across)
             pad = (x - w // 2, y - h // 2, x + w - w // 2, y + h - h // 2)
             # a wire's square end over the via2, for m3.4 and the wire that joins it
@@ -153,7 +153,7 @@ class Maze:
             if (box[2] - box[0]) * (box[3] - box[1]) < MIN_AREA:
                 return None
         q = (_clamp(p[0], box[0] + margin, box[2] - margin), _clamp(p[1], box[1] + margin, box[3] - margin))
-        q = (_snap(q[0]), _snap(q[1]))
+        q = (snap_down(q[0]), snap_down(q[1]))
         if not (box[0] + margin <= q[0] <= box[2] - margin and box[1] + margin <= q[1] <= box[3] - margin):
             return None
         # Unless the metal joined is on the point's layer and big enough by itself, the wire must run in
@@ -268,14 +268,6 @@ class Maze:
     def _cut(self, net: str, x: int, y: int) -> None:
         half = CUT // 2
         self.router.shapes.box("via3", x - half, y - half, x + CUT - half, y + CUT - half)
-
-
-def _up(v: int) -> int:
-    return v + (-v) % GRID
-
-
-def _snap(v: int) -> int:
-    return v - v % GRID
 
 
 def _clamp(v: int, lo: int, hi: int) -> int:

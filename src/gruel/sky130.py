@@ -11,6 +11,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 GRID = 5  # nm, manufacturing grid (x.1b in the KLayout deck)
+
+
+def snap_up(v: int) -> int:
+    return v + (-v) % GRID
+
+
+def snap_down(v: int) -> int:
+    return v - v % GRID
 DBU_UM = 0.001  # um per database unit
 
 

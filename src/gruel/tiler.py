@@ -7,11 +7,7 @@ from fractions import Fraction
 
 from .devices import MosUnit, Ring, Shapes, draw_mos, draw_res, draw_ring, mos_unit, res_unit, ring_width
 from .pattern import DUMMY, Grid
-from .sky130 import GRID, Model, rule
-
-
-def _up(v: int) -> int:
-    return v + (-v) % GRID
+from .sky130 import GRID, Model, rule, snap_up
 
 
 @dataclass(frozen=True)
@@ -51,9 +47,9 @@ class Placement:
 
 TRUNK_W = max(rule("via_size") + 2 * rule("m1_enc_via"), rule("mcon_size") + 2 * rule("m1_enc_mcon"))
 TRUNK_GAP = max(rule("m1_space"), rule("mcon_space"), rule("li_space"))
-TRUNK_PITCH = _up(TRUNK_W + TRUNK_GAP)
+TRUNK_PITCH = snap_up(TRUNK_W + TRUNK_GAP)
 VERT_W = rule("via_size") + 2 * rule("m2_enc_via")
-VERT_PITCH = _up(VERT_W + max(rule("m2_space"), TRUNK_GAP))
+VERT_PITCH = snap_up(VERT_W + max(rule("m2_space"), TRUNK_GAP))
 # a trunk runs on past the centre of its vertical's via by half a via and via.5a
 TRUNK_OVER = rule("via_size") // 2 + rule("m1_enc_via1")
 RING_CLEAR = 300  # space from the array's metal to the ring's inner edge, above m1.2 and li.3
@@ -129,10 +125,10 @@ def tile(spec: ArraySpec) -> tuple[Shapes, Placement]:
 
 def _frame(spec: ArraySpec) -> _Frame:
     u = mos_unit(spec.w, spec.l, spec.model.kind)
-    pitch_x = _up(u.diff_len + rule("difftap_space"))
+    pitch_x = snap_up(u.diff_len + rule("difftap_space"))
     # keep the poly head and li pad of a unit clear of its left neighbour's drain strip
-    pitch_x = max(pitch_x, _up(u.d_col[1] - u.pad_x[0] + rule("li_space")))
-    pitch_x = max(pitch_x, _up(u.diff_len - u.head[0] + rule("poly_space")))
+    pitch_x = max(pitch_x, snap_up(u.d_col[1] - u.pad_x[0] + rule("li_space")))
+    pitch_x = max(pitch_x, snap_up(u.diff_len - u.head[0] + rule("poly_space")))
 
     # Below the diffusion go the source trunks and the dummies' rail, nearest first. Above it go the
     # gate trunks, the first over the poly contacts, and then the drain trunks.
@@ -144,7 +140,7 @@ def _frame(spec: ArraySpec) -> _Frame:
     bot_c = [first_bot - k * TRUNK_PITCH for k in range(len(spec.bottom))]
     row_lo = min(bot_c) - half
     row_hi = max(top_c) + half
-    pitch_y = _up(row_hi - row_lo + TRUNK_GAP)
+    pitch_y = snap_up(row_hi - row_lo + TRUNK_GAP)
 
     # the rail may also run above the diffusion as a shield between two trunks; no unit joins it there
     trunk_y = {net: c for net, c in zip(spec.top, top_c) if net != spec.rail}
@@ -234,7 +230,7 @@ def _channels(spec: ArraySpec, frame: _Frame) -> _Channels:
         left[net] = x
         x -= VERT_PITCH
     right = {}
-    x = _up(frame.x1 + TRUNK_GAP + TRUNK_OVER + half)
+    x = snap_up(frame.x1 + TRUNK_GAP + TRUNK_OVER + half)
     for net in spec.right:
         right[net] = x
         x += VERT_PITCH
@@ -249,12 +245,12 @@ def _channels(spec: ArraySpec, frame: _Frame) -> _Channels:
 def _ring(spec: ArraySpec, frame: _Frame, channels: _Channels) -> Ring | None:
     if not spec.guard:
         return None
-    ix0 = _up(max(channels.edges[0], channels.trunk_ends[0]) - RING_CLEAR - GRID) - GRID
+    ix0 = snap_up(max(channels.edges[0], channels.trunk_ends[0]) - RING_CLEAR - GRID) - GRID
     ix0 -= ix0 % GRID
-    ix1 = _up(max(channels.edges[1], channels.trunk_ends[1]) + RING_CLEAR)
+    ix1 = snap_up(max(channels.edges[1], channels.trunk_ends[1]) + RING_CLEAR)
     iy0 = frame.y0 - RING_CLEAR
     iy0 -= iy0 % GRID
-    iy1 = _up(frame.y1 + RING_CLEAR)
+    iy1 = snap_up(frame.y1 + RING_CLEAR)
     return Ring(kind=spec.guard, inner=(ix0, iy0, ix1, iy1), width=ring_width(), net=spec.rail)
 
 
@@ -274,7 +270,7 @@ def _draw_trunks(sh: Shapes, spec: ArraySpec, frame: _Frame, channels: _Channels
             if net == spec.rail and ring is not None:
                 x0, x1 = ring.inner[0], ring.inner[2]
             x0 -= x0 % GRID
-            x1 = _up(x1)
+            x1 = snap_up(x1)
             sh.box("met1", x0, oy + yc - half, x1, oy + yc + half)
             for side in (channels.left, channels.right):
                 if net in side:
@@ -291,7 +287,7 @@ def _draw_verticals(sh: Shapes, pl: Placement, frame: _Frame, channels: _Channel
         yc = frame.trunk_y[net]
         y0 = yc - via // 2 - rule("m2_enc_via1")
         y1 = (frame.nrows - 1) * frame.pitch_y + yc + via // 2 + rule("m2_enc_via1")
-        box = (xv - VERT_W // 2, y0 - y0 % GRID, xv - VERT_W // 2 + VERT_W, _up(y1))
+        box = (xv - VERT_W // 2, y0 - y0 % GRID, xv - VERT_W // 2 + VERT_W, snap_up(y1))
         sh.box("met2", *box)
         pl.verticals[net] = box
 
@@ -332,7 +328,7 @@ def tile_caps(w: int, l: int, count: int, shield: str | None) -> tuple[Shapes, P
     sh = Shapes()
     cols = math.ceil(math.sqrt(count))
     rows = math.ceil(count / cols)
-    gap = _up(max(rule("capm_space"), rule("m4_space")))
+    gap = snap_up(max(rule("capm_space"), rule("m4_space")))
     px, py = w + gap, l + gap
     pl = Placement(pitch=(px, py))
     v3 = rule("via3_size")
@@ -423,7 +419,7 @@ def tile_res(spec: ResSpec) -> tuple[Shapes, Placement]:
         raise ValueError("a resistor array needs its ptap ring (the resistors' sub terminal)")
     u = res_unit(spec.w, spec.l)
     row = spec.grid.rows[0]
-    pitch = _up(max(spec.w + rule("res_space"), 2 * TRUNK_OVER + TRUNK_GAP))
+    pitch = snap_up(max(spec.w + rule("res_space"), 2 * TRUNK_OVER + TRUNK_GAP))
     sh = Shapes()
 
     def centre(col: int) -> int:
@@ -481,10 +477,10 @@ def tile_res(spec: ResSpec) -> tuple[Shapes, Placement]:
     bottom_metal = track_y(-1, levels[-1] - 1) - stub_over
     inner = (min(-space, urpm[0]), min(bottom_metal - RING_CLEAR, poly_box[1] - space, urpm[1]),
              max(right + space, urpm[2]), max(top_metal + RING_CLEAR, poly_box[3] + space, urpm[3]))
-    inner = (inner[0] - inner[0] % GRID, inner[1] - inner[1] % GRID, _up(inner[2]), _up(inner[3]))
+    inner = (inner[0] - inner[0] % GRID, inner[1] - inner[1] % GRID, snap_up(inner[2]), snap_up(inner[3]))
     ring = Ring(kind=spec.guard, inner=inner, width=ring_width(), net=spec.rail)
 
-    pl = Placement(pitch=(pitch, _up(top_metal - bottom_metal + TRUNK_GAP)), units=units, rings=[ring])
+    pl = Placement(pitch=(pitch, snap_up(top_metal - bottom_metal + TRUNK_GAP)), units=units, rings=[ring])
     half = TRUNK_W // 2
     for side in (1, -1):
         for (x0, x1, a, b), k in zip(joins[side], tracks[side]):
@@ -521,9 +517,9 @@ def _grown(box: tuple[int, int, int, int], by: int, least: int) -> tuple[int, in
     """The box grown by `by` on every side, then widened about its centre to `least` where narrower."""
     x0, y0, x1, y1 = box[0] - by, box[1] - by, box[2] + by, box[3] + by
     if x1 - x0 < least:
-        extra = _up((least - (x1 - x0) + 1) // 2)
+        extra = snap_up((least - (x1 - x0) + 1) // 2)
         x0, x1 = x0 - extra, x1 + extra
     if y1 - y0 < least:
-        extra = _up((least - (y1 - y0) + 1) // 2)
+        extra = snap_up((least - (y1 - y0) + 1) // 2)
         y0, y1 = y0 - extra, y1 + extra
     return x0, y0, x1, y1

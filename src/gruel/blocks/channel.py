@@ -158,11 +158,8 @@ def _build(rows: Rows, shift: int) -> Block:
 
     router = Router(block.shapes)
     block.own_port_metal(router)
-    for inst in instances:
-        for layer, gds in (("met1", (68, 20)), ("met2", (69, 20))):
-            for b in kit.boxes(layout, inst.cell, gds):
-                rail = {0: "VSS", kit.ROW_HEIGHT: "VDD"}.get((b[1] + b[3]) // 2) if layer == "met1" else None
-                router.block(layer, (b[0] + inst.x, b[1] + inst.y, b[2] + inst.x, b[3] + inst.y), rail)
+    for layer, box, rail in kit.metal(layout, instances):
+        router.block(layer, box, rail)
 
     # the arrays' verticals to their tracks
     for p in parts:

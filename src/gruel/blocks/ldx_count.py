@@ -60,10 +60,8 @@ def build(command: str) -> Block:
     block = Block(NAME, command, PORTS, [])
     block.instances = instances
     router = Router(block.shapes)
-    for inst in instances:
-        for layer, gds in (("met1", (68, 20)), ("met2", (69, 20))):
-            for b in kit.boxes(layout, inst.cell, gds):
-                router.block(layer, (b[0] + inst.x, b[1] + inst.y, b[2] + inst.x, b[3] + inst.y))
+    for layer, box, _ in kit.metal(layout, instances):
+        router.block(layer, box)
 
     # each pin up to met2: mcon and a met1 pad on an li1 pin, then the via
     for net, px, py, layer in pins:

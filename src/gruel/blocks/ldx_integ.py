@@ -5,7 +5,7 @@ from __future__ import annotations
 from .. import arrays, netlist, report
 from ..pattern import INPUT, Grid
 from ..route import VIA, Router
-from ..sky130 import GRID, MODELS, rule
+from ..sky130 import MODELS, rule, snap_down, snap_up
 from ..tiler import VERT_W, ArraySpec, GroupNets, tile
 from . import Block, Part
 
@@ -26,14 +26,6 @@ JOG_STEP = 700  # between the two jogs of the gate column's right-hand verticals
 OUT_STRAP = 1000  # met4 from the top plate out to OUT's via stack
 WIDE_M2_SPACE = 280  # m2.3b: met2 wider than 3 um to other met2
 SHIELD_TIE = 500  # VSS's met2 runs this far into the shield
-
-
-def _up(v: int) -> int:
-    return v + (-v) % GRID
-
-
-def _down(v: int) -> int:
-    return v - v % GRID
 
 
 def _gate_array(kind: str) -> tuple[ArraySpec, object, object]:
@@ -64,7 +56,7 @@ def _gate_report(name: str, command: str, spec: ArraySpec, pl) -> dict:
 
 
 def _centre_x(box) -> int:
-    return _down((box[0] + box[2]) // 2)
+    return snap_down((box[0] + box[2]) // 2)
 
 
 def build(command: str) -> Block:
@@ -79,7 +71,7 @@ def build(command: str) -> Block:
     out_x = _centre_x(mirror.placement.verticals["OUT"])
     # The shield stops short of OUT's via2 pad on the mirror's vertical, by the spacing of wide met2. Its capm
     # then keeps 1.68 um from the via stack's met3, above the 1.34 um that Magic's capm.11 asks of met3 near a MIM.
-    shield_right = _down(out_x - VIA["via2"][1] // 2 - WIDE_M2_SPACE)
+    shield_right = snap_down(out_x - VIA["via2"][1] // 2 - WIDE_M2_SPACE)
     bb = bank.placement.bbox
     bank_at = (shield_right - bb[2], mb[1] - bb[1])
 
@@ -89,7 +81,7 @@ def build(command: str) -> Block:
     nb, pb = gate_n[2].bbox, gate_p[2].bbox
     n_outer, p_outer = gate_n[2].rings[0].outer, gate_p[2].rings[0].outer
     sdm = rule("sdm_enc_diff")
-    col_x = _up(max(mb[2] + rule("nwell_ptap_space") - n_outer[0],
+    col_x = snap_up(max(mb[2] + rule("nwell_ptap_space") - n_outer[0],
                     mring.outer[2] + 2 * sdm + rule("nsdm_space") - p_outer[0]))
     n_at = (col_x, mb[1] - nb[1])
     p_at = (col_x, mb[3] - pb[3])
@@ -115,10 +107,10 @@ def build(command: str) -> Block:
     # port labels the parts do not carry
     for net, ring, at in (("VSS", gate_n[2].rings[0], n_at), ("VDD", gate_p[2].rings[0], p_at)):
         x = at[0] + ring.inner[0] + ring.width
-        block.shapes.label("met1", net, _down(x), at[1] + _down(ring.inner[1] - ring.width // 2))
+        block.shapes.label("met1", net, snap_down(x), at[1] + snap_down(ring.inner[1] - ring.width // 2))
     for net in ("START", "VR"):
         box = block.port_box("gate_n", "met2", net)
-        block.shapes.label("met2", net, _centre_x(box), _down((box[1] + box[3]) // 2))
+        block.shapes.label("met2", net, _centre_x(box), snap_down((box[1] + box[3]) // 2))
     block.spice = _spice(command)
     return block
 
@@ -136,7 +128,7 @@ def _join_gates(block: Block, router: Router) -> None:
         if x0 == x1:
             points = [(x0, low[3] - VERT_W), (x0, high[1] + VERT_W)]
         else:
-            y = _down(jogs[net])
+            y = snap_down(jogs[net])
             points = [(x0, low[3] - VERT_W), (x0, y), (x1, y), (x1, high[1] + VERT_W)]
         router.path(net, "met2", points, VERT_W)
 
@@ -152,7 +144,7 @@ def _route_out(block: Block, router: Router, bank, at, out_x: int) -> None:
     # a via stack on the mirror's OUT vertical where it runs beside the pMOS array's, and met3 across to that
     mirror_out = block.port_box("mirror", "met2", "OUT")
     gate_out = block.port_box("gate_p", "met2", "OUT")
-    y = _down((max(mirror_out[1], gate_out[1]) + min(mirror_out[3], gate_out[3])) // 2)
+    y = snap_down((max(mirror_out[1], gate_out[1]) + min(mirror_out[3], gate_out[3])) // 2)
     router.path("OUT", "met4", [(centre[0], y), (out_x, y)], OUT_STRAP)
     router.via("OUT", out_x, y, "met2", "met4")
     gate_x = _centre_x(gate_out)
@@ -164,14 +156,14 @@ def _route_vss(block: Block, router: Router, bank, at, gate_pl, gate_at, shield_
     # the bottom plate to its shield by via2 in the plate's margin
     b = bank.placement.plates["B"]
     cap = min(int(u["x"]) for u in bank.placement.units) - CAP_UNIT[0] // 2  # capm's left edge
-    x = at[0] + _down((b[0] + cap) // 2)
+    x = at[0] + snap_down((b[0] + cap) // 2)
     for y in sorted({int(u["y"]) for u in bank.placement.units}):
         router.via("VSS", x, at[1] + y, "met2", "met3")
 
     # the shield across to the ptap ring's lower left corner, where no trunk of the array comes near
     ring = gate_pl.rings[0]
-    ring_x = _down(gate_at[0] + ring.inner[0] - ring.width // 2)
-    y = _down(gate_at[1] + ring.inner[1] - ring.width // 2)
+    ring_x = snap_down(gate_at[0] + ring.inner[0] - ring.width // 2)
+    y = snap_down(gate_at[1] + ring.inner[1] - ring.width // 2)
     router.via("VSS", ring_x, y, "met1", "met2")
     router.path("VSS", "met2", [(shield_right - SHIELD_TIE, y), (ring_x, y)])
 
@@ -179,14 +171,14 @@ def _route_vss(block: Block, router: Router, bank, at, gate_pl, gate_at, shield_
 def _route_vdd(router: Router, mring, gate_pl, gate_at) -> None:
     # met1 from the mirror ring's top right corner to the pMOS ring's top left one, clear of both arrays' trunks
     ring = gate_pl.rings[0]
-    y = _down(mring.inner[3] + mring.width // 2)
-    x0 = _down(mring.inner[2] + mring.width // 2)
-    x1 = _down(gate_at[0] + ring.inner[0] - ring.width // 2)
+    y = snap_down(mring.inner[3] + mring.width // 2)
+    x0 = snap_down(mring.inner[2] + mring.width // 2)
+    x1 = snap_down(gate_at[0] + ring.inner[0] - ring.width // 2)
     if gate_at[1] + ring.inner[3] != mring.inner[3]:
         raise ValueError("the mirror's ring and the pMOS array's ring do not share their top side")
     router.path("VDD", "met1", [(x0, y), (x1, y)])
     # a met2 pad on the bridge, where a block placing this one takes VDD
-    router.via("VDD", _down((x0 + x1) // 2), y, "met1", "met2")
+    router.via("VDD", snap_down((x0 + x1) // 2), y, "met1", "met2")
 
 
 def _spice(command: str) -> str:

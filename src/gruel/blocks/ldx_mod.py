@@ -195,11 +195,8 @@ def _inside(box, x: int, y: int) -> bool:
 def _kit_obstacles(router: Router, instances) -> None:
     if not instances:
         return
-    layout = kit.read_cells({i.cell for i in instances})
-    for inst in instances:
-        for layer, gds in (("met1", (68, 20)), ("met2", (69, 20))):
-            for b in kit.boxes(layout, inst.cell, gds):
-                router.block(layer, (b[0] + inst.x, b[1] + inst.y, b[2] + inst.x, b[3] + inst.y))
+    for layer, box, _ in kit.metal(kit.read_cells({i.cell for i in instances}), instances):
+        router.block(layer, box)
 
 
 def _supplies(router: Router, left: int, top: int) -> dict[str, list[tuple[str, tuple]]]:

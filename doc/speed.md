@@ -551,9 +551,10 @@ CPU-s, 6.6 times the cost. The loop's nets carry nA, where wire resistance moves
 conversion benches keep "c" for ldx_mod.
 
 bypass=0, which the conversion benches must use (design review U2), doubles the cost: 18.81 CPU-s
-against 9.59, where the Budgets assumed about 30 % more. The iterations stay the same, so the extra
-cost is the device evaluations that bypass skips. That is a copy of the "c" run folder with the
-option changed, run by plain ngspice with signoff's .spiceinit. At 18.8 CPU-s a conversion, conv, zero
+against 9.59, where the Budgets assumed about 30 % more. The iterations stay the same (76,662 against
+76,220), so the extra time is not in more Newton steps; we take it to be the device evaluations that
+bypass=1 leaves out, but did not measure that. The run is a copy of the "c" run folder with the option
+changed, run by plain ngspice with signoff's .spiceinit. At 18.8 CPU-s a conversion, conv, zero
 and ripple's ldx_mod conversion at the 9 points (99 conversions) come to about 31 CPU-min, so step 7
 (c) must measure the whole configuration against the Budgets' 100 CPU-min before it settles the
 options.
