@@ -13,7 +13,7 @@ XM2a X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2
 XM2b X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=2
 
 * One unit a side with its source and drain on CLK. Its channel vanishes as the pair's forms at the rising
-* edge, so the gate charge that the pair takes from INP and INN is given back (about 3 mV on 1 pF without it).
+* edge, so the gate charge that the pair takes from INP and INN is given back (about 6 mV on 1 pF without it).
 XK1 CLK INP CLK VSS sky130_fd_pr__nfet_01v8 w=3 l=2
 XK2 CLK INN CLK VSS sky130_fd_pr__nfet_01v8 w=3 l=2
 

@@ -53,7 +53,9 @@ and the kit's mismatch coefficient for nfet_01v8 (sw_mm_vth0, 3.36 mV um) is a t
 of ns and draws no current once decided.
 
 Trials on the way, each a schematic conversion of the loop at tt 1.2 V and the comparator's benches on
-its schematic (runs in /tmp/w20, not kept):
+its schematic (runs in /tmp/w20: the loop runs l_orig, p1, l_sa1 to l_s9 and l_final from copies of
+benches/study/loop_cost.sp with the comparator in place of the stand-in; the comparator's benches in
+sch1, sch2o, sch3, p4 to p8e and ps9; none kept in the project):
 
 | trial | iterations, 10 nA | code | what it showed |
 |---|---|---|---|
@@ -76,13 +78,15 @@ The offset bench holds INP on 1 pF through 1 TOhm and INN on a source, as the in
 do, so any charge that the pair's gate draws from INP before the decision is part of the offset. At the
 rising edge the common source falls by about 0.35 V, a channel forms under the pair's gates, and INP
 drops by a few mV while the latch decides. On the schematic without mismatch the offset was +2.8 mV with
-a pair of w=3 l=1 units and +5.9 mV with w=3 l=2, about 0.9 mV a um2 of gate a side, so a larger pair
+a pair of w=3 l=1 units and +5.9 mV with w=3 l=2 (`offset --schematic --samples 0`, runs /tmp/w20/pg3_1
+to pg12_0.5), about 0.9 mV a um2 of gate a side, so a larger pair
 would have bought less sigma than it cost in mean.
 
 A unit of the pair's size with its source and drain on CLK gives that charge back. While CLK is low its
 gate at V_TH sees its channel at VSS, and as CLK rises the channel vanishes just as the pair's forms.
 One unit a side (half the pair's area) brought the offset without mismatch to -0.38 mV at tt, -0.34 mV
-at ss and -0.40 mV at ff with the w=3 l=1 pair, and to 0.08, 0.11 and 0.08 mV with the w=3 l=2 pair. The
+at ss and -0.40 mV at ff with the w=3 l=1 pair (/tmp/w20/pn3_1), and to 0.08, 0.11 and 0.08 mV with the
+w=3 l=2 pair (/tmp/w20/ps9), both before the reset of X1 and X2 was added. The
 units sit at the ends of the pair's array (pattern `KABBAL`), where dummies would stand.
 
 Hand check of the mismatch: one w=3 l=2 unit has sigma(Vt) = 3.356 / sqrt(6) = 1.37 mV, two units a
@@ -110,16 +114,17 @@ above the pair, joined to CLK in the channel.
 
 The latch decides on 1 mV, so the layout was balanced by reading the extracted netlist's coupling
 capacitors between pairs of nets (sums of the wiring capacitors, fF) and by the extracted offset bench.
-Each row below is a copy of the project with that layout, `signoff sim signoff/ldx_channel.toml comp
-offset kick -j 7` (2026-12-24):
+Each row below is the project with that layout, `signoff sim signoff/ldx_channel.toml comp offset
+kick -j 7 --out RUN` (2026-12-24); the 85 C figure is `signoff sim signoff/crossings/ldx_comp.toml comp
+kick --out /tmp/w20/xc`. The capacitances are sums over `signoff extract`'s netlist of each layout:
 
-| layout | X1, X2 to CLK | X1, X2 to TAIL | X1, X2 in all | offset, 30 samples, tt | decision_errors |
-|---|---|---|---|---|---|
-| first placement: CK trunk beside X2, tail in the latch's array, no reset of X1 and X2 | 0.51, 2.46 | 0.81, 0.56 | | mean -5.7 mV, -10.80 mV worst | 7 at every point |
-| symmetric trunks, tail on its own | 0.97, 0.69 | 0.68, 0.55 | 13.53, 14.97 | mean -2.4 mV, -7.31 mV worst | 0, but 2 at ff 85 C 1.1 V |
-| X1 and X2 verticals nearest the array | 0.43, 0.40 | 0.87, 0.56 | | mean -4.5 mV, -8.14 mV worst | 6 or 7 at every point |
-| the latch's sources in mirrored order (X2, VSS, X1) | 0.98, 0.68 | 0.68, 0.55 | 13.88, 14.60 | mean -2.4 mV, -6.00 mV worst | 2 at ss 1.1 V |
-| the same with X1 and X2 reset to VDD (kept) | 1.20, 0.96 | 0.68, 0.55 | 17.49, 18.28 | mean -0.2 mV, -5.00 mV worst | 0 |
+| layout | X1, X2 to CLK | X1, X2 to TAIL | X1, X2 in all | offset, 30 samples, tt | decision_errors | run |
+|---|---|---|---|---|---|---|
+| first placement: CK trunk beside X2, tail in the latch's array, no reset of X1 and X2 | 0.51, 2.46 | 0.81, 0.56 | | mean -5.7 mV, -10.80 mV worst | 7 at every point | /tmp/w20/cx |
+| symmetric trunks, tail on its own | 0.97, 0.69 | 0.68, 0.55 | 13.53, 14.97 | mean -2.4 mV, -7.31 mV worst | 0, but 2 at ff 85 C 1.1 V | /tmp/w20/cx2, xc |
+| X1 and X2 verticals nearest the array | 0.43, 0.40 | 0.87, 0.56 | | mean -4.5 mV, -8.14 mV worst | 6 or 7 at every point | /tmp/w20/cx3 |
+| the latch's sources in mirrored order (X2, VSS, X1) | 0.98, 0.68 | 0.68, 0.55 | 13.88, 14.60 | mean -2.4 mV, -6.00 mV worst | 2 at ss 1.1 V | /tmp/w20/cx5 |
+| the same with X1 and X2 reset to VDD (kept) | 1.20, 0.96 | 0.68, 0.55 | 17.49, 18.28 | mean -0.2 mV, -5.00 mV worst | 0 | /tmp/w20/cx6 |
 
 Without a reset of its own, each X node started an evaluation a threshold below VDD, and the latch's
 nMOS conducted at once, so the pair had little time to build up the difference before the latch took
@@ -182,7 +187,7 @@ figure, printed but not a row:
 
 comp_offset over the 30 samples at tt: -2.89 to 2.96 mV at 1.1 V, -2.97 to 2.63 mV at 1.2 V, -3.05 to
 2.36 mV at 1.3 V (sigma 1.45 to 1.53 mV). Without mismatch it reads -0.58 mV at tt, -0.49 mV at ss and
--0.69 mV at ff 1.3 V (`--samples 0`). decision_time is 2.5 to 4 times the schematic's because X1 and X2
+-0.69 mV at ff 1.3 V (`--samples 0 --out /tmp/w20/o_X5`). decision_time is 2.5 to 4 times the schematic's because X1 and X2
 carry about 17 fF of wiring each, which the pair discharges before the latch starts.
 
 ## Figures (schematic)
@@ -220,10 +225,10 @@ benches/study/offset_cost.py`, model.py's loop with the comparator's threshold m
 
 In the loop OUT sits up to a DAC step (about 0.25 V) away from V_TH at a decision. The kick bench's
 deck, run on copies with INP 250 mV above and below V_TH (plain ngspice on the extracted runs of
-/tmp/w20/cx6, 2026-12-24), read a peak on INP of 14.6 mV above and 5.1 mV below at tt 1.2 V, 14.1 and
+/tmp/w20/cx6, the copies in /tmp/w20/kl6, 2026-12-24), read a peak on INP of 14.6 mV above and 5.1 mV below at tt 1.2 V, 14.1 and
 4.7 mV at ss 1.1 V and 15.1 and 5.4 mV at ff 1.3 V, with a net charge of at most 0.003 fC a cycle. In a
 10 nA conversion of ldx_mod (extracted "c", tt 1.2 V, the run of doc/speed.md written out by plain
-ngspice), OUT rose by at most 6.6 mV in the microsecond after a rising edge when it sat 0.15 to 0.35 V
+ngspice in /tmp/w20/vp2), OUT rose by at most 6.6 mV in the microsecond after a rising edge when it sat 0.15 to 0.35 V
 under V_TH, where the first comparator lifted it by 72 to 90 mV in a deck of the joined cells.
 
 V_TH takes the kick of INN, on a node of about 100 fF that the bias holds through a diode. It jumps by

@@ -122,9 +122,9 @@ on "c" and on "rc" is in doc/speed.md (The loop as one block).
 
 Outside CI, on ldx_mod extracted "c" as drawn, with benches/study/mod_cost.sp (2026-12-24):
 
-    signoff sim signoff/study/mod_cost.toml mod_cost --corner tt --at vdd=1.2 --at iin=0,2.5n,5n,10n,15n,20n -j 6
-    signoff sim signoff/study/mod_cost.toml mod_cost --corner ss --at vdd=1.1 --at iin=0,10n,20n -j 3
-    signoff sim signoff/study/mod_cost.toml mod_cost --corner ff --at vdd=1.3 --at iin=0,10n,20n -j 3
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner tt --at vdd=1.2 --at iin=0,2.5n,5n,10n,15n,20n -j 6 --out /tmp/w20/look2_tt
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner ss --at vdd=1.1 --at iin=0,10n,20n -j 3 --out /tmp/w20/look2_ss
+    signoff sim signoff/study/mod_cost.toml mod_cost --corner ff --at vdd=1.3 --at iin=0,10n,20n -j 3 --out /tmp/w20/look2_ff
 
 | point | 0 nA | 2.5 nA | 5 nA | 10 nA | 15 nA | 20 nA |
 |---|---|---|---|---|---|---|

@@ -529,7 +529,8 @@ The figure before the redraw joins the cells of 849dc45 (the redrawn bias, the f
 first integrator), each extracted "c", in a copy of the same deck with the four cells placed side by
 side (a deck and configuration kept outside the project, /tmp/w20/before.sp and before.toml), run from
 a worktree of that commit. Each row is one thread on an otherwise idle machine (nproc 8), 2026-12-24;
-"c" rows were run three times in turn and give the median with the three runs in brackets.
+"c" rows were run three times in turn and give the median with the three runs in brackets. The runs are
+in /tmp/w20/cost: old_r1 to old_r3, c_r1 to c_r3, rc_r1 and byp0.
 
 | netlists | CPU-s | iterations | timepoints | rejected | code |
 |---|---|---|---|---|---|
