@@ -5,7 +5,7 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass
 
-from .route import VIA, RouteError, Router
+from .route import VIA, RouteError, Router, path_boxes
 from .sky130 import rule, snap_down, snap_up
 
 LAYERS = ("met3", "met4")
@@ -100,7 +100,7 @@ class Maze:
             # a wire's square end over the via2, for m3.4 and the wire that joins it
             square = (x - HALF, y - HALF, x + HALF, y + HALF)
             inside = x0 <= x <= x1 and y0 <= y <= y1
-            stub = None if inside else _path_boxes([(cx, cy), (x, y)], width // 2)
+            stub = None if inside else path_boxes([(cx, cy), (x, y)], width // 2)
             if stub and not all(self.router.fits("met2", b, net) for b in stub):
                 continue
             if not (self.router.fits("met2", pad, net) and self.router.fits("met3", square, net)):
@@ -252,7 +252,7 @@ class Maze:
     def _wire(self, net: str, layer: str, points) -> None:
         if len(points) == 1:
             points = [points[0], points[0]]
-        for box in _path_boxes(points, HALF):
+        for box in path_boxes(points, HALF):
             self.mark(layer, box, net)
             self.drawn.setdefault(net, []).append((layer, box))
         self.router.path(net, layer, points, 2 * HALF)
@@ -290,9 +290,3 @@ def _spread(centre: int, lo: int, hi: int):
         d += ACCESS_STEP
     return out
 
-
-def _path_boxes(points, half: int):
-    if len(points) == 1:
-        points = [points[0], points[0]]
-    return [(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
-            for a, b in zip(points, points[1:])]

@@ -38,6 +38,14 @@ def _on_grid(v: int, what: str) -> int:
     return v
 
 
+def path_boxes(points: list[tuple[int, int]], half: int) -> list[tuple[int, int, int, int]]:
+    """The boxes of a path through `points`, `half` either side of its centre line and past each point."""
+    if len(points) == 1:
+        points = [points[0], points[0]]
+    return [(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
+            for a, b in zip(points, points[1:])]
+
+
 class Router:
     """Draws routes into `shapes`, refusing one that would touch or come too close to another net's metal.
 
@@ -101,7 +109,7 @@ class Router:
             if x0 != x1 and y0 != y1:
                 raise RouteError(f"route {net} on {layer}: the step from ({_um(x0)}, {_um(y0)}) to "
                                  f"({_um(x1)}, {_um(y1)}) um is not horizontal or vertical")
-            box = (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+        for box in path_boxes(points, half):
             self._add(layer, box, net)
 
     def via(self, net: str, x: int, y: int, lower: str, upper: str, vertical: bool = True) -> None:
