@@ -597,3 +597,8 @@ datasheet line). It ended green with the same verdicts: .ci/run 942.9 s wall (15
 user + 33.3 s sys CPU for make test; pytest (770 tests) 39.1 s; `signoff run signoff/ldx_channel.toml`
 864.2 s wall and 1673.6 s user CPU. The two runs differ by 17 %, with nothing else of ours on cores 0
 and 1 during either.
+
+After the review's clean-ups (one grid snap, one reading of the kit cells' metal, one path-box helper,
+every GDS of the same bytes), .ci/run ran once more on cbb3fa4, the same way: green with the same
+verdicts, 952.9 s wall (15.9 min) and 1786.9 s user + 34.4 s sys CPU for make test; pytest (770 tests)
+37.7 s; `signoff run signoff/ldx_channel.toml` 872.8 s wall and 1686.0 s user CPU.
